@@ -1,0 +1,82 @@
+* settle: the worst transfer, the path output stepping between about +0.5 and -0.5 V differential
+* D = 1 holds d = -0.5 V. The input sits at x = d (u = 0) while the loop settles, then one
+* sample at x = +0.5 V sets s = +0.5 V, and x = -0.5 V after it makes every following transfer
+* swap s for -s. Settling is read on the transfers into -s and into +s.
+.include ../circuit/path.spice
+.option method=gear
+
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvrefp vrefp_src 0 {vrefp}
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 {vrefn}
+rvrefn vrefn_src vrefn 50
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+iibias 0 ibias 1u
+
+vclk clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 31.05n 62.5n)
+rclk clk_src clk 100
+vrstn rstn_src 0 pwl(0 0 180n 0 180.2n {vdd})
+rrstn rstn_src rstn 1k
+
+* x = -0.5 V, one sample at +0.5 V (path A samples at the CLK edge at 1457.5 ns)
+vinp inp_src 0 pwl(0 {vcm - 0.25} 1400n {vcm - 0.25} 1401n {vcm + 0.25} 1500n {vcm + 0.25} 1501n {vcm - 0.25})
+rinp inp_src inp 200
+vinn inn_src 0 pwl(0 {vcm + 0.25} 1400n {vcm + 0.25} 1401n {vcm - 0.25} 1500n {vcm - 0.25} 1501n {vcm + 0.25})
+rinn inn_src inn 200
+vd d_src 0 {vdd}
+rd d_src d 1k
+vdb db_src 0 0
+rdb db_src db 1k
+
+* nominal trim code 7
+vt3 t3 0 0
+vt2 t2 0 {vdd}
+vt1 t1 0 {vdd}
+vt0 t0 0 {vdd}
+
+xclk clk rstn pa1 pa1n pa1e pa2 pa2n stra pb1 pb1n pb1e pb2 pb2n strb dph vdd 0 clockgen
+xbias ibias iba ibb vdd 0 bias
+xpath inp inn outp outn d db vcm vrefn vrefp vrefn iba pa1 pa1n pa1e pa2 pa2n t3 t2 t1 t0 vdd 0 path
+xcmp outp outn stra q qb vdd 0 comparator
+xdph dph dphase vdd 0 outbuf
+cdphase dphase 0 50f
+xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n 0 0 0 0 vdd 0 path
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(xpath.c2tn) v(xpath.vgp) v(xpath.vgn)
++ v(xpath.c1bp) v(xpath.c1bn) v(xpath.c2bp) v(xpath.c2bn) v(vcm) v(vrefp) v(vrefn)
+tran 1n 1850n
+let half = vdd / 2
+let worst = 0
+* transfers from 1582.5 ns (into -s) and 1707.5 ns (into +s)
+foreach start 1582.5n 1707.5n
+  meas tran rise_at when v(pa2)=half rise=1 from=$start
+  meas tran fall_at when v(pa2)=half fall=1 from=$start
+  let before = fall_at - 0.5n
+  meas tran final find v(outp,outn) at=$&before
+  let error = abs(v(outp,outn) - final)
+  meas tran last_out when error=1m fall=last from=$&rise_at to=$&before
+  let settle = (last_out - rise_at) * 1e9
+  echo "transfer from $start settles in $&settle ns to $&final V"
+  if settle > worst
+    let worst = settle
+  end
+  meas tran res_c1p find v(xpath.c1tp,xpath.vgp) at=$&before
+  meas tran res_c1n find v(xpath.c1tn,xpath.vgn) at=$&before
+  meas tran res_c2p find v(xpath.c2tp,xpath.vgn) at=$&before
+  meas tran res_c2n find v(xpath.c2tn,xpath.vgp) at=$&before
+  meas tran res_b2p find v(xpath.c2bp,vcm) at=$&before
+  meas tran res_b2n find v(xpath.c2bn,vcm) at=$&before
+end
+echo "settle_ns = $&worst"
+let top_c1 = 1e6 * max(abs(res_c1p), abs(res_c1n))
+let top_c2 = 1e6 * max(abs(res_c2p), abs(res_c2n))
+let bottom_c2 = 1e6 * max(abs(res_b2p), abs(res_b2n))
+echo "residual_c1_top_uv = $&top_c1"
+echo "residual_c2_top_uv = $&top_c2"
+echo "residual_c2_bottom_uv = $&bottom_c2"
+.endc
+.end

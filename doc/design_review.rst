@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan of trestle-if was reviewed before the first circuit by reading, hand calculation,
+runs of the loop equation in Python and short ngspice runs on the kit's models. Each finding
+below has a failing case, a severity, the fix that went into the design, and the test or run
+that covers it. Where that test belongs to a part that is not built yet, the row says so and the
+part stands in ``signoff/pending``. R16 and R17 came from a second reading of the plan and the
+specification, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Choosing the trim code by the lowest noise over the whole 100 kHz band lets idle-tone
+       pattern noise pick codes from p = 0.97 to 1.0, so 7% to 56% of picks miss the
+       [0.99, 1.0] window.
+     - high
+     - The procedure reads noise within 5 kHz of the notch, steps one code down from its
+       minimum and checks overload recovery.
+     - Known-answer tests of the trim procedure and the pole_low and pole_high rows. Not built
+       yet: the trim procedure and the model are pending.
+   * - R2
+     - Two 5 ns switches in series with C1 and a 5 ns OTA need about 70 ns to reach 0.1%,
+       against 45 ns.
+     - high
+     - Each branch's series switch resistance times its capacitor is at most 1 ns at ss_cold,
+       and the transfer-phase GBW is at least 120 MHz.
+     - ``settle`` deck with the real switch, DAC and trim cells at every corner, printing each
+       branch's residual; ``switches`` deck for the branch time constants.
+   * - R3
+     - In the sampling phase C3 alone feeds back (0.83) into the C2 load, so an OTA sized for
+       transfer has 26 to 40 degrees of margin and C2 samples a ringing output.
+     - high
+     - A dummy capacitor of about C1 + C2 is switched onto each OTA input during sampling.
+     - ``ota`` deck prints the margin of the differential and common-mode loops in both phase
+       configurations; ``path_step`` clocks both phases.
+   * - R4
+     - A short record reads SNDR anywhere from 3 to 80 dB depending on window and start
+       state.
+     - high
+     - The tone is fitted and subtracted at its known frequency and the in-band noise read
+       from a 4-term Blackman-Harris periodogram of the residual; the transistor rows hold
+       30 dB on 512 samples.
+     - ``tests/test_spectrum.py``: 20 start phases of the ideal loop (spread printed), a
+       halved tone, known noise, garbled records.
+   * - R5
+     - The CPU time of the whole-circuit run and the model bench was underestimated.
+     - medium
+     - Three trim codes in one ngspice session, a 5 us slice timed at ss_hot before the record
+       length was fixed, the model fault aimed at sndr_peak.
+     - The ``modulator`` bench prints its CPU time; the slice timing is in the README.
+   * - R6
+     - The noise estimate counted C1 alone; C2 and the OTA noise sampled on C2 raise it to
+       about -65 dBFS.
+     - low
+     - The model prints each contribution.
+     - Not built yet: noise_estimate_dbfs comes with the model.
+   * - R7
+     - Two minimum MIMs in series give 0.71% of C3, above the 0.5% LSB.
+     - low
+     - See the trim bank cell for the scheme used.
+     - ``trimbank`` deck prints the LSB and every step.
+   * - R8
+     - At ss_cold every device at mid-rail is near threshold: an NMOS switch there measures
+       200 kohm and an NMOS input pair has no headroom.
+     - high
+     - Top plates and virtual grounds sit at VCMI = VREFN, the OTA has a PMOS input pair, and
+       the bottom-plate transmission gates are sized at ss_cold with 3-sigma threshold shifts.
+     - ``switches`` deck sweeps each branch over its signal range; ``settle`` and
+       ``modulator`` at ss_cold.
+   * - R9
+     - With no reset on the divider the slot order is undefined at power-up and the tone can
+       move to the image.
+     - high
+     - RSTN resets the divider so that path A samples first; DPHASE comes from the divider.
+     - ``startup`` deck starts the divider in the wrong state and prints reset_ok; the
+       ``modulator`` bench runs from a reset and reads the slots by DPHASE.
+   * - R10
+     - A capture with no tone or a stuck path scores lowest and wins the trim.
+     - medium
+     - The procedure checks length, tone level, bit density, DPHASE alternation and the
+       overload segment.
+     - Not built yet: trim tests with garbled captures come with the trim procedure.
+   * - R11
+     - Input-network bandwidth mismatch between the paths makes an image at ss_cold (36 dB
+       worst of 8 seeds with 5 ns switches).
+     - medium-high
+     - The switch budget of R2 and R8; the model takes each path's input-network gain and
+       phase.
+     - ``switches`` deck at every corner. Not built yet: the per-path tracking bench and the
+       recorded mismatch run at ss_cold.
+   * - R12
+     - A strobe at the start of sampling catches C2's charge-sharing dip; the usual DAC wiring
+       locks the loop into an fs/4 square wave.
+     - medium
+     - The strobe rises as the transfer ends and the core resets at the falling CLK edge,
+       mid-sampling; the DAC drives C1P's bottom plate to VREFN when OUTP is above OUTN.
+     - ``modulator`` bench: the tone near -6 dBFS with no square-wave lock;
+       ``tests/test_spectrum.py`` reads a locked loop as no tone.
+   * - R13
+     - A tone whose third harmonic falls out of band, an input step instead of the worst
+       transfer, no common-mode margin and a tone that can't see the pole leave rows blind.
+     - medium
+     - Tone at 4.0113 MHz; the settle deck swaps s for -s; pm_deg is the lowest of four
+       loops; g and p are fitted from the transistor run.
+     - ``modulator``, ``settle`` and ``ota`` benches. Not built yet: the fitted-against-stepped
+       comparison of g and p comes with the model.
+   * - R14
+     - The whole circuit is far slower than scaled from small probes.
+     - blocker
+     - 512 output samples after 2 us of start-up, ``minutes`` raised on the bench, a 4096-sample
+       record outside CI.
+     - The ``modulator`` bench prints cpu_s at every corner.
+   * - R15
+     - A minimum MIM square is under the minimum area, and series middle nodes and off switches
+       make the small trim bits 30 to 40% light.
+     - medium
+     - Every step under 0.6% of pole with parasitics, a DC path for middle nodes.
+     - ``trimbank`` deck prints the capacitance of all 16 codes and the largest step.
+   * - R16
+     - The 45 dB row comes from a model with only linear terms. At ss_cold an input branch
+       whose RC moves from 1 ns at mid-rail to 0.3 ns at the peaks gives about -47 dBc of third
+       harmonic on its own, which folds into the band; with OTA slewing the true SNDR can sit
+       under 45 dB while the model prints over 50 dB and every row passes.
+     - high (sndr_peak)
+     - The model must take the path's static and sampling nonlinearity against amplitude,
+       measured at each corner by a short transistor bench, before sndr_peak_db is computed,
+       and its test must recover a known third harmonic.
+     - Not built yet: the model and its nonlinearity bench are pending.
+   * - R17
+     - Near the notch, thermal noise (about -75 dBFS within 5 kHz) sits above quantization
+       noise (about -87 dBFS at p = 1), so one LSB of pole error moves the reading by only about
+       1 dB against 0.7 dB rms of scatter on a 2^16 capture. Adjacent codes at p = 1.001 and
+       1.006 swap about one time in ten, and stepping down then ships p = 1.001.
+     - high (pole_low, pole_high)
+     - The procedure must fit notch noise against trim capacitance over all 16 codes with a
+       free noise floor and take the code from the fitted minimum, proven on many model
+       captures that carry the estimated thermal noise.
+     - Not built yet: the trim procedure is pending.

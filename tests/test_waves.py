@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from trestle import waves
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_wrdata(tmp_path):
+    name = write(tmp_path / "w.txt", "time v(a) v(b)\n0 1 2\n1e-9 1.5 2.5\n")
+    data = waves.read_wrdata(name, ["v(a)", "v(b)"])
+    assert list(data["v(b)"]) == [2, 2.5]
+    assert list(data["time"]) == [0, 1e-9]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 1\n",
+    "time v(a)\n0 1\n1e-9\n",
+    "time v(a)\n0 1\n1e-9 x\n",
+    "time v(a)\n1e-9 1\n0 1\n",
+    "time v(b)\n0 1\n1e-9 1\n",
+    "time v(a)\n0 1\n1e-9 nan\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        waves.read_wrdata(write(tmp_path / "w.txt", text), ["v(a)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        waves.read_wrdata(str(tmp_path / "none.txt"), ["v(a)"])
+
+
+def clocked(vdd=1.2):
+    period = 62.5e-9
+    edges = np.arange(8) * period
+    time = np.linspace(0, 8 * period, 4001)
+    slot = np.floor(time / period).astype(int)
+    phase = np.where(slot % 2 == 0, vdd, 0.0)
+    path_a = np.where((slot // 2) % 2 == 0, vdd, 0.0)
+    path_b = np.full_like(time, 0.0)
+    return time, path_a, path_b, phase, edges
+
+
+def test_interleaved_bits_follow_dphase():
+    time, path_a, path_b, phase, edges = clocked()
+    bits, newest_a = waves.interleaved_bits(time, path_a, path_b, phase, edges, 1.2, 30e-9)
+    assert list(newest_a) == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert list(bits) == [1, -1, -1, -1, 1, -1, -1, -1]
+
+
+def test_stuck_dphase_fails():
+    time, path_a, path_b, phase, edges = clocked()
+    with pytest.raises(ValueError):
+        waves.interleaved_bits(time, path_a, path_b, np.full_like(time, 1.2), edges, 1.2, 30e-9)
+
+
+def test_undecided_bit_fails():
+    time, path_a, path_b, phase, edges = clocked()
+    with pytest.raises(ValueError):
+        waves.interleaved_bits(time, np.full_like(time, 0.6), path_b, phase, edges, 1.2, 30e-9)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_headroom_takes_the_worst_in_either_order(order):
+    time = np.linspace(0, 1e-6, 101)
+    waveforms = {"low": np.full(101, 0.6), "high": np.full(101, 0.6)}
+    waveforms["low"][50] = 0.2
+    waveforms["high"][60] = 1.05
+    outputs = {name: waveforms[name] for name in order}
+    volts, name = waves.headroom(time, outputs, 1.2, 0, 1e-6)
+    assert name == "high"
+    assert volts == pytest.approx(0.15)
+
+
+def test_headroom_ignores_start_up():
+    time = np.linspace(0, 1e-6, 101)
+    out = np.full(101, 0.6)
+    out[5] = 0.01
+    assert waves.headroom(time, {"out": out}, 1.2, 0.2e-6, 1e-6)[0] == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        waves.headroom(time, {"out": out}, 1.2, 2e-6, 3e-6)
+
+
+def test_total_power():
+    pins = {"vdd": (1.2, 100e-6), "vrefp": (0.85, 2e-6), "vrefn": (0.35, -1e-6)}
+    assert waves.total_power(pins) == pytest.approx(1.2e-4 + 1.7e-6 - 0.35e-6)
+    with pytest.raises(ValueError):
+        waves.total_power({})
+    with pytest.raises(ValueError):
+        waves.total_power({"vdd": (1.2, float("nan"))})
+
+
+PRINTED = """                             * path_step
+--------------------------------------------------------------------------------
+Index   states
+--------------------------------------------------------------------------------
+0\t2.985000e-01\t
+1\t-5.985000e-01\t
+2\t8.985000e-01\t
+"""
+
+
+def test_read_printed_vector(tmp_path):
+    values = waves.read_printed_vector(write(tmp_path / "s.txt", PRINTED))
+    assert list(values) == [0.2985, -0.5985, 0.8985]
+
+
+@pytest.mark.parametrize("text", [PRINTED.replace("1\t", "3\t"), "Index states\n", PRINTED.replace("8.985", "x")])
+def test_garbled_printed_vector_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        waves.read_printed_vector(write(tmp_path / "s.txt", text))

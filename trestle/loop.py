@@ -1,0 +1,34 @@
+"""Behavioural two-path loop: each path is a first-order highpass modulator at fs/2."""
+
+import numpy as np
+
+FS = 16e6
+F_CENTRE = FS / 4
+
+
+def path_update(state, x, bit, pole, gain):
+    """One transfer of a path: s[m+1] = -p s[m] - g (x[m] - v[m])."""
+    return -pole * state - gain * (x - bit)
+
+
+def two_path_bitstream(x, pole=(1.0, 1.0), gain=(0.5, 0.5), state=(0.0, 0.0)):
+    """Interleaved bitstream (+1/-1) of the ideal two-path loop.
+
+    x is the input at the full rate in units of the DAC step (full-scale sine
+    amplitude 1). Path A takes the even samples and path B the odd ones.
+    """
+    x = np.asarray(x, dtype=float)
+    states = [float(state[0]), float(state[1])]
+    bits = np.empty(len(x))
+    for n, sample in enumerate(x):
+        path = n % 2
+        bit = 1.0 if states[path] >= 0 else -1.0
+        bits[n] = bit
+        states[path] = path_update(states[path], sample, bit, pole[path], gain[path])
+    return bits
+
+
+def tone(n_samples, amplitude, frequency, phase=0.0, fs=FS):
+    """Sampled cosine, the test input of every bench."""
+    n = np.arange(n_samples)
+    return amplitude * np.cos(2 * np.pi * frequency / fs * n + phase)
