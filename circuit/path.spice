@@ -6,23 +6,23 @@ xcaps c1tp c1bp c2tp c2bp vgp outp c1tn c1bn c2tn c2bn vgn outn VSS caparray
 xota vgp vgn outp outn VCM VCMI IBIAS P1 P1N P2 P2N VDD VSS ota
 
 * sampling: C1 takes the input, C2 the output, top plates at VCMI (early)
-xs1p INP c1bp P1 P1N VDD VSS tgate SIZE_C1
-xs1n INN c1bn P1 P1N VDD VSS tgate SIZE_C1
-xe1p c1tp VCMI P1E VSS nswitch NSIZE_C1
-xe1n c1tn VCMI P1E VSS nswitch NSIZE_C1
-xs2p outp c2bp P1 P1N VDD VSS tgate SIZE_C2
-xs2n outn c2bn P1 P1N VDD VSS tgate SIZE_C2
-xe2p c2tp VCMI P1E VSS nswitch NSIZE_C2
-xe2n c2tn VCMI P1E VSS nswitch NSIZE_C2
+xs1p INP c1bp P1 P1N VDD VSS tgate
+xs1n INN c1bn P1 P1N VDD VSS tgate
+xe1p c1tp VCMI P1E VSS nswitch
+xe1n c1tn VCMI P1E VSS nswitch
+xs2p outp c2bp P1 P1N VDD VSS tgate w_n=8u l_n=0.35u w_p=16u l_p=0.18u ng_p=2
+xs2n outn c2bn P1 P1N VDD VSS tgate w_n=8u l_n=0.35u w_p=16u l_p=0.18u ng_p=2
+xe2p c2tp VCMI P1E VSS nswitch w_n=5u
+xe2n c2tn VCMI P1E VSS nswitch w_n=5u
 
 * transfer: C1 bottom plates to the references by the bit, C2 cross-coupled
 xdac c1bp c1bn D DB P2 P2N VREFP VREFN VDD VSS dac
-xt1p c1tp vgp P2 VSS nswitch NSIZE_C1
-xt1n c1tn vgn P2 VSS nswitch NSIZE_C1
-xb2p c2bp VCM P2 P2N VDD VSS tgate SIZE_C2
-xb2n c2bn VCM P2 P2N VDD VSS tgate SIZE_C2
-xt2p c2tp vgn P2 VSS nswitch NSIZE_C2
-xt2n c2tn vgp P2 VSS nswitch NSIZE_C2
+xt1p c1tp vgp P2 VSS nswitch
+xt1n c1tn vgn P2 VSS nswitch
+xb2p c2bp VCM P2 P2N VDD VSS tgate w_n=10u l_n=0.35u w_p=6u l_p=0.18u
+xb2n c2bn VCM P2 P2N VDD VSS tgate w_n=10u l_n=0.35u w_p=6u l_p=0.18u
+xt2p c2tp vgn P2 VSS nswitch w_n=5u
+xt2n c2tn vgp P2 VSS nswitch w_n=5u
 
 * pole trim in parallel with C2
 xtrimp c2bp c2tp T3 T2 T1 T0 VCMI VDD VSS trimbank
