@@ -14,17 +14,18 @@ RRST rstn_source rstn 200
 
 XDUT clk rstn pa1 pa1n pa1e pa2 pa2n stra pb1 pb1n pb1e pb2 pb2n strb dphase vdd 0 clockgen
 
-* Switch gate loads, estimates until the switch cells are drawn
-CPA1 pa1 0 150f
-CPA1N pa1n 0 150f
-CPA1E pa1e 0 100f
-CPA2 pa2 0 200f
-CPA2N pa2n 0 200f
-CPB1 pb1 0 150f
-CPB1N pb1n 0 150f
-CPB1E pb1e 0 100f
-CPB2 pb2 0 200f
-CPB2N pb2n 0 200f
+* Phase line loads, estimates: the switch gates from the switch cells' own
+* bench at tt, 20 fF of wire and about 5 fF of CMFB and dummy switches a line
+CPA1 pa1 0 68f
+CPA1N pa1n 0 75f
+CPA1E pa1e 0 44f
+CPA2 pa2 0 90f
+CPA2N pa2n 0 46f
+CPB1 pb1 0 68f
+CPB1N pb1n 0 75f
+CPB1E pb1e 0 44f
+CPB2 pb2 0 90f
+CPB2N pb2n 0 46f
 
 * Comparators on the strobes, inputs held a little apart
 VINP inp 0 {vcm+0.01}
@@ -182,6 +183,10 @@ echo "first_sample = $&first_sample"
 echo "strobe_glitches = $&strobe_glitches"
 echo "power_uw = $&power_uw"
 echo "edge_ps = $&edge_ps"
+
+* ngspice keeps no CPU time in a vector, so we ask ps for the simulator's own
+* (the parent of this shell), in whole seconds
+shell grep PPid /proc/self/status | grep -o [0-9][0-9]* | xargs ps --no-headers -o ppid -p | xargs ps --no-headers -o times -p | xargs echo cpu_s "="
 .endc
 
 .end

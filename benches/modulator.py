@@ -19,7 +19,8 @@ from trestle import spectrum, waves  # noqa: E402
 CLOCK_PERIOD = 62.5e-9
 EDGE = 0.2e-9
 FIRST_EDGE = 20e-9
-RESET_RELEASE = 150e-9
+# RSTN is released while CLK is low, as the control logic's synchroniser will do
+RESET_RELEASE = 180e-9
 BIT_DELAY = 40e-9
 OUTPUTS = ["v(xdut.outpa)", "v(xdut.outna)", "v(xdut.outpb)", "v(xdut.outnb)"]
 # pin: (source whose current is measured, sign that turns it into current into the pin)
@@ -59,9 +60,10 @@ def deck(args, vdd, vcm, vrefp, vrefn, stop, record_start):
 .include {ROOT}/circuit/trestle.spice
 .option method=gear {args.options}
 
-* supply and references through their source impedance
+* supply through its source impedance and board decoupling, references through theirs
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
+cvdd vdd 0 100p
 vvrefp vrefp_src 0 {vrefp}
 rvrefp vrefp_src vrefp 50
 vvrefn vrefn_src 0 {vrefn}
@@ -115,7 +117,8 @@ def main():
     parser.add_argument("--phase", type=float, default=0.0)
     parser.add_argument("--step", default="1n")
     parser.add_argument("--options", default="")
-    parser.add_argument("--stop", type=float, help="end the run early (CPU timing), figures skipped")
+    parser.add_argument("--stop", type=float, default=float(os.environ.get("MODULATOR_STOP", 0)) or None,
+                        help="end the run early (CPU timing), figures skipped")
     args = parser.parse_args()
 
     vdd, vcm = corner_value("vdd"), corner_value("vcm")

@@ -10,6 +10,7 @@
 
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
+cvdd vdd 0 100p
 vvrefp vrefp_src 0 {vrefp}
 rvrefp vrefp_src vrefp 50
 vvrefn vrefn_src 0 {vrefn}
@@ -57,11 +58,12 @@ foreach code 0 7 15
   alterparam code = $code
   reset
   tran 1n 2.3u
+  let state = v(outp) - v(outn)
   let k = 0
   let states = vector(16)
   repeat 16
     let at = 270n + 125n * k - 2n
-    meas tran sample find v(outp,outn) at=$&at
+    meas tran sample find state at=$&at
     let states[k] = sample
     let k = k + 1
   end

@@ -7,6 +7,7 @@
 
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
+cvdd vdd 0 100p
 vvrefp vrefp_src 0 {vrefp}
 rvrefp vrefp_src vrefp 50
 vvrefn vrefn_src 0 {vrefn}
@@ -46,30 +47,37 @@ xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(xpath.c2tn) v(xpath.vgp) v(xpath.vgn)
+save v(vdd) v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(xpath.c2tn) v(xpath.vgp) v(xpath.vgn)
 + v(xpath.c1bp) v(xpath.c1bn) v(xpath.c2bp) v(xpath.c2bn) v(vcm) v(vrefp) v(vrefn)
 tran 1n 1850n
-let half = vdd / 2
+let state = v(outp) - v(outn)
+let half = vecmax(v(vdd)) / 2
+let top_c1p = v(xpath.c1tp) - v(xpath.vgp)
+let top_c1n = v(xpath.c1tn) - v(xpath.vgn)
+let top_c2p = v(xpath.c2tp) - v(xpath.vgn)
+let top_c2n = v(xpath.c2tn) - v(xpath.vgp)
+let bottom_c2p = v(xpath.c2bp) - v(vcm)
+let bottom_c2n = v(xpath.c2bn) - v(vcm)
 let worst = 0
 * transfers from 1582.5 ns (into -s) and 1707.5 ns (into +s)
 foreach start 1582.5n 1707.5n
-  meas tran rise_at when v(pa2)=half rise=1 from=$start
-  meas tran fall_at when v(pa2)=half fall=1 from=$start
+  meas tran rise_at when v(pa2)=$&half rise=1 from=$start
+  meas tran fall_at when v(pa2)=$&half fall=1 from=$start
   let before = fall_at - 0.5n
-  meas tran final find v(outp,outn) at=$&before
-  let error = abs(v(outp,outn) - final)
+  meas tran final find state at=$&before
+  let error = abs(state - final)
   meas tran last_out when error=1m fall=last from=$&rise_at to=$&before
   let settle = (last_out - rise_at) * 1e9
   echo "transfer from $start settles in $&settle ns to $&final V"
   if settle > worst
     let worst = settle
   end
-  meas tran res_c1p find v(xpath.c1tp,xpath.vgp) at=$&before
-  meas tran res_c1n find v(xpath.c1tn,xpath.vgn) at=$&before
-  meas tran res_c2p find v(xpath.c2tp,xpath.vgn) at=$&before
-  meas tran res_c2n find v(xpath.c2tn,xpath.vgp) at=$&before
-  meas tran res_b2p find v(xpath.c2bp,vcm) at=$&before
-  meas tran res_b2n find v(xpath.c2bn,vcm) at=$&before
+  meas tran res_c1p find top_c1p at=$&before
+  meas tran res_c1n find top_c1n at=$&before
+  meas tran res_c2p find top_c2p at=$&before
+  meas tran res_c2n find top_c2n at=$&before
+  meas tran res_b2p find bottom_c2p at=$&before
+  meas tran res_b2n find bottom_c2n at=$&before
 end
 echo "settle_ns = $&worst"
 let top_c1 = 1e6 * max(abs(res_c1p), abs(res_c1n))

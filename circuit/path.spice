@@ -3,7 +3,10 @@
 
 * C1 = 1, C2 = 4, C3 = 2 units; C3 is the OTA's feedback capacitor in both phases
 xcaps c1tp c1bp c2tp c2bp vgp outp c1tn c1bn c2tn c2bn vgn outn VSS caparray
-xota vgp vgn outp outn VCM VCMI IBIAS P1 P1N P2 P2N VDD VSS ota
+* The OTA's dummy input capacitors leave the virtual ground on the early phase,
+* with the top plates. On P1 they opened while the bottom-plate switches kicked
+* the output and carried a share of that kick away (p read 0.953 at code 7).
+xota vgp vgn outp outn VCM VCMI IBIAS P1E P1N P2 P2N VDD VSS ota
 
 * sampling: C1 takes the input, C2 the output, top plates at VCMI (early)
 xs1p INP c1bp P1 P1N VDD VSS tgate

@@ -65,7 +65,9 @@ specification, with no simulation.
    * - R7
      - Two minimum MIMs in series give 0.71% of C3, above the 0.5% LSB.
      - low
-     - See the trim bank cell for the scheme used.
+     - The two small bits swap a 1.145 um MIM square for a 1.32 or 1.475 um one, so their
+       weight is the difference; bits 2 and 3 switch 1.29 um squares. No capacitor is in series
+       with another, and an unselected plate goes to VSS. The LSB is 0.44% of C3.
      - ``trimbank`` deck prints the LSB and every step.
    * - R8
      - At ss_cold every device at mid-rail is near threshold: an NMOS switch there measures
@@ -122,7 +124,8 @@ specification, with no simulation.
      - A minimum MIM square is under the minimum area, and series middle nodes and off switches
        make the small trim bits 30 to 40% light.
      - medium
-     - Every step under 0.6% of pole with parasitics, a DC path for middle nodes.
+     - Every step under 0.6% of pole with parasitics. The difference-pair bank of R7 has no
+       middle node at all, so nothing floats.
      - ``trimbank`` deck prints the capacitance of all 16 codes and the largest step.
    * - R16
      - The 45 dB row comes from a model with only linear terms. At ss_cold an input branch
