@@ -41,7 +41,8 @@ def trim_bits(code):
 
 
 def deck(args, vdd, vcm, vrefp, vrefn, stop, record_start):
-    amplitude = 0.25 * 10 ** (args.dbfs / 20)
+    # full scale is 1 Vpp differential, so 0 dBFS is a 0.5 V differential peak
+    amplitude = 0.5 * 10 ** (args.dbfs / 20)
     trims = []
     for path, code in (("a", args.code_a), ("b", args.code_b)):
         for bit, level in zip((3, 2, 1, 0), trim_bits(code)):
@@ -116,7 +117,8 @@ def main():
     parser.add_argument("--frequency", type=float, default=4.0113e6)
     parser.add_argument("--phase", type=float, default=0.0)
     parser.add_argument("--step", default="1n")
-    parser.add_argument("--options", default="")
+    # The default reltol stopped at 13.5 us at tt with "timestep too small"; 5e-4 went through
+    parser.add_argument("--options", default="reltol=5e-4")
     parser.add_argument("--stop", type=float, default=float(os.environ.get("MODULATOR_STOP", 0)) or None,
                         help="end the run early (CPU timing), figures skipped")
     args = parser.parse_args()

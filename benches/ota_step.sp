@@ -36,7 +36,9 @@ RINP vinps inp 200
 VINN vinns 0 {vrefp}
 RINN vinns inn 200
 
-XO vgp vgn outp outn vcm vcmi ib p1 p1n p2 p2n vdd 0 ota
+* The path drives the OTA's P1 input with the early phase, which takes the
+* dummy input capacitors off the virtual ground with the top plates.
+XO vgp vgn outp outn vcm vcmi ib p1e p1n p2 p2n vdd 0 ota
 
 * Reset switches hold s = +0.5 V differential on C3 for the first 50 ns. The
 * CMFB node is held too, because C3 and the CMFB capacitors would otherwise
@@ -128,12 +130,18 @@ let cm = 0.5*(v(outp) + v(outn))
 meas tran cmend find cm at=497n
 meas tran vcmend find v(vcm) at=497n
 let cm_error_mv = 1000*(cmend - vcmend)
+
+* common mode late in the last sampling phase, 4.5 ns before P1E falls
+meas tran cmsample find cm at=430n
+meas tran vcmsample find v(vcm) at=430n
+let cm_error_sampling_mv = 1000*(cmsample - vcmsample)
 meas tran iavg avg i(vdd) from=250n to=500n
 let supply_ua = -1e6*iavg
 echo "step_v = $&step_v"
 echo "settle_ns = $&settle_ns"
 echo "drift_last10ns_mv = $&drift_mv"
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm_error_sampling_mv = $&cm_error_sampling_mv"
 echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -102,10 +102,13 @@ specification, with no simulation.
      - A strobe at the start of sampling catches C2's charge-sharing dip; the usual DAC wiring
        locks the loop into an fs/4 square wave.
      - medium
-     - The strobe rises as the transfer ends and the core resets at the falling CLK edge,
-       mid-sampling; the DAC drives C1P's bottom plate to VREFN when OUTP is above OUTN.
+     - The strobe rises at the CLK edge that ends the transfer, once the transfer switches have
+       opened, and the core resets at the falling CLK edge, mid-sampling; the DAC drives C1P's
+       bottom plate to VREFN when OUTP is above OUTN. A strobe that rose before the transfer
+       switches opened left its kick on C1 and C2 (``doc/failures/path-strobe-kick.md``).
      - ``modulator`` bench: the tone near -6 dBFS with no square-wave lock;
-       ``tests/test_spectrum.py`` reads a locked loop as no tone.
+       ``tests/test_spectrum.py`` reads a locked loop as no tone; ``path_step`` reads the pole
+       with the comparator strobing.
    * - R13
      - A tone whose third harmonic falls out of band, an input step instead of the worst
        transfer, no common-mode margin and a tone that can't see the pole leave rows blind.
