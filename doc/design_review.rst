@@ -55,7 +55,9 @@ specification, with no simulation.
      - medium
      - Three trim codes in one ngspice session, a 5 us slice timed at ss_hot before the record
        length was fixed, the model fault aimed at sndr_peak.
-     - The ``modulator`` bench prints its CPU time; the slice timing is in the README.
+     - The ``modulator`` bench prints its CPU time (about 2340 CPU s a corner with four runs on
+       the machine, over the 25 minutes planned; its limit is 90 minutes); the slice timing is
+       in the README.
    * - R6
      - The noise estimate counted C1 alone; C2 and the OTA noise sampled on C2 raise it to
        about -65 dBFS.
@@ -122,7 +124,9 @@ specification, with no simulation.
      - blocker
      - 512 output samples after 2 us of start-up, ``minutes`` raised on the bench, a 4096-sample
        record outside CI.
-     - The ``modulator`` bench prints cpu_s at every corner.
+     - The ``modulator`` bench prints cpu_s at every corner. The record still stops with
+       "timestep too small" at ss_cold and ss_hot (``doc/failures/``), so main_corners and
+       path_swing stay open there.
    * - R15
      - A minimum MIM square is under the minimum area, and series middle nodes and off switches
        make the small trim bits 30 to 40% light.

@@ -35,7 +35,7 @@ def main():
     axes.axvspan(3.95, 4.05, color="tab:green", alpha=0.2, label="100 kHz band")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBFS")
-    axes.set_ylim(-110, 5)
+    axes.set_ylim(-80, 5)
     axes.set_title(f"{args.title} SNDR {reading['sndr_db']:.1f} dB, tone {reading['tone_dbfs']:.1f} dBFS",
                    fontsize=9)
     axes.legend(fontsize=8, loc="lower left")

@@ -32,7 +32,49 @@ wire loads). Nothing is drawn or extracted yet, and no figure comes from the mod
 built yet. Each figure names the bench that made it; the runs are `signoff run
 signoff/trestle.toml` (CI) and `signoff sim` of one bench, on this machine with ngspice 45.
 
-RESULTS_TABLE
+The rows of the specification, from the last full `signoff run signoff/trestle.toml` on this
+machine (the rehearsal of CI, on the schematic):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 40.99 | stopped | stopped | 37.32 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.15 | stopped | stopped | -6.12 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.330 | stopped | stopped | 0.372 | modulator |
+| power: supply, references and IBIAS | at most 150 uW at tt | 123.2 | | | | modulator |
+| ota_gain: OTA DC gain under the path load | at least 50 dB | 59.7 | 59.2 | 57.2 | 62.2 | ota |
+| ota_phase_margin: lowest of four loops | at least 60 deg | 65.4 | 74.4 | 66.9 | 63.9 | ota |
+| settling: worst transfer (s to -s) to 0.1% | at most 45 ns | 31.4 | 41.7 | 40.5 | 23.2 | settle |
+| startup: output common mode 3 us after the supply ramp | at most 25 mV | 5.9 | 3.0 | 1.9 | 8.1 | startup |
+
+"Stopped" means that ngspice stopped the whole-modulator record with "timestep too small" (at
+8.52 us at ss_cold and 6.77 us at ss_hot), so those corners have no reading yet; the rows stand in
+`signoff/pending` with that reason. The startup bench also printed reset_ok = 1 at every corner:
+the divider, started in the wrong state, was put right by RSTN. The rows of the model (sndr_peak,
+image_rejection, pole_low, pole_high, model_agreement) and of the control logic have no bench yet
+and are pending. The modulator run took 2335 CPU s at tt and 2352 CPU s at ff_cold (cpu_s).
+
+![Output spectrum at tt](doc/spectrum_tt.png)
+
+The spectrum above is the 512-sample record of that run at tt, drawn by `scripts/plot_spectrum.py`
+from the bits that the modulator bench saved. A 512-sample record has only a few bins in the band,
+so its SNDR reading scatters by several dB around the true value (the ideal loop read 36.5 to
+54.4 dB, median 41.3 dB, over 20 start phases in `tests/test_spectrum.py`).
+
+Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
+on the schematic:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Worst branch switch R x C over the signal range, 3-sigma Vt (budget 1 ns at ss_cold) | 0.25 ns | 0.73 ns | 0.51 ns | 0.14 ns | switches |
+| Trim LSB / largest step, % of C3 (budget 0.5 / 0.6) | 0.440 / 0.441 | 0.439 / 0.439 | 0.439 / 0.439 | 0.441 / 0.450 | trimbank |
+| Trim span, % of C3 | 6.60 | 6.57 | 6.57 | 6.64 | trimbank |
+| Path pole p at codes 0 / 7 / 15, step u = 0.2 V | PATH_STEP_P | | | | path_step |
+| Path gain g at code 7 (with the per-cycle offset) | PATH_STEP_G | | | | path_step |
+| Clock non-overlap gap / sampling-edge skew / power | 2.21 ns / 14.4 ps / 10.8 uW | | | | clockgen |
+| OTA supply current | 46.0 uA | 41.7 uA | 43.0 uA | 49.8 uA | ota |
+
+The clock generator's figures at the other corners, and the comparator's, were taken on the cells
+before the last change of the strobe gating and are not repeated here.
 
 ## Ports
 
