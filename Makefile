@@ -35,9 +35,6 @@ typ-long:
 corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) modulator --corner $$corner || exit 1; done
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) path_step --corner $(CORNER) --samples 8
-
 blocks:
 	for bench in ota settle switches trimbank comparator clockgen startup; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
@@ -50,6 +47,6 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-model trim core datasheet:
+mc model trim core datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

@@ -68,13 +68,17 @@ on the schematic:
 | Worst branch switch R x C over the signal range, 3-sigma Vt (budget 1 ns at ss_cold) | 0.25 ns | 0.73 ns | 0.51 ns | 0.14 ns | switches |
 | Trim LSB / largest step, % of C3 (budget 0.5 / 0.6) | 0.440 / 0.441 | 0.439 / 0.439 | 0.439 / 0.439 | 0.441 / 0.450 | trimbank |
 | Trim span, % of C3 | 6.60 | 6.57 | 6.57 | 6.64 | trimbank |
-| Path pole p at codes 0 / 7 / 15, step u = 0.2 V | PATH_STEP_P | | | | path_step |
-| Path gain g at code 7 (with the per-cycle offset) | PATH_STEP_G | | | | path_step |
+| Path pole p at codes 0 / 7 / 15, step u = 0.2 V | 0.962 / 0.992 / 1.027 | | | | path_step |
+| Path gain g at code 7 (with the per-cycle offset) | 0.462 | | | | path_step |
 | Clock non-overlap gap / sampling-edge skew / power | 2.21 ns / 14.4 ps / 10.8 uW | | | | clockgen |
 | OTA supply current | 46.0 uA | 41.7 uA | 43.0 uA | 49.8 uA | ota |
 
 The clock generator's figures at the other corners, and the comparator's, were taken on the cells
-before the last change of the strobe gating and are not repeated here.
+before the last change of the strobe gating and are not repeated here. The step bench starts the
+outputs at +/-0.2 V a side and holds u = x - d = 0.2 V differential, so the state swings by about
+0.5 V differential; its g also carries the path's per-cycle offset, which one step amplitude can't
+separate from the gain. The pole rows themselves (pole_low, pole_high) belong to the model and are
+pending.
 
 ## Ports
 
@@ -107,8 +111,7 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners into `build/tables` |
 | `make corners` | The whole modulator at every corner |
 | `make blocks` | Every block bench at one corner (`make blocks CORNER=ss_cold`) |
-| `make mc` | The path step bench over 8 mismatch seeds (`make mc CORNER=ss_cold`) |
-| `make model`, `make trim`, `make core`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
+| `make mc`, `make model`, `make trim`, `make core`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
 
