@@ -130,9 +130,8 @@ A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first cloc
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
 record (2 us of start-up and 512 output samples) runs with reltol = 5e-4, because the default
-stopped at tt with "timestep too small". It took 1727 CPU s at tt with an earlier cut of the OTA and
-little else on the machine, and
-2335 CPU s with three other records beside it in CI. That is more than the 25 CPU minutes planned,
-and the bench allows 90 minutes. The modulator bench prints its own CPU time as cpu_s. The
+stopped at tt with "timestep too small". It took 1727 CPU s at tt with an earlier cut of the OTA
+and little else on the machine, and 2335 CPU s with three other records beside it in CI. That is
+more than the 25 CPU minutes planned, and the bench allows 90 minutes. The modulator bench prints its own CPU time as cpu_s. The
 4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt and has not been run
 yet; it stands in `signoff/pending`.
