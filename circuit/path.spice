@@ -6,6 +6,7 @@ xcaps c1tp c1bp c2tp c2bp vgp outp c1tn c1bn c2tn c2bn vgn outn VSS caparray
 * The OTA's dummy input capacitors leave the virtual ground on the early phase,
 * with the top plates. On P1 they opened while the bottom-plate switches kicked
 * the output and carried a share of that kick away (p read 0.953 at code 7).
+* The NMOS half of the CMFB refresh gate follows P1E too, its PMOS half P1N.
 xota vgp vgn outp outn VCM VCMI IBIAS P1E P1N P2 P2N VDD VSS ota
 
 * sampling: C1 takes the input, C2 the output, top plates at VCMI (early)
