@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all tables typ typ-long corners mc blocks test check model trim core datasheet
+.PHONY: all tables typ typ-long tt-header segment-check corners mc blocks test check model trim core datasheet
 
 all: check
 
@@ -21,16 +21,31 @@ typ:
 	$(SIGNOFF) sim $(CONFIG) trimbank --corner tt
 	$(MAKE) typ-long
 
-# The long record runs outside signoff's time limit, with the header and cells
-# that the 512-sample run above left in its folder.
-typ-long:
+# Records outside signoff's time limit use the header and cells that the
+# 512-sample tt run of `make typ` left in its folder.
+TT_HEADER := $(CURDIR)/$(call SIM_DIR,modulator,tt)/header.spice
+TT_RUN = SIGNOFF_HEADER=$(TT_HEADER) \
+  SIGNOFF_NETLIST=$(CURDIR)/$(call SIM_DIR,modulator,tt)/cells.spice \
+  SIGNOFF_VDD=1.2 SIGNOFF_VCM=0.6 SIGNOFF_VREFP=0.85 SIGNOFF_VREFN=0.35 \
+  SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/trestle.sim.modulator/spice \
+  SIGNOFF_DIR=$$PWD $(PYTHON) $(CURDIR)/benches/modulator.py
+
+tt-header:
+	@test -f $(TT_HEADER) || { echo "run make typ first: no tt header in $(TT_HEADER)" >&2; exit 1; }
+
+typ-long: tt-header
 	mkdir -p build/long
-	cd build/long && SIGNOFF_DIR=$(CURDIR)/build/long \
-	  SIGNOFF_HEADER=$(CURDIR)/$(call SIM_DIR,modulator,tt)/header.spice \
-	  SIGNOFF_NETLIST=$(CURDIR)/$(call SIM_DIR,modulator,tt)/cells.spice \
-	  SIGNOFF_VDD=1.2 SIGNOFF_VCM=0.6 SIGNOFF_VREFP=0.85 SIGNOFF_VREFN=0.35 \
-	  SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/trestle.sim.modulator/spice \
-	  $(PYTHON) $(CURDIR)/benches/modulator.py --samples $(LONG_SAMPLES) | tee $(CURDIR)/build/long/figures.txt
+	cd build/long && $(TT_RUN) --samples $(LONG_SAMPLES) | tee figures.txt
+
+# The 512-sample record at tt twice, once in one piece and once restarted from
+# its state at every checkpoint, then compared bit by bit.
+segment-check: tt-header
+	rm -rf build/segments && mkdir -p build/segments/continuous build/segments/restarted
+	(cd build/segments/continuous && $(TT_RUN) --checkpoint-every 0 > figures.txt) & continuous=$$!; \
+	(cd build/segments/restarted && $(TT_RUN) --restart-every-checkpoint > figures.txt); restarted=$$?; \
+	wait $$continuous && [ $$restarted = 0 ]
+	cat build/segments/continuous/figures.txt build/segments/restarted/figures.txt
+	$(PYTHON) scripts/compare_records.py build/segments/continuous build/segments/restarted
 
 corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) modulator --corner $$corner || exit 1; done

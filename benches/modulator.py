@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import spectrum, waves  # noqa: E402
+from trestle import restart, spectrum, waves  # noqa: E402
 
 CLOCK_PERIOD = 62.5e-9
 EDGE = 0.2e-9
@@ -23,12 +23,21 @@ FIRST_EDGE = 20e-9
 RESET_RELEASE = 180e-9
 BIT_DELAY = 40e-9
 OUTPUTS = ["v(xdut.outpa)", "v(xdut.outna)", "v(xdut.outpb)", "v(xdut.outnb)"]
+DIGITAL = ["v(douta)", "v(doutb)", "v(dphase)"]
 # pin: (source whose current is measured, sign that turns it into current into the pin)
 PINS = {"vdd": ("vvdd", -1), "vrefp": ("vvrefp", -1), "vrefn": ("vvrefn", -1), "vcm": ("vvcm", -1),
         "ibias": ("vvibias", 1)}
+PIN_SIGNALS = [f"i({source})" for source, _ in PINS.values()] + [f"v({name})" for name in PINS]
 # A "singular matrix" warning while the operating point steps its sources is
 # normal here (floating switched-capacitor nodes); the transient op follows.
-LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)? aborted")
+NAN_STOP = re.compile(r"(?i)timestep too small")
+ABORTED = re.compile(r"(?i)simulation\(s\)? aborted")
+# A restart with the same options from the last checkpoint repeated the same
+# stop at the same instant, so the segment after that checkpoint is run again
+# with a tighter tolerance, and the record goes on with the usual one.
+RETRY_OPTIONS = ["reltol=2.5e-4", "reltol=1e-4"]
+MAX_RESTARTS = 8
 
 
 def corner_value(name):
@@ -42,26 +51,50 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def deck(args, vdd, vcm, vrefp, vrefn, stop, record_start):
-    # full scale is 1 Vpp differential, so 0 dBFS is a 0.5 V differential peak
+def sources(args, vdd, vcm, start):
+    """Clock, reset, trim and input sources, shifted so that time 0 is `start`."""
     amplitude = 0.5 * 10 ** (args.dbfs / 20)
+    phase = restart.sine_phase_deg(args.phase, args.frequency, start)
+    delay = FIRST_EDGE if start == 0 else restart.pulse_delay(FIRST_EDGE, CLOCK_PERIOD, start)
+    if start == 0:
+        reset = f"pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {vdd})"
+    elif start > RESET_RELEASE + EDGE:
+        reset = f"{vdd}"
+    else:
+        raise ValueError("a restart inside the reset pulse is not supported")
     trims = []
     for path, code in (("a", args.code_a), ("b", args.code_b)):
         for bit, level in zip((3, 2, 1, 0), trim_bits(code)):
             trims.append(f"vt{path}{bit} t{path}{bit}_src 0 {level * vdd}\nrt{path}{bit} t{path}{bit}_src t{path}{bit} 1k")
     trims = "\n".join(trims)
-    saves = " ".join(["v(douta)", "v(doutb)", "v(dphase)"] + OUTPUTS)
-    means = "\n".join(
-        f"meas tran i_{name} avg i({source}) from={record_start} to={stop}\n"
-        f"meas tran v_{name} avg v({name}) from={record_start} to={stop}"
-        for name, (source, _) in PINS.items())
-    prints = " ".join(f"i_{name} v_{name}" for name in PINS)
-    return f"""* trestle-if whole modulator, {args.samples} samples
+    return f"""* clock, reset, trims
+vclk clk_src 0 pulse(0 {vdd} {delay} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})
+rclk clk_src clk 100
+vrstn rstn_src 0 {reset}
+rrstn rstn_src rstn 1k
+{trims}
+
+* input tone, {args.dbfs} dBFS at {args.frequency} Hz
+vinp inp_src 0 sin({vcm} {amplitude / 2} {args.frequency} 0 0 {phase})
+rinp inp_src inp 200
+vinn inn_src 0 sin({vcm} {-amplitude / 2} {args.frequency} 0 0 {phase})
+rinn inn_src inn 200
+"""
+
+
+def deck(args, options, corner, start, end, marks, state, tag):
+    """One run from `start` to `end`, writing its state at each mark and at the end."""
+    vdd, vcm, vrefp, vrefn = corner
+    saves = " ".join(DIGITAL + OUTPUTS + PIN_SIGNALS)
+    initial = f".include {state}" if state else "* starts from its operating point"
+    stops = "\n".join(f"stop when time = {mark - start:.12g}" for mark in marks)
+    writes = "\n".join(f"wrnodev state_{tag}_{index}.ic\nresume" for index in range(len(marks)))
+    return f"""* trestle-if whole modulator, {args.samples} samples, run {tag} from {start:.9g} s
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/circuit/path.spice
 .include {ROOT}/circuit/trestle.spice
-.option method=gear {args.options}
+.option method=gear {options}
 
 * supply through its source impedance and board decoupling, references through theirs
 vvdd vdd_src 0 {vdd}
@@ -77,36 +110,106 @@ iibias_src 0 ibias_node 1u
 ribias_shunt ibias_node 0 100meg
 vvibias ibias_node ibias 0
 
-* clock, reset, trims
-vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})
-rclk clk_src clk 100
-vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {vdd})
-rrstn rstn_src rstn 1k
-{trims}
-
-* input tone, {args.dbfs} dBFS at {args.frequency} Hz
-vinp inp_src 0 sin({vcm} {amplitude / 2} {args.frequency} 0 0 {args.phase})
-rinp inp_src inp 200
-vinn inn_src 0 sin({vcm} {-amplitude / 2} {args.frequency} 0 0 {args.phase})
-rinn inn_src inn 200
-
+{sources(args, vdd, vcm, start)}
 xdut inp inn clk rstn vcm vrefp vrefn ibias ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 douta doutb dphase vdd 0 trestle
 cdouta douta 0 50f
 cdoutb doutb 0 50f
 cdphase dphase 0 50f
 
+{initial}
+
 .control
 set num_threads=1
-save {saves} i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvibias) v(vdd) v(vrefp) v(vrefn) v(vcm) v(ibias)
-tran {args.step} {stop}
-{means}
-print {prints}
+save {saves}
+{stops}
+tran {args.step} {end - start:.12g}
+{writes}
+wrnodev state_{tag}_end.ic
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt {saves}
+wrdata waves_{tag}.txt {saves}
 .endc
 .end
 """
+
+
+class Record:
+    """The record as pieces of successive runs, and the checkpoint states behind them."""
+
+    def __init__(self, folder, checkpoints, stop, every_checkpoint):
+        self.folder = folder
+        self.checkpoints = checkpoints
+        self.stop = stop
+        self.every_checkpoint = every_checkpoint
+        self.pieces = []
+        self.states = {}
+        self.restarts = []
+        self.runs = 0
+
+    def run(self, args, corner):
+        begin = None
+        retry = 0
+        tag = 0
+        while True:
+            start = 0.0 if begin is None else self.checkpoints[begin]
+            ahead = [index for index, time in enumerate(self.checkpoints) if time > start]
+            options = RETRY_OPTIONS[retry - 1] if retry else args.options
+            if (retry or self.every_checkpoint) and ahead:
+                end, last = self.checkpoints[ahead[0]], ahead[0]
+                ahead = []
+            else:
+                end, last = self.stop, None
+            marks = [self.checkpoints[index] for index in ahead]
+            state = self.states[begin] if begin is not None else None
+            name = "modulator.sp" if tag == 0 else f"modulator_{tag}.sp"
+            (self.folder / name).write_text(deck(args, options, corner, start, end, marks, state, tag))
+            result = subprocess.run(["ngspice", "-b", name], cwd=self.folder, capture_output=True, text=True)
+            self.runs += 1
+            log = result.stdout + result.stderr
+            log_file = self.folder / name.replace(".sp", ".log")
+            log_file.write_text(log)
+            if result.returncode != 0:
+                sys.exit(f"modulator: ngspice failed (exit {result.returncode}); see {log_file}")
+
+            reached = []
+            for index, mark in zip(ahead, marks):
+                path = self.folder / f"state_{tag}_{len(reached)}.ic"
+                if not restart.state_is_at(path, mark - start):
+                    break
+                reached.append(index)
+                self.states[index] = path.resolve()
+            stopped = LOG_ERRORS.search(log)
+            data = waves.read_wrdata(self.folder / f"waves_{tag}.txt", DIGITAL + OUTPUTS + PIN_SIGNALS)
+            tag += 1
+            if not stopped and abs(data["time"][-1] - (end - start)) <= 1e-12:
+                self.pieces.append((start, end, data))
+                if last is None:
+                    return
+                end_state = self.folder / f"state_{tag - 1}_end.ic"
+                if not restart.state_is_at(end_state, end - start):
+                    sys.exit(f"modulator: run {tag - 1} wrote no state at its end; see {end_state}")
+                self.states[last] = end_state.resolve()
+                begin, retry = last, 0
+                continue
+
+            # Only the NaN stop is restarted; any other error ends the bench.
+            others = [match.group(0) for match in LOG_ERRORS.finditer(log)
+                      if not NAN_STOP.match(match.group(0)) and not ABORTED.match(match.group(0))]
+            if not NAN_STOP.search(log) or others:
+                sys.exit(f"modulator: ngspice failed; see {log_file}")
+            failed_at = start + data["time"][-1]
+            if reached:
+                self.pieces.append((start, self.checkpoints[reached[-1]], data))
+                begin, retry = reached[-1], 1
+            elif begin is None:
+                sys.exit(f"modulator: ngspice stopped at {failed_at:.4g} s, before the first checkpoint")
+            else:
+                retry += 1
+            if retry > len(RETRY_OPTIONS):
+                sys.exit(f"modulator: ngspice stopped at {failed_at:.4g} s again with {options}; see {log_file}")
+            self.restarts.append((failed_at, self.checkpoints[begin], RETRY_OPTIONS[retry - 1]))
+            if len(self.restarts) > MAX_RESTARTS:
+                sys.exit(f"modulator: still stopping after {MAX_RESTARTS} restarts")
 
 
 def main():
@@ -121,54 +224,60 @@ def main():
     parser.add_argument("--step", default="1n")
     # The default reltol stopped at 13.5 us at tt with "timestep too small"; 5e-4 went through
     parser.add_argument("--options", default="reltol=5e-4")
+    parser.add_argument("--checkpoint-every", type=int, default=16,
+                        help="CLK periods between checkpoints; 0 runs the record in one piece")
+    parser.add_argument("--restart-every-checkpoint", action="store_true",
+                        help="start a new run at every checkpoint (to compare with the continuous record)")
     parser.add_argument("--stop", type=float, default=float(os.environ.get("MODULATOR_STOP", 0)) or None,
                         help="end the run early (CPU timing), figures skipped")
     args = parser.parse_args()
 
     vdd, vcm = corner_value("vdd"), corner_value("vcm")
-    vrefp, vrefn = corner_value("vrefp"), corner_value("vrefn")
+    corner = (vdd, vcm, corner_value("vrefp"), corner_value("vrefn"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     first_record_edge = int(np.ceil((args.startup - FIRST_EDGE) / CLOCK_PERIOD))
     edges = FIRST_EDGE + CLOCK_PERIOD * (first_record_edge + np.arange(args.samples))
     record_start = edges[0]
     stop = args.stop or edges[-1] + BIT_DELAY + 5e-9
 
-    (folder / "modulator.sp").write_text(deck(args, vdd, vcm, vrefp, vrefn, stop, record_start))
-    result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "modulator.log").write_text(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    problems = LOG_ERRORS.findall(log)
-    if result.returncode != 0 or problems:
-        sys.exit(f"modulator: ngspice failed (exit {result.returncode}); see {folder / 'modulator.log'}")
+    checkpoints = []
+    if args.checkpoint_every:
+        checkpoints = restart.checkpoint_times(FIRST_EDGE, CLOCK_PERIOD, args.checkpoint_every, stop)
+    record = Record(folder, checkpoints, stop, args.restart_every_checkpoint)
+    try:
+        record.run(args, corner)
+    finally:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"runs = {record.runs}")
+    print(f"restarts = {len(record.restarts)}")
+    for failed_at, resumed_at, options in record.restarts:
+        print(f"# stopped at {failed_at * 1e6:.4f} us, continued from {resumed_at * 1e6:.4f} us with {options}")
     if args.stop:
         return
 
-    data = waves.read_wrdata(folder / "waves.txt", ["v(douta)", "v(doutb)", "v(dphase)"] + OUTPUTS)
+    data = restart.stitch(record.pieces)
     bits, newest_a = waves.interleaved_bits(data["time"], data["v(douta)"], data["v(doutb)"],
                                             data["v(dphase)"], edges, vdd, BIT_DELAY)
     np.save(folder / "bits.npy", bits)
+    # path outputs 1 ns before each sampling edge, for comparing records
+    np.save(folder / "outputs.npy", np.array([np.interp(edges - 1e-9, data["time"], data[name]) for name in OUTPUTS]))
     reading = spectrum.sndr(bits, args.frequency)
     room, closest = waves.headroom(data["time"], {name: data[name] for name in OUTPUTS}, vdd, record_start, stop)
 
-    measured = {}
-    for name in PINS:
-        for kind in ("i", "v"):
-            match = re.search(rf"(?m)^{kind}_{name}\s*=\s*(\S+)", log)
-            if not match:
-                sys.exit(f"modulator: no {kind}_{name} in the ngspice log")
-            measured[f"{kind}_{name}"] = float(match.group(1))
-    pins = {name: (measured[f"v_{name}"], sign * measured[f"i_{name}"]) for name, (_, sign) in PINS.items()}
-    power = waves.total_power(pins)
+    pin_power = {}
+    for name, (source, sign) in PINS.items():
+        drawn = sign * data[f"v({name})"] * data[f"i({source})"]
+        pin_power[name] = waves.window_mean(data["time"], drawn, record_start, stop)
+    power = sum(pin_power.values())
 
     print(f"sndr_db = {reading['sndr_db']:.2f}")
     print(f"tone_dbfs = {reading['tone_dbfs']:.2f}")
     print(f"noise_dbfs = {reading['noise_dbfs']:.2f}")
     print(f"headroom_v = {room:.3f}")
     print(f"power_uw = {power * 1e6:.2f}")
-    for name, (volts, amps) in pins.items():
-        print(f"power_{name}_uw = {volts * amps * 1e6:.3f}")
+    for name, watts in pin_power.items():
+        print(f"power_{name}_uw = {watts * 1e6:.3f}")
     print(f"bit_density = {np.mean(bits > 0):.3f}")
     print(f"first_slot_a = {int(newest_a[0])}")
     print(f"# closest output to a rail: {closest}")

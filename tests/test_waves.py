@@ -114,3 +114,30 @@ def test_read_printed_vector(tmp_path):
 def test_garbled_printed_vector_fails(tmp_path, text):
     with pytest.raises(ValueError):
         waves.read_printed_vector(write(tmp_path / "s.txt", text))
+
+
+@pytest.mark.parametrize("window, expected", [((0.25, 0.75), 0.5), ((0.0, 0.5), 0.25), ((0.5, 1.0), 0.75)])
+def test_window_mean_of_a_ramp(window, expected):
+    time = np.linspace(0, 1, 11)
+    assert waves.window_mean(time, time, *window) == pytest.approx(expected)
+
+
+def test_window_mean_of_a_step_weights_time():
+    time = np.array([0.0, 0.1, 0.1000001, 1.0])
+    values = np.array([3.0, 3.0, 1.0, 1.0])
+    assert waves.window_mean(time, values, 0, 1) == pytest.approx(1.2, abs=1e-5)
+
+
+@pytest.mark.parametrize("window", [(0.5, 0.5), (0.6, 0.4), (-0.1, 0.5), (0.5, 1.1)])
+def test_window_mean_refuses_a_bad_window(window):
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        waves.window_mean(time, time, *window)
+
+
+def test_window_mean_refuses_nan():
+    time = np.linspace(0, 1, 11)
+    values = time.copy()
+    values[4] = np.nan
+    with pytest.raises(ValueError):
+        waves.window_mean(time, values, 0, 1)

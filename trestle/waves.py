@@ -107,3 +107,20 @@ def total_power(pins):
             raise ValueError(f"{name}: voltage or current is not a number")
         total += volts * amps
     return total
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop], trapezoidal, ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not stop > start:
+        raise ValueError("the averaging window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the averaging window reaches outside the waveform")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("waveform holds NaN or infinite values")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[np.interp(start, time, values)], values[inside],
+                             [np.interp(stop, time, values)]])
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (stop - start))

@@ -1,0 +1,115 @@
+"""Checkpoints of a long transient, and restarts from them.
+
+ngspice can lose a long record to a NaN solution that it then reuses at every
+smaller step. The record is therefore run with a checkpoint at fixed times:
+each checkpoint writes every node voltage (wrnodev), and a run that stops is
+continued from its last good checkpoint by a new run whose sources are shifted
+in time and whose nodes start from that state through .ic.
+"""
+
+import re
+
+import numpy as np
+
+RECORDED_AT = re.compile(r"(?m)^\*\s*Recorded at simulation time:\s*(\S+)")
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+# wrnodev prints six significant digits
+TIME_TOLERANCE = 1e-5
+
+
+def checkpoint_times(first_edge, period, every, stop, lead=0.25):
+    """Checkpoints every `every` clock periods, a quarter period before a rising edge.
+
+    A quarter period before a rising edge the clock is low and every phase has
+    been steady for most of a period, so nothing switches across a restart.
+    The last checkpoint lies at least one period before stop.
+    """
+    if every < 1 or period <= 0:
+        raise ValueError("checkpoint spacing must be at least one clock period")
+    times = []
+    edge = every
+    while True:
+        at = first_edge + (edge - lead) * period
+        if at > stop - period:
+            return times
+        times.append(at)
+        edge += every
+
+
+def read_state(path):
+    """Node voltages of a wrnodev file and the time it was written at.
+
+    Returns (time, {node: volts}); a missing time stamp, an unparsed line, a
+    non-finite value or an empty file is an error.
+    """
+    with open(path) as handle:
+        text = handle.read()
+    stamp = RECORDED_AT.search(text)
+    if not stamp:
+        raise ValueError(f"{path}: no 'Recorded at simulation time' line")
+    try:
+        time = float(stamp.group(1))
+    except ValueError:
+        raise ValueError(f"{path}: unreadable time stamp {stamp.group(1)!r}") from None
+    nodes = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = IC_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"{path}:{number}: unparsed line")
+        try:
+            volts = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable value {match.group(2)!r}") from None
+        if not np.isfinite(volts):
+            raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
+        nodes[match.group(1)] = volts
+    if not nodes:
+        raise ValueError(f"{path}: no node voltages")
+    return time, nodes
+
+
+def state_is_at(path, time):
+    """True if the wrnodev file holds a finite state written at `time`."""
+    try:
+        written, _ = read_state(path)
+    except (OSError, ValueError):
+        return False
+    return abs(written - time) <= TIME_TOLERANCE * max(abs(time), 1e-12)
+
+
+def pulse_delay(first_edge, period, start):
+    """Delay of a PULSE source restarted at `start` so its edges stay where they were."""
+    return (first_edge - start) % period
+
+
+def sine_phase_deg(phase_deg, frequency, start):
+    """Phase of a SIN source restarted at `start` that continues the same sine."""
+    return (phase_deg + 360.0 * frequency * start) % 360.0
+
+
+def stitch(pieces):
+    """Join waveform pieces into one record on the absolute time axis.
+
+    Each piece is (start, end, data), where data maps names to arrays and
+    data["time"] runs from 0 at `start`. Rows after `end` are dropped, and a
+    piece's rows at or before the previous piece's last time are dropped.
+    """
+    if not pieces:
+        raise ValueError("no waveform pieces")
+    names = list(pieces[0][2])
+    joined = {name: [] for name in names}
+    last = -np.inf
+    for start, end, data in pieces:
+        if sorted(data) != sorted(names):
+            raise ValueError("waveform pieces hold different signals")
+        absolute = np.asarray(data["time"]) + start
+        keep = (absolute > last) & (absolute <= end * (1 + 1e-12))
+        if not np.any(keep):
+            raise ValueError(f"the piece from {start:g} s adds no points")
+        for name in names:
+            values = absolute if name == "time" else np.asarray(data[name])
+            joined[name].append(values[keep])
+        last = absolute[keep][-1]
+    return {name: np.concatenate(parts) for name, parts in joined.items()}
