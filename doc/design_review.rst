@@ -154,3 +154,119 @@ specification, with no simulation.
        free noise floor and take the code from the fitted minimum, proven on many model
        captures that carry the estimated thermal noise.
      - Not built yet: the trim procedure is pending.
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was read block by block, with single benches at one corner,
+the OTA's operating point over mismatch seeds, waveform copies of the path step, clock generator
+and comparator decks, and restarts of the stopped whole-modulator record. No serious fault was
+shown in the circuits. The findings are repairs, each with the test or run that must show it.
+Rows marked "not repaired yet" stand open for the work that closes the corners and mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - The whole-modulator record stopped at ss_hot (6.77 us) and ss_cold (8.52 us) with
+       "timestep too small". At the stop the whole solution is NaN, and ngspice retries every
+       smaller step from that iterate, so a tighter tolerance only moves the stop.
+     - high
+     - The record runs with a checkpoint every 16 CLK periods, a quarter period before a rising
+       edge, where every node voltage is written. A run that stops is continued from its last
+       good checkpoint by a new run whose sources are shifted in time and whose nodes start
+       there through ``.ic`` (``trestle/restart.py``).
+     - ``modulator`` prints main_corners and path_swing at every corner, with the number of
+       restarts; ``make segment-check`` compares the continuous tt record with one restarted
+       at every checkpoint; ``tests/test_restart.py``.
+   * - R19
+     - Over 18 OTA instances at ss_cold the output common-mode error spans -17.6 to +53.0 mV;
+       4 of 18 exceed the startup row's 25 mV. The references are single small devices and the
+       first-stage sinks run in triode at ss_cold.
+     - medium
+     - Not repaired yet: multi-finger references, sinks in saturation at ss_cold, more range in
+       the common-mode pair.
+     - The startup figure over 8 fixed seeds at ss_cold.
+   * - R20
+     - The settle bench never moves charge through the DAC (x = d keeps C1's bottom plate at
+       VREFN in both phases).
+     - medium
+     - Not repaired yet: an x = 0 case whose state cycles with the DAC switching.
+     - ``settle`` at every corner, worst of both cases.
+   * - R21
+     - At ss_cold the settling tail has a 6.5 to 7 ns time constant, so 41.7 ns against 45 ns
+       fails with an 8% slower tail; mismatch moves the OTA tail current by about 15%.
+     - medium
+     - Not repaired yet: at least 10% settling margin at ss_cold under mismatch.
+     - ``settle`` over 8 fixed seeds at ss_cold.
+   * - R22
+     - The common-mode return ratio is negative at low frequency: the open common-mode loop
+       has a right-half-plane pole, held only while the common-mode pair has gain.
+     - medium
+     - Not repaired yet: print the low-frequency phase with the magnitude.
+     - ``ota`` prints the phase; a recovery case with the CMFB node forced to a rail.
+   * - R23
+     - The startup bench applies its wrong divider state at t = 0 with VDD at 0 V, and checks
+       DPHASE once, which a divider that ignores RSTN passes half the time.
+     - medium
+     - Not repaired yet: force the wrong state just before RSTN and check DPHASE at two or more
+       CLK edges during reset.
+     - ``startup`` at every corner.
+   * - R24
+     - The output moves 4.4 mV with the bit between the end of the transfer and P1E, so the
+       step fit reads g = 0.462 against 0.483 for the input path.
+     - medium
+     - Not repaired yet: two input amplitudes at each bit level, fitting g, p and the DAC gain
+       separately.
+     - ``path_step`` prints g, p and the DAC gain; a test with a known bit-locked offset.
+   * - R25
+     - The circuit gives s[m+1] = -p s[m] + g x[m] + g v[m] with g = 0.486 from the centre unit
+       on C3; the documents and ``trestle/loop.py`` carry the opposite input sign and g = 0.5.
+     - low
+     - Not repaired yet: documents and loop code follow the circuit.
+     - The model's known-answer test against the step bench.
+   * - R26
+     - The untrimmed pole is known only at tt.
+     - medium
+     - Not repaired yet: path_step at every corner; the span shown to cover corners and
+       3-sigma mismatch.
+     - ``path_step`` and ``trimbank`` at every corner, over seeds at tt.
+   * - R27
+     - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
+       about 1.9 dB low.
+     - medium
+     - Not repaired yet: both biases stated where the figures are given.
+     - A known-answer test of white noise at 512 samples.
+   * - R28
+     - The comparator strobe starts only 40 to 70 ps after the transfer switch turns off at
+       ff_cold.
+     - low
+     - Not repaired yet: gate the strobe from PA2 itself or add a stage.
+     - ``clockgen`` prints strobe minus P2 at every corner.
+   * - R29
+     - The power figure credits a pin that pushes current back, and a mean over an empty window
+       would print 0.
+     - low
+     - Partly repaired: the mean over an empty or out-of-range window now fails
+       (``waves.window_mean``). A pin that pushes current back is still counted with negative
+       power.
+     - ``tests/test_waves.py`` for the window; a test with a reversed pin current is not
+       written yet.
+   * - R30
+     - Both comparator output latches power up at Q = QB = 0.62 V, so during reset a DAC has
+       all four reference switches partly on.
+     - low
+     - Not repaired yet: reset the latches from RSTN.
+     - ``startup`` shows the latches at the rails during reset.
+   * - R31
+     - RSTN goes straight into the divider's master latch; a release within about 0.2 ns of a
+       rising CLK edge can give a runt early phase.
+     - low
+     - Not repaired yet: the control logic's synchroniser releases RSTN while CLK is low.
+     - The logic's reset test and a startup case released near a CLK edge.

@@ -1,13 +1,32 @@
-# Whole modulator stops at the slow corners
+# Whole modulator stops with "timestep too small"
 
-With reltol = 5e-4, 100 pF of supply decoupling and a 1e12 ohm shunt on every node, the whole
-modulator runs through at tt and ff_cold but stops with "Timestep too small ... trouble with node
-vdd" at ss_cold (8.52 us) and ss_hot (6.77 us). Every stop so far, at every corner and with every
-option set, came 1.3 to 3.3 ns after a rising CLK edge, where one phase has fallen, the comparator
-strobe rises and the other phase has not yet risen. The comparator inputs were large at the stops
-(about 0.1 to 0.27 V), so a metastable decision is not the cause. Before the shunt, the stops moved
-with the options (4.4 us at ss_cold, 33.96 us at ss_hot) rather than disappearing. The cause is not
-found yet. A 7.5 us run at ss_hot with reltol = 2e-4 went past the stop at 6.77 us (652 CPU s
-with other runs on the machine), which makes a tighter tolerance at the slow corners the next thing
-to try on a full record, at about twice the CPU time. The rows main_corners and path_swing
-stay open at ss_cold and ss_hot until it is.
+With reltol = 5e-4, 100 pF of supply decoupling and a 1e12 ohm shunt on every node, the
+whole-modulator record ran through at tt and ff_cold but stopped with "Timestep too small ...
+trouble with node vdd" at ss_cold (8.52 us) and ss_hot (6.77 us). An earlier version of this
+note blamed the slow corners and proposed a tighter tolerance there. That was wrong.
+
+At the stop the whole solution vector is NaN. ngspice retries each smaller step from the failed
+iterate, and the PSP model has no limiting, so every retry fails as well; vdd is only the first
+node that the step control checks. The circuit is not at fault, and a tighter tolerance only
+moves the stop to another instant. Which step goes wrong depends on the exact sequence of time
+steps: adding the checkpoint breakpoints below made the tt record, which had run through in one
+piece, stop at 6.3967 us, and moved the ss_hot stop to 1.3966 us.
+
+The record now runs with a checkpoint every 16 CLK periods, a quarter period before a rising
+edge, where `wrnodev` writes every node voltage. A run that stops is continued from its last
+good checkpoint by a new ngspice run whose sources are shifted in time and whose nodes start
+from that state through `.ic`, without `uic`, so that the devices' internal nodes come from the
+operating point. In a short run at tt, a restart with the same options followed the path outputs
+of the uninterrupted run within 6 uV over the next 0.4 us. It follows so closely that a restart
+with the same options repeated the tt stop at the same instant, so the segment after the
+checkpoint is run again with reltol = 2.5e-4 (then 1e-4), and the record goes on with 5e-4 from
+the next checkpoint. The bench prints how many restarts it made and where.
+
+Two runs show how this behaves. At ss_hot, restarts with the usual options from 31.004 us and
+from 32.004 us both stopped at 32.8964 us, 1.4 ns after a rising CLK edge, while the clock
+generator's request_qb_n node was rising through its long PMOS and active_qb was switching; the
+last accepted step was 0.21 ns. From the 32.004 us state, reltol = 2.5e-4, reltol = 1e-4 and a
+0.5 ns step limit each ran past that instant. At tt, `make segment-check` ran the 512-sample
+record once in one piece and once restarted at every one of its 33 checkpoints: all 512 bits
+were the same, the path outputs before each sampling edge differed by at most 207 uV (58 uV
+median), and both read 40.99 dB. The restarted record took 1633 CPU s against 1582 CPU s.
