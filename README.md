@@ -111,6 +111,7 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners into `build/tables` |
 | `make corners` | The whole modulator at every corner |
 | `make blocks` | Every block bench at one corner (`make blocks CORNER=ss_cold`) |
+| `make segment-check` | After `make typ`: the 512-sample tt record once in one piece and once restarted at every checkpoint, compared bit by bit |
 | `make mc`, `make model`, `make trim`, `make core`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
@@ -123,15 +124,26 @@ of the residual. A 100 kHz band over 512 samples holds only a few bins, so a rea
 record scatters by several dB: the test over 20 start phases of the ideal loop prints the spread.
 `stepfit.fit_path` fits g and p to the states at the ends of successive transfers, and `waves`
 reads ngspice output, the interleaved bits in DPHASE order, the headroom and the power.
+`restart` places the checkpoints of the whole-modulator record, reads the node voltages written
+there, shifts the sources of a restarted run and joins the pieces of the record.
 
 ## Simulation time
 
 A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first clock generator and
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
-record (2 us of start-up and 512 output samples) runs with reltol = 5e-4, because the default
-stopped at tt with "timestep too small". It took 1727 CPU s at tt with an earlier cut of the OTA
-and little else on the machine, and 2335 CPU s with three other records beside it in CI. That is
-more than the 25 CPU minutes planned, and the bench allows 90 minutes. The modulator bench prints its own CPU time as cpu_s. The
-4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt and has not been run
-yet; it stands in `signoff/pending`.
+record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. The modulator bench
+prints its own CPU time as cpu_s, and the bench allows 90 minutes.
+
+ngspice can lose a long record to a NaN solution, which it then reuses at every smaller step
+until it stops with "timestep too small" (`doc/failures/modulator-slow-corner-timestep.md`). So
+the bench writes every node voltage at a checkpoint every 16 CLK periods (1 us), and a run that
+stops is continued from its last good checkpoint by a new ngspice run whose sources are shifted
+in time and whose nodes start there through `.ic`. The segment after that checkpoint runs with
+reltol = 2.5e-4 (then 1e-4), and the record goes on with 5e-4. The bench prints the number of
+ngspice runs and restarts, and where each restart came from. On the schematic at tt, `make
+segment-check` gave the same 512 bits from the record in one piece (1582 CPU s) and from the
+record restarted at all 33 checkpoints (1633 CPU s), with the path outputs at most 207 uV apart.
+
+The 4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt and has not been
+run yet; it stands in `signoff/pending`.
