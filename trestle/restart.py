@@ -36,6 +36,13 @@ def checkpoint_times(first_edge, period, every, stop, lead=0.25):
         edge += every
 
 
+def _number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{what}: unreadable number {text!r}") from None
+
+
 def read_state(path):
     """Node voltages of a wrnodev file and the time it was written at.
 
@@ -47,10 +54,7 @@ def read_state(path):
     stamp = RECORDED_AT.search(text)
     if not stamp:
         raise ValueError(f"{path}: no 'Recorded at simulation time' line")
-    try:
-        time = float(stamp.group(1))
-    except ValueError:
-        raise ValueError(f"{path}: unreadable time stamp {stamp.group(1)!r}") from None
+    time = _number(stamp.group(1), f"{path}: time stamp")
     nodes = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("*"):
@@ -58,10 +62,7 @@ def read_state(path):
         match = IC_LINE.match(line.strip())
         if not match:
             raise ValueError(f"{path}:{number}: unparsed line")
-        try:
-            volts = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable value {match.group(2)!r}") from None
+        volts = _number(match.group(2), f"{path}:{number}: {match.group(1)}")
         if not np.isfinite(volts):
             raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
         nodes[match.group(1)] = volts
