@@ -37,28 +37,35 @@ machine (the rehearsal of CI, on the schematic):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 40.99 | stopped | stopped | 37.32 | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.15 | stopped | stopped | -6.12 | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.330 | stopped | stopped | 0.372 | modulator |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 38.41 | 45.10 | 44.20 | 37.42 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.14 | -6.07 | -6.08 | -6.13 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.329 | 0.295 | 0.289 | 0.372 | modulator |
 | power: supply, references and IBIAS | at most 150 uW at tt | 123.2 | | | | modulator |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 59.7 | 59.2 | 57.2 | 62.2 | ota |
 | ota_phase_margin: lowest of four loops | at least 60 deg | 65.4 | 74.4 | 66.9 | 63.9 | ota |
 | settling: worst transfer (s to -s) to 0.1% | at most 45 ns | 31.4 | 41.7 | 40.5 | 23.2 | settle |
 | startup: output common mode 3 us after the supply ramp | at most 25 mV | 5.9 | 3.0 | 1.9 | 8.1 | startup |
 
-"Stopped" means that ngspice stopped the whole-modulator record with "timestep too small" (at
-8.52 us at ss_cold and 6.77 us at ss_hot), so those corners have no reading yet; the rows stand in
-`signoff/pending` with that reason. The startup bench also printed reset_ok = 1 at every corner:
-the divider, started in the wrong state, was put right by RSTN. The rows of the model (sndr_peak,
-image_rejection, pole_low, pole_high, model_agreement) and of the control logic have no bench yet
-and are pending. The modulator run took 2335 CPU s at tt and 2352 CPU s at ff_cold (cpu_s).
+That run ended SIGNOFF OPEN: every row above is met, and what failed is on the pending list. The
+whole-modulator record restarts itself after a NaN stop of ngspice (see "Simulation time"). In
+that run it restarted once at tt (at 6.40 us) and twice at ss_hot (at 1.40 us and 23.90 us), and
+ran in one piece at ss_cold and ff_cold. It took 1522, 1447, 1551 and 1541 CPU s at tt, ss_cold,
+ss_hot and ff_cold, with the four records side by side, and the whole of `.ci/run` took 1581 s on
+8 cores. The startup bench also printed reset_ok = 1 at every corner: the divider, started in the
+wrong state, was put right by RSTN. The rows of the model (sndr_peak, image_rejection, pole_low,
+pole_high, model_agreement) and of the control logic have no bench yet and are pending. Power at
+the other corners, which no row judges, was 99.7 uW at ss_cold, 102.8 uW at ss_hot and 147.5 uW
+at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
 The spectrum above is the 512-sample record of that run at tt, drawn by `scripts/plot_spectrum.py`
-from the bits that the modulator bench saved. A 512-sample record has only a few bins in the band,
-so its SNDR reading scatters by several dB around the true value (the ideal loop read 36.5 to
-54.4 dB, median 41.3 dB, over 20 start phases in `tests/test_spectrum.py`).
+from the bits that the modulator bench saved. The same record in one piece, with no checkpoints,
+read 40.99 dB. The segment that was run again with a tighter tolerance moved the path outputs by
+up to 0.3 mV, one bit came out the other way at sample 164, and from there on 14 of the 512 bits
+differ. A 512-sample record has only a few bins in the band, so its SNDR reading scatters by
+several dB around the true value (the ideal loop read 36.5 to 54.4 dB, median 41.3 dB, over 20
+start phases in `tests/test_spectrum.py`).
 
 Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
 on the schematic:

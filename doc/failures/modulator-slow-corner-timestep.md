@@ -30,3 +30,8 @@ last accepted step was 0.21 ns. From the 32.004 us state, reltol = 2.5e-4, relto
 record once in one piece and once restarted at every one of its 33 checkpoints: all 512 bits
 were the same, the path outputs before each sampling edge differed by at most 207 uV (58 uV
 median), and both read 40.99 dB. The restarted record took 1633 CPU s against 1582 CPU s.
+
+A segment run again with a tighter tolerance follows a slightly different trajectory. In the CI
+rehearsal the tt record stopped at 6.3967 us and ran the next segment with reltol = 2.5e-4; its
+path outputs stayed within 0.3 mV of the record in one piece until one bit came out the other way
+at sample 164, and it read 38.41 dB against 40.99 dB, inside the scatter of a 512-sample reading.
