@@ -265,10 +265,8 @@ def main():
     reading = spectrum.sndr(bits, args.frequency)
     room, closest = waves.headroom(data["time"], {name: data[name] for name in OUTPUTS}, vdd, record_start, stop)
 
-    pin_power = {}
-    for name, (source, sign) in PINS.items():
-        drawn = sign * data[f"v({name})"] * data[f"i({source})"]
-        pin_power[name] = waves.window_mean(data["time"], drawn, record_start, stop)
+    pins = {name: (data[f"v({name})"], sign * data[f"i({source})"]) for name, (source, sign) in PINS.items()}
+    pin_power = waves.pin_power(data["time"], pins, record_start, stop)
     power = sum(pin_power.values())
 
     print(f"sndr_db = {reading['sndr_db']:.2f}")

@@ -98,6 +98,15 @@ def test_stitch_joins_pieces_on_absolute_time():
     assert list(joined["v(a)"]) == [1, 1, 1, 2, 2]
 
 
+def test_stitch_drops_the_restart_operating_point():
+    first = piece([0, 1e-9, 2e-9], 1.0)
+    # the restart's first row lands a rounding error after the checkpoint
+    second = {"time": np.array([1e-18, 1e-9]), "v(a)": np.array([0.0, 2.0])}
+    joined = restart.stitch([(0, 2e-9, first), (2e-9, 3e-9, second)])
+    assert joined["time"] == pytest.approx([0, 1e-9, 2e-9, 3e-9], abs=1e-21)
+    assert list(joined["v(a)"]) == [1, 1, 1, 2]
+
+
 def test_stitch_refuses_mismatched_or_empty_pieces():
     with pytest.raises(ValueError):
         restart.stitch([])

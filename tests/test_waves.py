@@ -86,13 +86,17 @@ def test_headroom_ignores_start_up():
         waves.headroom(time, {"out": out}, 1.2, 2e-6, 3e-6)
 
 
-def test_total_power():
-    pins = {"vdd": (1.2, 100e-6), "vrefp": (0.85, 2e-6), "vrefn": (0.35, -1e-6)}
-    assert waves.total_power(pins) == pytest.approx(1.2e-4 + 1.7e-6 - 0.35e-6)
+def test_pin_power():
+    time = np.linspace(0, 1e-6, 101)
+    pins = {"vdd": (np.full(101, 1.2), np.full(101, 100e-6)),
+            "vrefn": (np.full(101, 0.35), np.where(time < 0.5e-6, 2e-6, -4e-6))}
+    power = waves.pin_power(time, pins, 0, 1e-6)
+    assert power["vdd"] == pytest.approx(1.2e-4)
+    assert power["vrefn"] == pytest.approx(0.35 * -1e-6, rel=0.03)
     with pytest.raises(ValueError):
-        waves.total_power({})
+        waves.pin_power(time, {}, 0, 1e-6)
     with pytest.raises(ValueError):
-        waves.total_power({"vdd": (1.2, float("nan"))})
+        waves.pin_power(time, {"vdd": (np.full(101, 1.2), np.full(101, np.nan))}, 0, 1e-6)
 
 
 PRINTED = """                             * path_step

@@ -15,6 +15,7 @@ RECORDED_AT = re.compile(r"(?m)^\*\s*Recorded at simulation time:\s*(\S+)")
 IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # wrnodev prints six significant digits
 TIME_TOLERANCE = 1e-5
+SAME_INSTANT = 1e-15
 
 
 def checkpoint_times(first_edge, period, every, stop, lead=0.25):
@@ -94,8 +95,10 @@ def stitch(pieces):
     """Join waveform pieces into one record on the absolute time axis.
 
     Each piece is (start, end, data), where data maps names to arrays and
-    data["time"] runs from 0 at `start`. Rows after `end` are dropped, and a
-    piece's rows at or before the previous piece's last time are dropped.
+    data["time"] runs from 0 at `start`. Rows after `end` are dropped, and so
+    are a piece's rows at or within SAME_INSTANT of the previous piece's last
+    time: a restart's first row is its operating point, where the .ic clamps
+    carry the node currents and every source reads 0 A.
     """
     if not pieces:
         raise ValueError("no waveform pieces")
@@ -106,7 +109,7 @@ def stitch(pieces):
         if sorted(data) != sorted(names):
             raise ValueError("waveform pieces hold different signals")
         absolute = np.asarray(data["time"]) + start
-        keep = (absolute > last) & (absolute <= end * (1 + 1e-12))
+        keep = (absolute > last + SAME_INSTANT) & (absolute <= end + SAME_INSTANT)
         if not np.any(keep):
             raise ValueError(f"the piece from {start:g} s adds no points")
         for name in names:

@@ -97,16 +97,15 @@ def headroom(time, outputs, vdd, start, stop):
     return worst, worst_name
 
 
-def total_power(pins):
-    """Power into the macro from (pin voltage, current into the pin) pairs, in W."""
+def pin_power(time, pins, start, stop):
+    """Mean power into each pin over [start, stop], in W.
+
+    pins maps a name to (voltage, current into the pin) waveforms on `time`.
+    """
     if not pins:
         raise ValueError("no supply or reference pins given")
-    total = 0.0
-    for name, (volts, amps) in pins.items():
-        if not (np.isfinite(volts) and np.isfinite(amps)):
-            raise ValueError(f"{name}: voltage or current is not a number")
-        total += volts * amps
-    return total
+    return {name: window_mean(time, np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float), start, stop)
+            for name, (volts, amps) in pins.items()}
 
 
 def window_mean(time, values, start, stop):
