@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all tables typ typ-long tt-header segment-check corners mc blocks test check model trim core datasheet
+.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model trim core datasheet
 
 all: check
 
@@ -19,7 +19,6 @@ typ:
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 	$(SIGNOFF) sim $(CONFIG) path_step --corner tt
 	$(SIGNOFF) sim $(CONFIG) trimbank --corner tt
-	$(MAKE) typ-long
 
 # Records outside signoff's time limit use the header and cells that the
 # 512-sample tt run of `make typ` left in its folder.
@@ -49,6 +48,13 @@ segment-check: tt-header
 
 corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) modulator --corner $$corner || exit 1; done
+
+# Each block's short bench once at the crossed corners, outside CI
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_cold_slow_rc,ss_hot_fast_rc
+CROSSED_BENCHES := ota ota_step settle switches trimbank comparator clockgen path_step startup
+crossed:
+	mkdir -p build
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/signoff/crossed | tee build/crossed.txt
 
 blocks:
 	for bench in ota settle switches trimbank comparator clockgen startup; do \

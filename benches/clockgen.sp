@@ -30,8 +30,8 @@ CPB2N pb2n 0 46f
 * Comparators on the strobes, inputs held a little apart
 VINP inp 0 {vcm+0.01}
 VINN inn 0 {vcm}
-XCMPA inp inn stra qa qba vddl 0 comparator
-XCMPB inp inn strb qb qbb vddl 0 comparator
+XCMPA inp inn stra rstn qa qba vddl 0 comparator
+XCMPB inp inn strb rstn qb qbb vddl 0 comparator
 CQA qa 0 10f
 CQBA qba 0 10f
 CQB qb 0 10f
@@ -154,7 +154,27 @@ let rises_b = floor(mean(change gt 0) * (points - 1) + 0.5)
 meas tran strobe_a when v(stra)=$&threshold rise=1 td=60n
 meas tran strobe_b when v(strb)=$&threshold rise=1 td=60n
 let strobe_glitches = abs(rises_a - 4) + abs(rises_b - 4)
-let strobe_glitches = strobe_glitches + (abs(strobe_a - tfirst - tclk) gt 2e-9) + (abs(strobe_b - tfirst) gt 2e-9)
+* Each strobe waits for its path's P2 to fall, which is 2.1 ns after the CLK
+* edge at ss_cold, so the window that names the edge is 5 ns wide.
+let strobe_glitches = strobe_glitches + (abs(strobe_a - tfirst - tclk) gt 5e-9) + (abs(strobe_b - tfirst) gt 5e-9)
+
+* Strobe after the transfer: each strobe against the moment its path's
+* transfer switches are off (P2 under 10% and P2N over 90% of the supply)
+let strobe_lag = 1
+let low = 0.1 * supply
+let high = 0.9 * supply
+let k = 1
+while k < 5
+  meas tran strobe_at when v(stra)=$&threshold rise=$&k td=60n
+  meas tran off_n when v(pa2)=$&low fall=$&k td=60n
+  meas tran off_p when v(pa2n)=$&high rise=$&k td=60n
+  let strobe_lag = smaller(strobe_lag, strobe_at - larger(off_n, off_p))
+  meas tran strobe_at when v(strb)=$&threshold rise=$&k td=60n
+  meas tran off_n when v(pb2)=$&low fall=$&k td=60n
+  meas tran off_p when v(pb2n)=$&high rise=$&k td=60n
+  let strobe_lag = smaller(strobe_lag, strobe_at - larger(off_n, off_p))
+  let k = k + 1
+end
 
 * Supply power over three path periods
 meas tran supply_current avg vdd#branch from=80n to=455n
@@ -175,6 +195,7 @@ let early_ns = lead * 1e9
 let skew_ps = skew * 1e12
 let power_uw = -supply_current * supply * 1e6
 let edge_ps = edge_slowest * 1e12
+let strobe_lag_ps = strobe_lag * 1e12
 echo "misplaced_edges = $&misplaced"
 echo "gap_ns = $&gap_ns"
 echo "early_ns = $&early_ns"
@@ -183,6 +204,7 @@ echo "first_sample = $&first_sample"
 echo "strobe_glitches = $&strobe_glitches"
 echo "power_uw = $&power_uw"
 echo "edge_ps = $&edge_ps"
+echo "strobe_lag_ps = $&strobe_lag_ps"
 
 * ngspice keeps no CPU time in a vector, so we ask ps for the simulator's own
 * (the parent of this shell), in whole seconds

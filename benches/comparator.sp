@@ -16,7 +16,7 @@ RINN inn_source inn 10k
 CINP inp 0 170f
 CINN inn 0 170f
 
-XDUT inp inn strobe q qb vdd 0 comparator
+XDUT inp inn strobe vdd q qb vdd 0 comparator
 
 * DAC gating logic, an estimate, and the output pin
 CQ q 0 10f

@@ -267,7 +267,7 @@ def main():
 
     pins = {name: (data[f"v({name})"], sign * data[f"i({source})"]) for name, (source, sign) in PINS.items()}
     pin_power = waves.pin_power(data["time"], pins, record_start, stop)
-    power = sum(pin_power.values())
+    power = waves.drawn_power(pin_power)
 
     print(f"sndr_db = {reading['sndr_db']:.2f}")
     print(f"tone_dbfs = {reading['tone_dbfs']:.2f}")

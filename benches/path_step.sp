@@ -43,7 +43,7 @@ vt0 t0 0 {bit0 * vdd}
 xclk clk rstn pa1 pa1n pa1e pa2 pa2n stra pb1 pb1n pb1e pb2 pb2n strb dph vdd 0 clockgen
 xbias ibias iba ibb vdd 0 bias
 xpath inp inn outp outn d db vcm vrefn vrefp vrefn iba pa1 pa1n pa1e pa2 pa2n t3 t2 t1 t0 vdd 0 path
-xcmp outp outn stra q qb vdd 0 comparator
+xcmp outp outn stra rstn q qb vdd 0 comparator
 xdph dph dphase vdd 0 outbuf
 cdphase dphase 0 50f
 * path B's phase lines carry the load of an idle second path

@@ -95,26 +95,32 @@ XMpb1n_p PB1N active_qb VDD VDD sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps
 * Strobes
 * next is steady while CLK is high and changes only after CLK falls, so the
 * gate passes exactly one CLK pulse a path period. The strobe also waits for
-* the transfer phase to open (PA2N high): a comparator kick while C1 and C2
-* still hang on the virtual ground leaves a bit-dependent charge on them.
+* the transfer phase to open: a comparator kick while C1 and C2 still hang on
+* the virtual ground leaves a bit-dependent charge on them. PA2N rises 70 to
+* 100 ps before PA2 has fallen, so the gate senses PA2 itself through an
+* inverter whose low threshold waits for the switch gates to be nearly off.
+XMpa2_off_n pa2_off PA2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ strong NMOS for a low threshold
+XMpa2_off_p pa2_off PA2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak PMOS for a low threshold
+XMpb2_off_n pb2_off PB2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches pa2_off
+XMpb2_off_p pb2_off PB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches pa2_off
 XMstra_gate_na stra_n CLK stra_gate_1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ min NAND
 XMstra_gate_nb stra_gate_1 next stra_gate_2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ min NAND
 XMstra_gate_nc stra_gate_2 RSTN stra_gate_3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ reset gate
-XMstra_gate_nd stra_gate_3 PA2N VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ waits for the transfer to end
+XMstra_gate_nd stra_gate_3 pa2_off VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ waits for the transfer to end
 XMstra_gate_pa stra_n CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstra_gate_pb stra_n next VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstra_gate_pc stra_n RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
-XMstra_gate_pd stra_n PA2N VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
+XMstra_gate_pd stra_n pa2_off VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstra_drv_n STRA stra_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ comparator clock input
 XMstra_drv_p STRA stra_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ comparator clock input
 XMstrb_gate_na strb_n CLK strb_gate_1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ min NAND
 XMstrb_gate_nb strb_gate_1 next_n strb_gate_2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ min NAND
 XMstrb_gate_nc strb_gate_2 VDD strb_gate_3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the STRA stack
-XMstrb_gate_nd strb_gate_3 PB2N VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ waits for the transfer to end
+XMstrb_gate_nd strb_gate_3 pb2_off VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ waits for the transfer to end
 XMstrb_gate_pa strb_n CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstrb_gate_pb strb_n next_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstrb_gate_pc strb_n VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
-XMstrb_gate_pd strb_n PB2N VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
+XMstrb_gate_pd strb_n pb2_off VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min NAND
 XMstrb_drv_n STRB strb_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ comparator clock input
 XMstrb_drv_p STRB strb_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ comparator clock input
 

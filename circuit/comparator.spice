@@ -1,5 +1,5 @@
 * trestle-if StrongARM comparator with NOR latch
-.subckt comparator INP INN CLK Q QB VDD VSS
+.subckt comparator INP INN CLK RSTN Q QB VDD VSS
 
 * Tail switch
 XMtail tail CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short integration, low kickback
@@ -29,13 +29,22 @@ XMclear_n clear outp VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 XMclear_p clear outp VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMset_p
 
 * NOR latch holds the bit through reset
+* RSTN clears the latch to Q low. Without it both outputs powered up near
+* 0.62 V and held there until the first strobe, leaving all four reference
+* switches of the DAC partly on. The QB side carries matching dummies.
+XMrst_n rst RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min logic
+XMrst_p rst RSTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ min logic
 XMq_na Q clear VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF and an output buffer
 XMq_nb Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 fF and an output buffer
-XMq_pa q_mid clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ series pair, twice the width
-XMq_pb Q QB q_mid VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ series pair, twice the width
+XMq_nc Q rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears Q in reset
+XMq_pc q_top rst VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ three in series, wider
+XMq_pa q_mid clear q_top VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ three in series, wider
+XMq_pb Q QB q_mid VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ three in series, wider
 XMqb_na QB set VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches the Q side
 XMqb_nb QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches the Q side
-XMqb_pa qb_mid set VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matches the Q side
-XMqb_pb QB Q qb_mid VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matches the Q side
+XMqb_nc QB VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ dummy of XMq_nc
+XMqb_pc qb_top VSS VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ dummy of XMq_pc, always on
+XMqb_pa qb_mid set qb_top VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ matches the Q side
+XMqb_pb QB Q qb_mid VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=3.88u pd=3.88u $ matches the Q side
 
 .ends comparator

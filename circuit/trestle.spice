@@ -8,8 +8,8 @@ xbias IBIAS iba ibb VDD VSS bias
 * VCMI is VREFN: top plates and virtual grounds sit near 0.3 V
 xpatha INP INN outpa outna da dab VCM VREFN VREFP VREFN iba pa1 pa1n pa1e pa2 pa2n TA3 TA2 TA1 TA0 VDD VSS path
 xpathb INP INN outpb outnb db dbb VCM VREFN VREFP VREFN ibb pb1 pb1n pb1e pb2 pb2n TB3 TB2 TB1 TB0 VDD VSS path
-xcompa outpa outna stra da dab VDD VSS comparator
-xcompb outpb outnb strb db dbb VDD VSS comparator
+xcompa outpa outna stra RSTN da dab VDD VSS comparator
+xcompb outpb outnb strb RSTN db dbb VDD VSS comparator
 
 xbufa da DOUTA VDD VSS outbuf
 xbufb db DOUTB VDD VSS outbuf

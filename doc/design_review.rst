@@ -214,9 +214,10 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The startup bench applies its wrong divider state at t = 0 with VDD at 0 V, and checks
        DPHASE once, which a divider that ignores RSTN passes half the time.
      - medium
-     - Not repaired yet: force the wrong state just before RSTN and check DPHASE at two or more
-       CLK edges during reset.
-     - ``startup`` at every corner.
+     - Repaired: a current pulse pulls the divider into the wrong state 5 ns before RSTN
+       falls, and reset_ok needs DPHASE wrong before reset, right after each of four rising CLK
+       edges in reset, and alternating after the release.
+     - ``startup`` at every corner (row startup_reset).
    * - R24
      - The output moves 4.4 mV with the bit between the end of the transfer and P1E, so the
        step fit reads g = 0.462 against 0.483 for the input path.
@@ -240,32 +241,37 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
        about 1.9 dB low.
      - medium
-     - Not repaired yet: both biases stated where the figures are given.
-     - A known-answer test of white noise at 512 samples.
+     - Repaired: the README states both biases beside the figures. White noise at 512 samples
+       reads 1.8 dB low in power on average and its median SNDR 2.6 dB high.
+     - ``tests/test_spectrum.py``: white noise over 300 seeds, and the ideal loop over 20 start
+       phases.
    * - R28
      - The comparator strobe starts only 40 to 70 ps after the transfer switch turns off at
        ff_cold.
      - low
-     - Not repaired yet: gate the strobe from PA2 itself or add a stage.
-     - ``clockgen`` prints strobe minus P2 at every corner.
+     - Repaired: the strobe gate senses PA2 through a low-threshold inverter. At ff_cold the
+       strobe moved from 57 ps before to 52 ps after the switches are off.
+     - ``clockgen`` prints strobe_lag_ps at every corner (row strobe_after_transfer).
    * - R29
      - The power figure credits a pin that pushes current back, and a mean over an empty window
        would print 0.
      - low
-     - Partly repaired: the mean over an empty or out-of-range window now fails
-       (``waves.window_mean``). A pin that pushes current back is still counted with negative
-       power.
-     - ``tests/test_waves.py`` for the window; a test with a reversed pin current is not
-       written yet.
+     - Repaired: the mean over an empty or out-of-range window fails (``waves.window_mean``),
+       and a pin that takes power back counts as zero, with a total of zero refused
+       (``waves.drawn_power``).
+     - ``tests/test_waves.py``: an empty window, and a reversed pin current in both orders.
    * - R30
      - Both comparator output latches power up at Q = QB = 0.62 V, so during reset a DAC has
        all four reference switches partly on.
      - low
-     - Not repaired yet: reset the latches from RSTN.
-     - ``startup`` shows the latches at the rails during reset.
+     - Repaired: RSTN clears each latch to Q low, with matching dummies on QB.
+     - ``startup`` prints latch_rail_mv, the worst distance of a latch output from its rail in
+       reset (row latch_reset).
    * - R31
      - RSTN goes straight into the divider's master latch; a release within about 0.2 ns of a
        rising CLK edge can give a runt early phase.
      - low
-     - Not repaired yet: the control logic's synchroniser releases RSTN while CLK is low.
-     - The logic's reset test and a startup case released near a CLK edge.
+     - Partly repaired: ``startup`` now releases a second reset 0.2 ns before a rising CLK edge
+       and prints the narrowest phase pulse after it. The synchroniser of the control logic is
+       not built yet.
+     - The startup case (near_edge_min_phase_ns); the logic's reset test is still to come.

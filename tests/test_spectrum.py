@@ -99,3 +99,24 @@ def test_garbled_record_fails(record):
 def test_tone_outside_band_fails():
     with pytest.raises(ValueError):
         spectrum.sndr(loop.tone(512, 0.5, 3.5e6), 3.5e6)
+
+
+def test_white_noise_bias_at_512_samples():
+    # The band holds three 31.25 kHz bins and the tone fit takes part of the
+    # noise near the tone, so at 512 samples white noise reads about 1.8 dB low
+    # on average, and the median SNDR about 2.6 dB high.
+    sigma = 0.01
+    true_noise = 2 * sigma ** 2 * 100e3 / FS
+    noise, readings = [], []
+    for seed in range(300):
+        rng = np.random.default_rng(seed)
+        x = loop.tone(512, MINUS_6_DBFS, F_TONE, rng.uniform(0, 2 * np.pi)) + rng.normal(0, sigma, 512)
+        reading = spectrum.sndr(x, F_TONE)
+        noise.append(0.5 * 10 ** (reading["noise_dbfs"] / 10))
+        readings.append(reading["sndr_db"])
+    noise_bias = 10 * np.log10(np.mean(noise) / true_noise)
+    sndr_bias = np.median(readings) - expected_sndr(MINUS_6_DBFS, sigma)
+    print(f"\nwhite noise, 512 samples, 300 seeds: noise reads {noise_bias:+.2f} dB, "
+          f"median SNDR {sndr_bias:+.2f} dB")
+    assert -2.5 <= noise_bias <= -1.2
+    assert 1.5 <= sndr_bias <= 3.5

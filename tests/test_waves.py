@@ -99,6 +99,20 @@ def test_pin_power():
         waves.pin_power(time, {"vdd": (np.full(101, 1.2), np.full(101, np.nan))}, 0, 1e-6)
 
 
+
+@pytest.mark.parametrize("order", [("vdd", "vrefn"), ("vrefn", "vdd")])
+def test_drawn_power_gives_no_credit_for_a_reversed_pin(order):
+    watts = {"vdd": 120e-6, "vrefn": -3e-6}
+    assert waves.drawn_power({name: watts[name] for name in order}) == pytest.approx(120e-6)
+    assert waves.drawn_power({"vdd": 120e-6, "vrefp": 2e-6}) == pytest.approx(122e-6)
+
+
+@pytest.mark.parametrize("watts", [{}, {"vdd": 0.0}, {"vdd": -1e-6, "vrefn": 0.0}])
+def test_drawn_power_refuses_nothing_drawn(watts):
+    with pytest.raises(ValueError):
+        waves.drawn_power(watts)
+
+
 PRINTED = """                             * path_step
 --------------------------------------------------------------------------------
 Index   states

@@ -108,6 +108,20 @@ def pin_power(time, pins, start, stop):
             for name, (volts, amps) in pins.items()}
 
 
+def drawn_power(pin_watts):
+    """Total power drawn from the pins, W.
+
+    A pin that takes power back from the circuit (a reference sinking the
+    current that another one sources) counts as zero, not as a credit.
+    """
+    if not pin_watts:
+        raise ValueError("no pin powers given")
+    total = sum(max(watts, 0.0) for watts in pin_watts.values())
+    if not total > 0:
+        raise ValueError("no pin draws power: the reading is zero or negative")
+    return total
+
+
 def window_mean(time, values, start, stop):
     """Time average of a waveform over [start, stop], trapezoidal, ends interpolated."""
     time = np.asarray(time, dtype=float)
