@@ -68,6 +68,12 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-mc model trim core datasheet:
+# The whole modulator over 8 fixed mismatch seeds at one corner, outside CI
+# (make mc CORNER=ss_cold)
+mc:
+	mkdir -p build
+	$(SIGNOFF) sim benches/mc.toml modulator --corner $(CORNER) --samples 8 -j 8 --out build/signoff/mc | tee build/mc.txt
+
+model trim core datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
