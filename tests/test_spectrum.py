@@ -120,3 +120,13 @@ def test_white_noise_bias_at_512_samples():
           f"median SNDR {sndr_bias:+.2f} dB")
     assert -2.5 <= noise_bias <= -1.2
     assert 1.5 <= sndr_bias <= 3.5
+
+
+def test_ideal_loop_turns_the_tone_by_half_a_turn():
+    # The circuit's input enters with the sign of the bit, s[m+1] = -p s[m] + g x[m] + g v[m],
+    # so the tone leaves at full amplitude and turned by 180 degrees.
+    for phase in (0.0, 1.0):
+        bits = loop.two_path_bitstream(loop.tone(8192, 0.5, F_TONE, phase))
+        amplitude, _, _ = spectrum.fit_tone(bits, F_TONE, FS)
+        assert abs(amplitude) == pytest.approx(0.5, rel=0.01)
+        assert abs(np.degrees(np.angle(amplitude * np.exp(-1j * phase)))) == pytest.approx(180, abs=2)

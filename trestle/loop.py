@@ -6,12 +6,20 @@ FS = 16e6
 F_CENTRE = FS / 4
 
 
+# C1/C3 with the centre unit on C3
+GAIN = 0.486
+
+
 def path_update(state, x, bit, pole, gain):
-    """One transfer of a path: s[m+1] = -p s[m] - g (x[m] - v[m])."""
-    return -pole * state - gain * (x - bit)
+    """One transfer of a path as the circuit does it: s[m+1] = -p s[m] + g x[m] + g v[m].
+
+    The input enters with the same sign as the bit, which turns a tone by 180
+    degrees against the textbook form -g (x - v) and changes no SNDR.
+    """
+    return -pole * state + gain * (x + bit)
 
 
-def two_path_bitstream(x, pole=(1.0, 1.0), gain=(0.5, 0.5), state=(0.0, 0.0)):
+def two_path_bitstream(x, pole=(1.0, 1.0), gain=(GAIN, GAIN), state=(0.0, 0.0)):
     """Interleaved bitstream (+1/-1) of the ideal two-path loop.
 
     x is the input at the full rate in units of the DAC step (full-scale sine

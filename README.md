@@ -21,7 +21,7 @@ C2/C3 of unit capacitors, with a 4-bit trim per path to set it after production 
 ```
 
 Path A samples on even CLK cycles and path B on odd ones. Each path is the loop
-s[m+1] = -p s[m] - g (x[m] - v[m]) with v = sign(s), g = C1/C3 = 0.5 and p = C2/C3 - 1 = 1.
+s[m+1] = -p s[m] + g x[m] + g v[m] with v = sign(s), g = C1/C3 = 0.486 and p = C2/C3 - 1 = 1.
 The plan of record and its review are in `doc/design_review.rst`; the blocks are described in
 the comments of their SPICE files under `circuit/`.
 
