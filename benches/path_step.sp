@@ -1,7 +1,10 @@
-* path_step: one path clocked by the clock generator, constant input, trim codes 0, 7 and 15
-* The outputs start at +/-0.2 V a side (.ic) and the input is held at u = x - d = 0.2 V
-* differential (x = -0.3 V, D = 1 so d = -0.5 V), so the state swings between about
-* +0.4 and -0.3 V differential; g and p are fitted to 16 ends of transfer.
+* path_step: one path clocked by the clock generator, two input amplitudes at each bit, trim codes 0, 7 and 15
+* The record is 13 transfers from the first sampling edge after 300 ns. The first
+* settles the start and is not fitted; then come four stretches of three with the
+* input and bit held: x = -0.2 and -0.5 V with D = 1, then x = +0.2 and +0.5 V with
+* D = 0 (x differential, DAC step VREFP - VREFN = 0.5 V at tt, so u = x - d = +0.3,
+* 0, -0.3 and 0 V). The state swings between about -0.27 and +0.25 V differential at
+* tt. The gain pull on the pole grows with that swing.
 .include ../circuit/path.spice
 .option method=gear
 .param code=7
@@ -24,17 +27,20 @@ rclk clk_src clk 100
 vrstn rstn_src 0 pwl(0 0 180n 0 180.2n {vdd})
 rrstn rstn_src rstn 1k
 
-* input and bit, held
-vinp inp_src 0 {vcm - 0.15}
+* Input and bit, changed 20 ns into a sampling phase (path A's start on CLK edges
+* at 270 ns + 125 ns k)
+vinp inp_src 0 pwl(0 {vcm-0.1} 790n {vcm-0.1} 791n {vcm-0.25} 1165n {vcm-0.25} 1166n {vcm+0.1}
++ 1540n {vcm+0.1} 1541n {vcm+0.25})
 rinp inp_src inp 200
-vinn inn_src 0 {vcm + 0.15}
+vinn inn_src 0 pwl(0 {vcm+0.1} 790n {vcm+0.1} 791n {vcm+0.25} 1165n {vcm+0.25} 1166n {vcm-0.1}
++ 1540n {vcm-0.1} 1541n {vcm-0.25})
 rinn inn_src inn 200
-vd d_src 0 {vdd}
+vd d_src 0 pwl(0 {vdd} 1165n {vdd} 1165.2n 0)
 rd d_src d 1k
-vdb db_src 0 0
+vdb db_src 0 pwl(0 0 1165n 0 1165.2n {vdd})
 rdb db_src db 1k
 
-* trim code
+* Trim code
 vt3 t3 0 {bit3 * vdd}
 vt2 t2 0 {bit2 * vdd}
 vt1 t1 0 {bit1 * vdd}
@@ -48,27 +54,32 @@ xdph dph dphase vdd 0 outbuf
 cdphase dphase 0 50f
 * path B's phase lines carry the load of an idle second path
 xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n 0 0 0 0 vdd 0 path
+* wiring estimates of the top level: phase lines to both halves of a path, the input
+cwire_pa1 pa1 0 20f
+cwire_pa1n pa1n 0 20f
+cwire_pa1e pa1e 0 20f
+cwire_pa2 pa2 0 20f
+cwire_pa2n pa2n 0 20f
+cwire_pb1 pb1 0 20f
+cwire_pb1n pb1n 0 20f
+cwire_pb1e pb1e 0 20f
+cwire_pb2 pb2 0 20f
+cwire_pb2n pb2n 0 20f
+cwire_inp inp 0 15f
+cwire_inn inn 0 15f
 
-.ic v(outp)={vcm + 0.2} v(outn)={vcm - 0.2}
+.ic v(outp)={vcm - 0.1} v(outn)={vcm + 0.1}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pa2)
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(inp) v(inn) v(d) v(pa1) v(pa2)
 foreach code 0 7 15
   alterparam code = $code
   reset
-  tran 1n 2.3u
-  let state = v(outp) - v(outn)
-  let k = 0
-  let states = vector(16)
-  repeat 16
-    let at = 270n + 125n * k - 2n
-    meas tran sample find state at=$&at
-    let states[k] = sample
-    let k = k + 1
-  end
-  set noprintscale
-  print states > states_c{$code}.txt
+  tran 1n 1.98u
+  wrdata step_c{$code}.txt v(outp) v(outn) v(inp) v(inn) v(d) v(pa1) v(pa2)
   destroy all
 end
 .endc

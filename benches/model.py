@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""Path poles at the trimmed code, from transistor steps of both paths at one corner and seed."""
+
+import argparse
+import os
+import queue
+import re
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trestle import stepfit, waves  # noqa: E402
+
+WINDOW = (0.99, 1.0)
+UNTRIMMED = 7
+# Pole per trim code from the trimbank bench (0.44% of C3 a code at every
+# corner); only used to guess which codes bracket the window before they are stepped.
+NOMINAL_STEP = 0.0044
+CLOCK_PERIOD = 62.5e-9
+PATH_PERIOD = 2 * CLOCK_PERIOD
+FIRST_EDGE = 20e-9
+RESET_RELEASE = 180e-9
+# The record starts at path A's first sampling edge after 300 ns (334 ns at tt),
+# path B's one CLK later. Its first transfer settles the start and is not
+# fitted; then come four stretches of three transfers.
+RECORD_START = 300e-9
+LEAD_IN = 1
+STRETCH = 3
+TRANSFERS = LEAD_IN + 4 * STRETCH
+# input x (V, differential) and bit v of each stretch; D = 1 makes d = -v (VREFP - VREFN)
+SCHEDULE = [(-0.2, 1), (-0.5, 1), (0.2, -1), (0.5, -1)]
+START_STATE = -0.2
+STOP = 2.03e-6
+# A 5 ns limit saved a fifth of the time but moved p by +0.0005 at tt
+MAX_STEP = 1e-9
+SAVED = ["v(outpa)", "v(outna)", "v(inpa)", "v(inna)", "v(da)", "v(pa1)", "v(pa2)",
+         "v(outpb)", "v(outnb)", "v(inpb)", "v(innb)", "v(db)", "v(pb1)", "v(pb2)"]
+LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)? aborted|"
+                        r"no such vector|doanalyses")
+STEP_TIMEOUT = 1200
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        sys.exit(f"model: SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def held(levels, offset, edge):
+    """PWL that holds levels[j] from the change in the j-th stretch's first sampling phase."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        change = offset + (LEAD_IN + index * STRETCH) * PATH_PERIOD
+        points += [(change, levels[index - 1]), (change + edge, levels[index])]
+    return pwl(points)
+
+
+def path_sources(name, offset, vdd, vcm):
+    # inputs and bit change 20 ns into the sampling phase of each stretch's first
+    # transfer (path A's sampling phases start on CLK edges at 270 ns + 125 ns k)
+    change = FIRST_EDGE + 4 * CLOCK_PERIOD + 20e-9 + offset
+    inputs = [x for x, _ in SCHEDULE]
+    bits = [vdd if bit > 0 else 0.0 for _, bit in SCHEDULE]
+    return f"""vinp{name} inp{name}_src 0 {held([vcm + x / 2 for x in inputs], change, 1e-9)}
+rinp{name} inp{name}_src inp{name} 200
+vinn{name} inn{name}_src 0 {held([vcm - x / 2 for x in inputs], change, 1e-9)}
+rinn{name} inn{name}_src inn{name} 200
+cwire_inp{name} inp{name} 0 15f
+cwire_inn{name} inn{name} 0 15f
+vd{name} d{name}_src 0 {held(bits, change, 0.2e-9)}
+rd{name} d{name}_src d{name} 1k
+vdb{name} db{name}_src 0 {held([vdd - level for level in bits], change, 0.2e-9)}
+rdb{name} db{name}_src db{name} 1k
+vt{name}3 t{name}3 0 {{floor(code{name}/8) * vdd}}
+vt{name}2 t{name}2 0 {{(floor(code{name}/4) - 2*floor(code{name}/8)) * vdd}}
+vt{name}1 t{name}1 0 {{(floor(code{name}/2) - 2*floor(code{name}/4)) * vdd}}
+vt{name}0 t{name}0 0 {{(code{name} - 2*floor(code{name}/2)) * vdd}}
+"""
+
+
+def deck(corner, options):
+    vdd, vcm, vrefp, vrefn = corner
+    return f"""* trestle-if model bench: both paths stepped in one transient, each at its own trim code
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/circuit/path.spice
+.option method=gear {options}
+.param codea={UNTRIMMED} codeb={UNTRIMMED}
+
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 100p
+vvrefp vrefp_src 0 {vrefp}
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 {vrefn}
+rvrefn vrefn_src vrefn 50
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+iibias 0 ibias 1u
+
+vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD})
+rclk clk_src clk 100
+vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.2e-9:.6g} {vdd})
+rrstn rstn_src rstn 1k
+
+* Each path has its own input, bit and trim sources, so that both can follow the
+* same schedule on their own phases: x = {', '.join(f'{x:+.1f}' for x, _ in SCHEDULE)} V differential
+* with v = {', '.join(f'{bit:+d}' for _, bit in SCHEDULE)}, {STRETCH} transfers each after a lead-in transfer that is not
+* fitted, DAC step {vrefp - vrefn:.2f} V.
+* The outputs start at {START_STATE} V differential. Path B holds that through reset and
+* swings between about -0.33 and +0.34 V at tt; path A samples through reset, starts
+* elsewhere and swings between about -0.23 and +0.24 V. The gain pull on the pole
+* grows with swing, by about 0.0002 between those two.
+{path_sources("a", 0.0, vdd, vcm)}
+{path_sources("b", CLOCK_PERIOD, vdd, vcm)}
+* The clock generator drives the phases. Phases from bench sources with 0.2 ns edges
+* took 36% less time at tt and gave the same g and p, but lost the bit-locked DAC
+* charge (DAC gain 1% low), so the generator stays.
+xclk clk rstn pa1 pa1n pa1e pa2 pa2n stra pb1 pb1n pb1e pb2 pb2n strb dph vdd 0 clockgen
+xbias ibias iba ibb vdd 0 bias
+xpatha inpa inna outpa outna da dba vcm vrefn vrefp vrefn iba pa1 pa1n pa1e pa2 pa2n ta3 ta2 ta1 ta0 vdd 0 path
+xpathb inpb innb outpb outnb db dbb vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n tb3 tb2 tb1 tb0 vdd 0 path
+xcmpa outpa outna stra qa qba vdd 0 comparator
+xcmpb outpb outnb strb qb qbb vdd 0 comparator
+xdph dph dphase vdd 0 outbuf
+cdphase dphase 0 50f
+cwire_pa1 pa1 0 20f
+cwire_pa1n pa1n 0 20f
+cwire_pa1e pa1e 0 20f
+cwire_pa2 pa2 0 20f
+cwire_pa2n pa2n 0 20f
+cwire_pb1 pb1 0 20f
+cwire_pb1n pb1n 0 20f
+cwire_pb1e pb1e 0 20f
+cwire_pb2 pb2 0 20f
+cwire_pb2n pb2n 0 20f
+
+.ic v(outpa)={vcm + START_STATE / 2} v(outna)={vcm - START_STATE / 2} v(outpb)={vcm + START_STATE / 2} v(outnb)={vcm - START_STATE / 2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+class Session:
+    """One ngspice process in pipe mode: each step alters the codes, resets and runs the transient.
+
+    One session keeps the sample's mismatch draw for every code it steps.
+    """
+
+    def __init__(self, folder, name, max_step):
+        self.folder = folder
+        self.max_step = max_step
+        self.log = open(folder / name.replace(".sp", ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.steps = 0
+        self.command(["echo session open"])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, lines):
+        marker = f"step_done_{self.steps}_{len(lines)}"
+        self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=STEP_TIMEOUT)
+            except queue.Empty:
+                raise RuntimeError(f"ngspice gave no answer in {STEP_TIMEOUT} s") from None
+            if line is None:
+                raise RuntimeError("ngspice ended during a step")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        return "".join(output)
+
+    def step(self, code_a, code_b):
+        name = f"step_{self.steps}_a{code_a:02d}_b{code_b:02d}.txt"
+        path = self.folder / name
+        if path.exists():
+            path.unlink()
+        output = self.command([f"alterparam codea = {code_a}", f"alterparam codeb = {code_b}", "reset",
+                               f"tran 1n {STOP:.6g} 0 {self.max_step:.6g}", f"wrdata {name} {' '.join(SAVED)}", "destroy all"])
+        self.steps += 1
+        found = LOG_ERRORS.search(output)
+        if found:
+            raise RuntimeError(f"ngspice: {found.group(0).strip()} at codes {code_a} and {code_b}")
+        data = waves.read_wrdata(path, SAVED)
+        if abs(data["time"][-1] - STOP) > 1e-12:
+            raise RuntimeError(f"ngspice stopped at {data['time'][-1]:.4g} s at codes {code_a} and {code_b}")
+        return data
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait(timeout=60)
+        self.log.close()
+        return code
+
+
+def fit_both(data, vdd, reference, codes):
+    fits = {}
+    for path, after in (("a", RECORD_START), ("b", RECORD_START + CLOCK_PERIOD)):
+        states, inputs, bits = stepfit.sample_transfers(
+            data["time"], data[f"v(outp{path})"] - data[f"v(outn{path})"],
+            data[f"v(inp{path})"] - data[f"v(inn{path})"], data[f"v(d{path})"],
+            data[f"v(p{path}1)"], data[f"v(p{path}2)"], vdd, after, TRANSFERS)
+        fit = stepfit.fit_path(states[LEAD_IN:], inputs[LEAD_IN:], bits[LEAD_IN:], reference)
+        fits[path] = stepfit.require_circuit_signs(fit, f"path {path.upper()} at code {codes[path]}")
+    return fits
+
+
+class Stepper:
+    def __init__(self, session, vdd, reference):
+        self.session = session
+        self.vdd = vdd
+        self.reference = reference
+        self.fits = {"a": {}, "b": {}}
+
+    def run(self, codes):
+        """Step path A at codes['a'] and path B at codes['b'] in one transient."""
+        data = self.session.step(codes["a"], codes["b"])
+        for path, fit in fit_both(data, self.vdd, self.reference, codes).items():
+            before = self.fits[path].get(codes[path])
+            # A code stepped again must give the same pole, or the sample's
+            # mismatch draw did not hold across the reset.
+            if before is not None and abs(before.pole - fit.pole) > 1e-5:
+                raise RuntimeError(f"path {path.upper()} at code {codes[path]} gave p = {before.pole:.6f} "
+                                   f"and then {fit.pole:.6f}: the mismatch draw changed between steps")
+            self.fits[path][codes[path]] = fit
+            print(f"# path {path.upper()} code {codes[path]:2d}: p = {fit.pole:.5f}, g = {fit.gain:.5f}, "
+                  f"DAC gain = {fit.dac_gain:.5f}, fit rms {fit.rms * 1e3:.3f} mV")
+
+    def run_lists(self, wanted):
+        """Step every new code in wanted['a'] and wanted['b'], both paths in each transient."""
+        todo = {path: [code for code in wanted[path] if code not in self.fits[path]] for path in "ab"}
+        while todo["a"] or todo["b"]:
+            # a path with nothing new steps its untrimmed code again, as a check of the mismatch draw
+            self.run({path: todo[path].pop(0) if todo[path] else UNTRIMMED for path in "ab"})
+
+    def pole_by_code(self, path):
+        return {code: fit.pole for code, fit in self.fits[path].items()}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--options", default="reltol=5e-4")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--codes", nargs="*", default=None,
+                        help="step only these A,B code pairs (for example 7,7 8,8 7,7) and print the fits")
+    args = parser.parse_args()
+
+    vdd, vcm = corner_value("vdd"), corner_value("vcm")
+    vrefp, vrefn = corner_value("vrefp"), corner_value("vrefn")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    (folder / "model.sp").write_text(deck((vdd, vcm, vrefp, vrefn), args.options))
+
+    session = Session(folder, "model.sp", args.max_step)
+    stepper = Stepper(session, vdd, vrefp - vrefn)
+    picked = {}
+    try:
+        if args.codes is not None:
+            for pair in args.codes:
+                code_a, code_b = (int(code) for code in pair.split(","))
+                stepper.run({"a": code_a, "b": code_b})
+        else:
+            stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
+            stepper.run_lists({path: stepfit.bracket_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
+                               for path in "ab"})
+
+            # This pick stands in for the production trim from captured bitstreams,
+            # which will replace it. It takes the code whose interpolated pole lies
+            # nearest the window's middle, as the production procedure lands between
+            # about 0.993 and 0.998, and confirms it by its own step.
+            stepped = {"a": None, "b": None}
+            for _ in range(4):
+                picks = {path: stepfit.pick_code(stepper.pole_by_code(path), stepped[path]) for path in "ab"}
+                picked = {path: code for path, (code, _) in picks.items()}
+                if all(done for _, done in picks.values()):
+                    break
+                stepper.run_lists({path: [] if done else [code] for path, (code, done) in picks.items()})
+                stepped = {path: code if code in stepper.fits[path] else None for path, code in picked.items()}
+    except (RuntimeError, ValueError, OSError) as error:
+        session.close()
+        report_cpu()
+        sys.exit(f"model: {error}")
+    status = session.close()
+    report_cpu()
+    if status != 0:
+        sys.exit(f"model: ngspice exited with {status}")
+    print(f"steps = {session.steps}")
+    if args.codes is not None:
+        return
+    if not all(picked[path] in stepper.fits[path] for path in "ab"):
+        sys.exit("model: the picked codes were not confirmed by their own steps")
+
+    trimmed = {path: stepper.fits[path][picked[path]] for path in "ab"}
+    for path in "ab":
+        codes = sorted(stepper.fits[path])
+        poles = [stepper.fits[path][code].pole for code in codes]
+        untrimmed = stepper.fits[path][UNTRIMMED]
+        slope = np.polyfit(codes, poles, 1)[0] if len(codes) > 1 else float("nan")
+        print(f"code_{path} = {picked[path]}")
+        print(f"pole_{path} = {trimmed[path].pole:.5f}")
+        print(f"pole_untrimmed_{path} = {untrimmed.pole:.5f}")
+        print(f"gain_{path} = {trimmed[path].gain:.5f}")
+        print(f"dac_gain_{path} = {trimmed[path].dac_gain:.5f}")
+        print(f"dac_ratio_{path} = {trimmed[path].dac_ratio:.5f}")
+        print(f"lsb_pct_{path} = {slope * 100:.3f}")
+        print(f"# path {path.upper()} stepped at codes {codes}: poles {' '.join(f'{p:.5f}' for p in poles)}")
+    print(f"pole_min = {min(fit.pole for fit in trimmed.values()):.5f}")
+    print(f"pole_max = {max(fit.pole for fit in trimmed.values()):.5f}")
+    print(f"gain_ratio = {trimmed['b'].gain / trimmed['a'].gain:.5f}")
+    print(f"dac_gain_ratio = {trimmed['b'].dac_gain / trimmed['a'].dac_gain:.5f}")
+
+
+def report_cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
