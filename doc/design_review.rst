@@ -229,8 +229,9 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The circuit gives s[m+1] = -p s[m] + g x[m] + g v[m] with g = 0.486 from the centre unit
        on C3; the documents and ``trestle/loop.py`` carry the opposite input sign and g = 0.5.
      - low
-     - Not repaired yet: documents and loop code follow the circuit.
-     - The model's known-answer test against the step bench.
+     - Repaired: ``trestle/loop.py`` and the README use the circuit's sign and g = 0.486.
+     - ``tests/test_spectrum.py``: the ideal loop turns a tone by 180 degrees. The model's
+       known-answer test against the step bench comes with the model.
    * - R26
      - The untrimmed pole is known only at tt.
      - medium
