@@ -113,13 +113,16 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 
 | Command | What it does |
 |---|---|
-| `make typ` | The whole modulator at tt (512 samples through signoff), the path step bench, the trim bank bench, then the 4096-sample record at tt outside signoff |
+| `make typ` | The whole modulator at tt (512 samples through signoff), the path step bench and the trim bank bench, each printing its figures |
+| `make typ-long` | After `make typ`: the 4096-sample record at tt outside signoff (about 3.5 CPU hours) |
 | `make check` | Unit tests of the measurement code, then `signoff run signoff/trestle.toml`, then the pending list |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners into `build/tables` |
 | `make corners` | The whole modulator at every corner |
 | `make blocks` | Every block bench at one corner (`make blocks CORNER=ss_cold`) |
 | `make segment-check` | After `make typ`: the 512-sample tt record once in one piece and once restarted at every checkpoint, compared bit by bit |
-| `make mc`, `make model`, `make trim`, `make core`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
+| `make mc CORNER=ss_cold` | The whole modulator over 8 fixed mismatch seeds at one corner (`benches/mc.toml`, about 8 CPU hours in all, 8 cores) |
+| `make crossed` | Each block's short bench once at four crossed corners (`benches/crossed.toml`), outside CI |
+| `make model`, `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
 
