@@ -120,7 +120,7 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make corners` | The whole modulator at every corner |
 | `make blocks` | Every block bench at one corner (`make blocks CORNER=ss_cold`) |
 | `make segment-check` | After `make typ`: the 512-sample tt record once in one piece and once restarted at every checkpoint, compared bit by bit |
-| `make mc CORNER=ss_cold` | The whole modulator over 8 fixed mismatch seeds at one corner (`benches/mc.toml`, about 8 CPU hours in all, 8 cores) |
+| `make mc CORNER=ss_cold` | The whole modulator over 8 fixed mismatch seeds at one corner (`benches/mc.toml`, about 3.5 CPU hours in all, run on 8 cores) |
 | `make crossed` | Each block's short bench once at four crossed corners (`benches/crossed.toml`), outside CI |
 | `make model`, `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
