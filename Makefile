@@ -3,6 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/trestle.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_PYTHON ?= build/layout-venv/bin/python
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
@@ -57,11 +59,17 @@ blocks:
 test:
 	$(PYTHON) -m pytest -q -s
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration is run even when an earlier one fails.
+check: test core
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-mc model trim core datasheet:
+# The layout interpreter is the kit's Python with gdstk added (.ci/run makes it).
+core:
+	@test -x $(LAYOUT_PYTHON) || { echo "no $(LAYOUT_PYTHON): make a venv from \$$PYTHON_EXE with --system-site-packages and install gdstk" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/core.py
+
+mc model trim datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

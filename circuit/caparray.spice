@@ -28,17 +28,8 @@ XC3N1 C3TN C3BN cap_cmim w=7u l=7u
 XC3N2 C3TN C3BN cap_cmim w=7u l=7u
 XC3NCENTRE C3TN C3BN cap_cmim w=1.65u l=1.65u
 
-* Bottom-plate parasitics (estimates). Metal5 to substrate is 7.1 aF/um2 and
-* 27.5 aF/um of edge in the kit's extraction rules, so a 7 x 7 um unit with its
-* 0.6 um plate enclosure gives 1.4 fF, and we add 0.5 fF of routing per capacitor.
-CB1P C1BP VSS 1.9f
-CB2P C2BP VSS 6.1f
-CB3P C3BP VSS 3.3f
-CB1N C1BN VSS 1.9f
-CB2N C2BN VSS 6.1f
-CB3N C3BN VSS 3.3f
-
-* Dummies: 2 in the 4 x 4 core and a ring of 20 around it
+* Dummies: a ring of 20 around the 4 x 4 core, whose two free places hold
+* the centre units of C3
 XD1 VSS VSS cap_cmim w=7u l=7u
 XD2 VSS VSS cap_cmim w=7u l=7u
 XD3 VSS VSS cap_cmim w=7u l=7u
@@ -59,7 +50,5 @@ XD17 VSS VSS cap_cmim w=7u l=7u
 XD18 VSS VSS cap_cmim w=7u l=7u
 XD19 VSS VSS cap_cmim w=7u l=7u
 XD20 VSS VSS cap_cmim w=7u l=7u
-XD21 VSS VSS cap_cmim w=7u l=7u
-XD22 VSS VSS cap_cmim w=7u l=7u
 
 .ends caparray

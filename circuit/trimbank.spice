@@ -6,7 +6,10 @@
 * it is selected and to VSS when it is not, so no node floats and the
 * switch parasitics sit on driven nodes. Bits 0 and 1 swap a minimum MIM
 * for a slightly larger one, so their weight is the difference of the two
-* (0.675 and 1.35 fF at tt). Bits 2 and 3 switch one and two 2.70 fF MIMs.
+* (0.67 and 1.34 fF at tt, extracted). Bits 2 and 3 switch one and two
+* 1.22 um MIMs, each 2.43 fF plus about 0.26 fF of TopMetal1 over its own
+* bottom plate in the layout, so 2.70 fF as drawn. The pad and stub that
+* TM1.a needs add the same to every MIM, which cancels in bits 0 and 1 only.
 * VCMI stays on the port list but has no connection inside, because no
 * node here needs a DC path.
 
@@ -44,13 +47,10 @@ XSZ1G Z1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * falls just under the 1.30 um2 minimum area).
 XC0B B Y0 cap_cmim w=1.32u l=1.32u
 XC0A B Z0 cap_cmim w=1.145u l=1.145u
-XC1B B Y1 cap_cmim w=1.475u l=1.475u
+XC1B B Y1 cap_cmim w=1.465u l=1.465u
 XC1A B Z1 cap_cmim w=1.145u l=1.145u
-XC2 B Y2 cap_cmim w=1.29u l=1.29u
-XC3_1 B Y3 cap_cmim w=1.29u l=1.29u
-XC3_2 B Y3 cap_cmim w=1.29u l=1.29u
-
-* Top-plate routing on B (estimate, about 30 um of TopMetal1)
-CB B VSS 0.3f
+XC2 B Y2 cap_cmim w=1.22u l=1.22u
+XC3_1 B Y3 cap_cmim w=1.22u l=1.22u
+XC3_2 B Y3 cap_cmim w=1.22u l=1.22u
 
 .ends trimbank

@@ -1,0 +1,319 @@
+"""Draws one path's capacitor array and trim bank from the kit's PCells (make core)."""
+
+import os
+import sys
+
+import gdstk
+
+KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+OUT = "build/gds"
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+LABEL_TYPE = 25
+
+KIT = pya.Layout()
+KIT.dbu = 0.001
+PCELLS = {}
+
+
+def pcell(name, **params):
+    """The kit's PCell as a gdstk cell of plain polygons, made once per parameter set."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        variant = KIT.create_cell(name, "SG13_dev", params)
+        cell = gdstk.Cell(f"{name}_{len(PCELLS)}")
+        for index in KIT.layer_indexes():
+            info = KIT.get_info(index)
+            for polygon in pya.Region(variant.begin_shapes_rec(index)).each():
+                points = [(p.x * KIT.dbu, p.y * KIT.dbu) for p in polygon.to_simple_polygon().each_point()]
+                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+        PCELLS[key] = cell
+    return PCELLS[key]
+
+
+def place(cell, device, x, y, rotation=0):
+    cell.add(gdstk.Reference(device, (x, y), rotation=rotation))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), *LAYER[layer]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LAYER[layer][0], texttype=LABEL_TYPE))
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via(cell, x, y, bottom, top):
+    """A one-cut via_stack, with the inner metals padded to their minimum area."""
+    place(cell, pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+    if top == "TopMetal1":
+        return
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        box(cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# Capacitor array
+#
+# Unit grid: 4 x 4 core in a ring of dummies. Each capacitor's units are point
+# symmetric about the centre; C2P and C2N have one unit in every row and column.
+# The two free core places hold the small C3 centre units, so the ring is the
+# only dummy.
+UNIT = 7.0
+PITCH = 14.3
+CORE = [  # rows from the bottom, (top plate, bottom plate)
+    ["C3P", "C2N", "C2P", "C3Nsmall"],
+    ["C2P", "C3N", "C1N", "C2N"],
+    ["C2N", "C1P", "C3N", "C2P"],
+    ["C3Psmall", "C2P", "C2N", "C3P"],
+]
+CENTRE_UNIT = 1.65
+
+# Every unit's top-plate stub runs north across its whole row channel to a
+# Metal4 bus, and every bottom-plate stub west across its whole column
+# channel to a Metal2 bus, so the units of one capacitor see the same wiring
+# whatever bus they land on. Four bus places a channel, 1.2 um apart.
+BUS_FIRST = 1.5
+BUS_PITCH = 1.2
+BUS_WIDTH = 0.4
+BUSES = 4
+
+
+def nets(name):
+    cap, half = name[:2], name[2]
+    return f"{cap}T{half}", f"{cap}B{half}"
+
+
+def caparray():
+    cell = gdstk.Cell("caparray")
+    unit = pcell("cmim", w="7u", l="7u")
+    centre = pcell("cmim", w=f"{CENTRE_UNIT}u", l=f"{CENTRE_UNIT}u")
+    stub_top = UNIT + BUS_FIRST + BUS_PITCH * (BUSES - 1) + 0.82
+    stub_west = -BUS_FIRST - BUS_PITCH * (BUSES - 1) - 0.4
+    top_lands, bottom_lands, labelled = {}, {}, set()
+
+    # Core units and their stubs
+    for j, row in enumerate(CORE):
+        row_nets = sorted({nets(name)[0] for name in row})
+        for i, name in enumerate(row):
+            top_net, bottom_net = nets(name)
+            column_nets = sorted({nets(CORE[k][i])[1] for k in range(len(CORE))})
+            x0, y0 = i * PITCH, j * PITCH
+            if name.endswith("small"):
+                corner = (UNIT - CENTRE_UNIT) / 2
+                place(cell, centre, x0 + corner, y0 + corner)
+                box(cell, "TopMetal1", x0 + corner - 0.2, y0 + corner - 0.2,
+                    x0 + corner + CENTRE_UNIT + 0.2, y0 + corner + CENTRE_UNIT + 0.2)
+                plate_west = x0 + corner - 0.6
+            else:
+                place(cell, unit, x0, y0)
+                plate_west = x0 - 0.6
+
+            box(cell, "TopMetal1", x0 + 2.68, y0 + 3.5, x0 + 4.32, y0 + stub_top)
+            land_y = y0 + UNIT + BUS_FIRST + BUS_PITCH * row_nets.index(top_net)
+            via(cell, x0 + 3.5, land_y, "Metal4", "TopMetal1")
+            top_lands.setdefault(top_net, {}).setdefault(land_y, []).append(x0 + 3.5)
+
+            box(cell, "Metal5", x0 + stub_west, y0 + 3.0, plate_west + 0.1, y0 + 4.0)
+            land_x = x0 - BUS_FIRST - BUS_PITCH * column_nets.index(bottom_net)
+            via(cell, land_x, y0 + 3.5, "Metal2", "Metal5")
+            bottom_lands.setdefault(bottom_net, {}).setdefault(land_x, []).append(y0 + 3.5)
+
+            if top_net not in labelled:
+                label(cell, "TopMetal1", top_net, x0 + 3.5, y0 + 3.5)
+                label(cell, "Metal5", bottom_net, x0 - 0.3, y0 + 3.5)
+                labelled.add(top_net)
+
+    # Top-plate buses east to one Metal5 riser a net
+    east = (len(CORE) * PITCH) + UNIT + 0.6 + 1.2
+    for k, (net, lands) in enumerate(sorted(top_lands.items())):
+        x = east + BUS_PITCH * k
+        for y, xs in lands.items():
+            box(cell, "Metal4", min(xs) - 0.4, y - BUS_WIDTH / 2, x + 0.4, y + BUS_WIDTH / 2)
+            via(cell, x, y, "Metal4", "Metal5")
+        box(cell, "Metal5", x - BUS_WIDTH / 2, min(lands) - 0.4, x + BUS_WIDTH / 2, max(lands) + 0.4)
+
+    # Bottom-plate buses south to one Metal3 rail a net
+    south = -PITCH - 0.6 - 1.2
+    for k, (net, lands) in enumerate(sorted(bottom_lands.items())):
+        y = south - BUS_PITCH * k
+        for x, ys in lands.items():
+            box(cell, "Metal2", x - BUS_WIDTH / 2, y - 0.4, x + BUS_WIDTH / 2, max(ys) + 0.4)
+            via(cell, x, y, "Metal2", "Metal3")
+        box(cell, "Metal3", min(lands) - 0.4, y - BUS_WIDTH / 2, max(lands) + 0.4, y + BUS_WIDTH / 2)
+
+    # Ring of dummies: plates merged into one Metal5 ring on VSS, and each top
+    # plate tied to it by the same stub as a core unit
+    ring = [(i, j) for i in range(-1, 5) for j in range(-1, 5) if i in (-1, 4) or j in (-1, 4)]
+    for i, j in ring:
+        x0, y0 = i * PITCH, j * PITCH
+        place(cell, unit, x0, y0)
+        box(cell, "TopMetal1", x0 + 2.68, y0 + 3.5, x0 + 4.32, y0 + stub_top)
+        land_y = y0 + UNIT + BUS_FIRST
+        box(cell, "Metal5", x0 + 3.0, y0 + UNIT, x0 + 4.0, land_y + 0.5)
+        via(cell, x0 + 3.5, land_y, "Metal5", "TopMetal1")
+        if (i + 1, j) in ring and j in (-1, 4):
+            box(cell, "Metal5", x0 + UNIT, y0 - 0.6, x0 + PITCH, y0 + UNIT + 0.6)
+        if (i, j + 1) in ring and i in (-1, 4):
+            box(cell, "Metal5", x0 - 0.6, y0 + UNIT, x0 + UNIT + 0.6, y0 + PITCH)
+    label(cell, "Metal5", "VSS", -PITCH + 3.5, -PITCH + 3.5)
+
+    # Substrate tie under the south-west dummy
+    tie_x, tie_y = -PITCH + 3.5, -PITCH - 2.6
+    place(cell, pcell("ptap1", w="0.78u", l="0.78u"), tie_x - 0.39, tie_y - 0.39)
+    box(cell, "Metal5", tie_x - 0.5, tie_y - 0.3, tie_x + 0.5, -PITCH)
+    via(cell, tie_x, tie_y, "Metal1", "Metal5")
+    return cell
+
+
+# Trim bank
+#
+# One row of NMOS and one of PMOS, every device at its own x so that its
+# Metal2 (source, drain) and Metal4 (gate) risers reach a Metal3 track a net
+# in the channel between the rows without crossing another riser. The MIMs
+# sit east of the rows, bottom plates down to their tracks, top plates on a
+# TopMetal1 bus for B.
+SLOT = 1.6
+TRACK_FIRST = 3.0
+TRACK_PITCH = 0.6
+TRACKS = ["VSS", "A", "T0", "T1", "T2", "T3", "T0B", "T1B", "T2B", "T3B",
+          "Y0", "Y1", "Y2", "Y3", "Z0", "Z1", "VDD"]
+PMOS_ROW = TRACK_FIRST + TRACK_PITCH * len(TRACKS) + 0.6
+
+
+def trim_devices():
+    """(name, kind, w, l, drain, gate, source) as in the schematic, in drawing order."""
+    devices = [("tap",)]
+    for bit in range(4):
+        t, tb, y = f"T{bit}", f"T{bit}B", f"Y{bit}"
+        devices += [
+            (f"I{bit}N", "nmos", 0.5, 0.13, tb, t, "VSS"),
+            (f"I{bit}P", "pmos", 0.5, 0.13, tb, t, "VDD"),
+            (f"SY{bit}N", "nmos", 2.0, 0.35, "A", t, y),
+            (f"SY{bit}P", "pmos", 2.0, 0.18, "A", tb, y),
+            (f"SY{bit}G", "nmos", 0.5, 0.13, y, tb, "VSS"),
+        ]
+        if bit < 2:
+            z = f"Z{bit}"
+            devices += [
+                (f"SZ{bit}N", "nmos", 2.0, 0.35, "A", tb, z),
+                (f"SZ{bit}P", "pmos", 2.0, 0.18, "A", t, z),
+                (f"SZ{bit}G", "nmos", 0.5, 0.13, z, t, "VSS"),
+            ]
+        if bit == 1:
+            devices.append(("tap",))
+    devices.append(("tap",))
+    return devices
+
+
+TRIM_CAPS = [(1.32, "Y0"), (1.145, "Z0"), (1.465, "Y1"), (1.145, "Z1"), (1.22, "Y2"), (1.22, "Y3"), (1.22, "Y3")]
+
+
+def track_y(net):
+    return TRACK_FIRST + TRACK_PITCH * TRACKS.index(net)
+
+
+def trimbank():
+    cell = gdstk.Cell("trimbank")
+    spans = {}
+
+    def riser(layer, x, y_from, net):
+        y = track_y(net)
+        box(cell, layer, x - 0.1 if layer == "Metal2" else x - 0.15, min(y, y_from) - 0.1,
+            x + 0.1 if layer == "Metal2" else x + 0.15, max(y, y_from) + 0.1)
+        if layer == "Metal2":
+            via(cell, x, y, "Metal2", "Metal3")
+        else:
+            via(cell, x, y, "Metal3", "Metal4")
+        spans.setdefault(net, []).append(x)
+
+    for slot, device in enumerate(trim_devices()):
+        x0 = slot * SLOT
+        if device[0] == "tap":
+            place(cell, pcell("ptap1", w="0.78u", l="0.78u"), x0, 0.0)
+            via(cell, x0 + 0.39, 0.39, "Metal1", "Metal2")
+            riser("Metal2", x0 + 0.39, 0.39, "VSS")
+            place(cell, pcell("ntap1", w="1u", l="0.78u"), x0 - 0.11, PMOS_ROW + 1.2)
+            via(cell, x0 + 0.39, PMOS_ROW + 1.59, "Metal1", "Metal2")
+            riser("Metal2", x0 + 0.39, PMOS_ROW + 1.59, "VDD")
+            continue
+        name, kind, width, length, drain, gate, source = device
+        y0 = 0.0 if kind == "nmos" else PMOS_ROW
+        place(cell, pcell(kind, w=f"{width}u", l=f"{length}u"), x0, y0)
+        gate_x = x0 + 0.34 + length / 2
+        strips = (x0 + 0.15, x0 + 0.34 + length + 0.21)
+
+        # Source and drain: Via1 at the strip end nearest the channel
+        via_y = y0 + width - 0.15 if kind == "nmos" else y0 + 0.15
+        for x, net in zip(strips, (drain, source)):
+            box(cell, "Metal1", x - 0.15, via_y - 0.15, x + 0.15, via_y + 0.15)
+            place(cell, pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), x, via_y)
+            riser("Metal2", x, via_y, net)
+
+        # Gate: poly out past the far end of the device to a contact
+        contact_y = y0 - 0.48 if kind == "nmos" else y0 + width + 0.48
+        box(cell, "GatPoly", x0 + 0.34, contact_y, x0 + 0.34 + length, y0 + width / 2)
+        box(cell, "GatPoly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+        box(cell, "Cont", gate_x - 0.08, contact_y - 0.08, gate_x + 0.08, contact_y + 0.08)
+        box(cell, "Metal1", gate_x - 0.18, contact_y - 0.18, gate_x + 0.18, contact_y + 0.18)
+        via(cell, gate_x, contact_y, "Metal1", "Metal4")
+        riser("Metal4", gate_x, contact_y, gate)
+
+    # One NWell over the PMOS row and its taps
+    east = len(trim_devices()) * SLOT
+    box(cell, "NWell", -0.6, PMOS_ROW - 0.31, east - 0.3, PMOS_ROW + 2.6)
+
+    # Trim MIMs: bottom plates down to their tracks, top plates up to B
+    mim_y = PMOS_ROW + 5.0
+    bus_y = mim_y + 0.74 + 1.4
+    first = east + 2.0
+    for index, (size, net) in enumerate(TRIM_CAPS):
+        x = first + 4.0 * index
+        corner = round(size / 2 / 0.005) * 0.005
+        place(cell, pcell("cmim", w=f"{size}u", l=f"{size}u"), x - corner, mim_y - corner)
+        pad = max(1.64, size + 0.1) / 2
+        box(cell, "TopMetal1", x - pad, mim_y - pad, x + pad, bus_y)
+        box(cell, "Metal5", x - 0.3, track_y(net) - 0.3, x + 0.3, mim_y)
+        via(cell, x, track_y(net), "Metal3", "Metal5")
+        spans.setdefault(net, []).append(x)
+    box(cell, "TopMetal1", first - 0.82, bus_y, first + 4.0 * (len(TRIM_CAPS) - 1) + 0.82, bus_y + 1.64)
+    label(cell, "TopMetal1", "B", first, bus_y + 0.82)
+
+    # Tracks, with the ports labelled at their west ends
+    for net, xs in spans.items():
+        y = track_y(net)
+        box(cell, "Metal3", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        if net in ("A", "T0", "T1", "T2", "T3", "VDD", "VSS"):
+            label(cell, "Metal3", net, min(xs), y)
+
+    # VCMI has no connection inside, only its pin
+    box(cell, "Metal3", -1.4, track_y("A") - 0.2, -1.0, track_y("A") + 0.2)
+    label(cell, "Metal3", "VCMI", -1.2, track_y("A"))
+    return cell
+
+
+# OTA: drawn here once its sizes are final (build/gds/ota.gds)
+
+
+def write(cell):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell.flatten()
+    library.add(cell)
+    library.write_gds(os.path.join(OUT, f"{cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    write(caparray())
+    write(trimbank())
