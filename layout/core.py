@@ -71,8 +71,9 @@ def via(cell, x, y, bottom, top):
 # The two free core places hold the small C3 centre units, so the ring is the
 # only dummy.
 UNIT = 7.0
-PITCH = 14.3
-CORE = [  # rows from the bottom, (top plate, bottom plate)
+PITCH_X = 9.0
+PITCH_Y = 14.8
+CORE = [  # rows from the bottom
     ["C3P", "C2N", "C2P", "C3Nsmall"],
     ["C2P", "C3N", "C1N", "C2N"],
     ["C2N", "C1P", "C3N", "C2P"],
@@ -80,14 +81,19 @@ CORE = [  # rows from the bottom, (top plate, bottom plate)
 ]
 CENTRE_UNIT = 1.65
 
-# Every unit's top-plate stub runs north across its whole row channel to a
-# Metal4 bus, and every bottom-plate stub west across its whole column
-# channel to a Metal2 bus, so the units of one capacitor see the same wiring
-# whatever bus they land on. Four bus places a channel, 1.2 um apart.
-BUS_FIRST = 1.5
+# Every top plate has the same TopMetal1 stub north across its whole row
+# channel, landing on that row's Metal4 bus for its net. Every bottom plate
+# drops through a via stack at its west edge onto that row's Metal2 bus for
+# its net, which runs under the row's own plates. The Metal5 plates thus
+# shield the bottom buses, and no bottom wire crosses a top wire, because a
+# bottom-to-top coupling between two capacitors moves the pole directly.
+BUS_FIRST = 2.0
 BUS_PITCH = 1.2
 BUS_WIDTH = 0.4
 BUSES = 4
+PLATE_BUS_FIRST = 1.1
+RISER_PITCH = 2.0
+PLATE_BUS_PITCH = 1.6
 
 
 def nets(name):
@@ -100,16 +106,15 @@ def caparray():
     unit = pcell("cmim", w="7u", l="7u")
     centre = pcell("cmim", w=f"{CENTRE_UNIT}u", l=f"{CENTRE_UNIT}u")
     stub_top = UNIT + BUS_FIRST + BUS_PITCH * (BUSES - 1) + 0.82
-    stub_west = -BUS_FIRST - BUS_PITCH * (BUSES - 1) - 0.4
     top_lands, bottom_lands, labelled = {}, {}, set()
 
-    # Core units and their stubs
+    # Core units
     for j, row in enumerate(CORE):
-        row_nets = sorted({nets(name)[0] for name in row})
+        top_nets = sorted({nets(name)[0] for name in row})
+        bottom_nets = sorted({nets(name)[1] for name in row})
         for i, name in enumerate(row):
             top_net, bottom_net = nets(name)
-            column_nets = sorted({nets(CORE[k][i])[1] for k in range(len(CORE))})
-            x0, y0 = i * PITCH, j * PITCH
+            x0, y0 = i * PITCH_X, j * PITCH_Y
             if name.endswith("small"):
                 corner = (UNIT - CENTRE_UNIT) / 2
                 place(cell, centre, x0 + corner, y0 + corner)
@@ -121,58 +126,66 @@ def caparray():
                 plate_west = x0 - 0.6
 
             box(cell, "TopMetal1", x0 + 2.68, y0 + 3.5, x0 + 4.32, y0 + stub_top)
-            land_y = y0 + UNIT + BUS_FIRST + BUS_PITCH * row_nets.index(top_net)
+            land_y = y0 + UNIT + BUS_FIRST + BUS_PITCH * top_nets.index(top_net)
             via(cell, x0 + 3.5, land_y, "Metal4", "TopMetal1")
             top_lands.setdefault(top_net, {}).setdefault(land_y, []).append(x0 + 3.5)
 
-            box(cell, "Metal5", x0 + stub_west, y0 + 3.0, plate_west + 0.1, y0 + 4.0)
-            land_x = x0 - BUS_FIRST - BUS_PITCH * column_nets.index(bottom_net)
-            via(cell, land_x, y0 + 3.5, "Metal2", "Metal5")
-            bottom_lands.setdefault(bottom_net, {}).setdefault(land_x, []).append(y0 + 3.5)
+            land_y = y0 + PLATE_BUS_FIRST + PLATE_BUS_PITCH * bottom_nets.index(bottom_net)
+            box(cell, "Metal5", plate_west, min(land_y, y0 + 3.5) - 0.3, plate_west + 0.6, max(land_y, y0 + 3.5) + 0.3)
+            via(cell, plate_west + 0.3, land_y, "Metal2", "Metal5")
+            bottom_lands.setdefault(bottom_net, {}).setdefault(land_y, []).append(plate_west + 0.3)
 
             if top_net not in labelled:
                 label(cell, "TopMetal1", top_net, x0 + 3.5, y0 + 3.5)
-                label(cell, "Metal5", bottom_net, x0 - 0.3, y0 + 3.5)
+                label(cell, "Metal5", bottom_net, plate_west + 0.3, y0 + 3.5)
                 labelled.add(top_net)
 
+    # Metal5 guards on VSS along both sides of each row channel, so that the
+    # top-plate buses and stub ends see no bottom plate of another capacitor
+    for j in range(len(CORE)):
+        y0 = j * PITCH_Y
+        box(cell, "Metal5", -PITCH_X, y0 + UNIT + 0.85, len(CORE) * PITCH_X + UNIT, y0 + UNIT + 1.35)
+        box(cell, "Metal5", -PITCH_X, y0 + stub_top - 0.27, len(CORE) * PITCH_X + UNIT, y0 + PITCH_Y - 0.85)
+
     # Top-plate buses east to one Metal5 riser a net
-    east = (len(CORE) * PITCH) + UNIT + 0.6 + 1.2
+    east = len(CORE) * PITCH_X + UNIT + 0.6 + 1.2
     for k, (net, lands) in enumerate(sorted(top_lands.items())):
-        x = east + BUS_PITCH * k
+        x = east + RISER_PITCH * k
         for y, xs in lands.items():
             box(cell, "Metal4", min(xs) - 0.4, y - BUS_WIDTH / 2, x + 0.4, y + BUS_WIDTH / 2)
             via(cell, x, y, "Metal4", "Metal5")
         box(cell, "Metal5", x - BUS_WIDTH / 2, min(lands) - 0.4, x + BUS_WIDTH / 2, max(lands) + 0.4)
 
-    # Bottom-plate buses south to one Metal3 rail a net
-    south = -PITCH - 0.6 - 1.2
+    # Bottom-plate buses west to one Metal3 riser a net
+    west = -PITCH_X - 0.6 - 1.2
     for k, (net, lands) in enumerate(sorted(bottom_lands.items())):
-        y = south - BUS_PITCH * k
-        for x, ys in lands.items():
-            box(cell, "Metal2", x - BUS_WIDTH / 2, y - 0.4, x + BUS_WIDTH / 2, max(ys) + 0.4)
+        x = west - RISER_PITCH * k
+        for y, xs in lands.items():
+            box(cell, "Metal2", x - 0.4, y - BUS_WIDTH / 2, max(xs) + 0.4, y + BUS_WIDTH / 2)
             via(cell, x, y, "Metal2", "Metal3")
-        box(cell, "Metal3", min(lands) - 0.4, y - BUS_WIDTH / 2, max(lands) + 0.4, y + BUS_WIDTH / 2)
+        box(cell, "Metal3", x - BUS_WIDTH / 2, min(lands) - 0.4, x + BUS_WIDTH / 2, max(lands) + 0.4)
 
     # Ring of dummies: plates merged into one Metal5 ring on VSS, and each top
     # plate tied to it by the same stub as a core unit
-    ring = [(i, j) for i in range(-1, 5) for j in range(-1, 5) if i in (-1, 4) or j in (-1, 4)]
+    last = len(CORE)
+    ring = [(i, j) for i in range(-1, last + 1) for j in range(-1, last + 1) if i in (-1, last) or j in (-1, last)]
     for i, j in ring:
-        x0, y0 = i * PITCH, j * PITCH
+        x0, y0 = i * PITCH_X, j * PITCH_Y
         place(cell, unit, x0, y0)
         box(cell, "TopMetal1", x0 + 2.68, y0 + 3.5, x0 + 4.32, y0 + stub_top)
         land_y = y0 + UNIT + BUS_FIRST
         box(cell, "Metal5", x0 + 3.0, y0 + UNIT, x0 + 4.0, land_y + 0.5)
         via(cell, x0 + 3.5, land_y, "Metal5", "TopMetal1")
-        if (i + 1, j) in ring and j in (-1, 4):
-            box(cell, "Metal5", x0 + UNIT, y0 - 0.6, x0 + PITCH, y0 + UNIT + 0.6)
-        if (i, j + 1) in ring and i in (-1, 4):
-            box(cell, "Metal5", x0 - 0.6, y0 + UNIT, x0 + UNIT + 0.6, y0 + PITCH)
-    label(cell, "Metal5", "VSS", -PITCH + 3.5, -PITCH + 3.5)
+        if (i + 1, j) in ring and j in (-1, last):
+            box(cell, "Metal5", x0 + UNIT, y0 - 0.6, x0 + PITCH_X, y0 + UNIT + 0.6)
+        if (i, j + 1) in ring and i in (-1, last):
+            box(cell, "Metal5", x0 - 0.6, y0 + UNIT, x0 + UNIT + 0.6, y0 + PITCH_Y)
+    label(cell, "Metal5", "VSS", -PITCH_X + 3.5, -PITCH_Y + 3.5)
 
     # Substrate tie under the south-west dummy
-    tie_x, tie_y = -PITCH + 3.5, -PITCH - 2.6
+    tie_x, tie_y = -PITCH_X + 3.5, -PITCH_Y - 2.6
     place(cell, pcell("ptap1", w="0.78u", l="0.78u"), tie_x - 0.39, tie_y - 0.39)
-    box(cell, "Metal5", tie_x - 0.5, tie_y - 0.3, tie_x + 0.5, -PITCH)
+    box(cell, "Metal5", tie_x - 0.5, tie_y - 0.3, tie_x + 0.5, -PITCH_Y)
     via(cell, tie_x, tie_y, "Metal1", "Metal5")
     return cell
 
