@@ -3,7 +3,8 @@
 .subckt caparray C1TP C1BP C2TP C2BP C3TP C3BP C1TN C1BN C2TN C2BN C3TN C3BN VSS
 
 * XC3PCENTRE and XC3NCENTRE (4.35 fF) offset the trim bank's capacitance at
-* code 7 (9.0 fF), so the ideal-OTA pole is 1.002 there.
+* code 7, so the ideal-OTA pole is 1.001 there with both cells extracted
+* (9.5 fF of trim, C2 300.5 fF, C3 155.0 fF at tt; 1.002 on the schematic).
 
 * Every unit is its own instance so that each gets its own mismatch draw.
 * Top plate (PLUS) on the virtual-ground side, bottom plate on the driven side.

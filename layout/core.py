@@ -40,8 +40,8 @@ def pcell(name, **params):
     return PCELLS[key]
 
 
-def place(cell, device, x, y, rotation=0):
-    cell.add(gdstk.Reference(device, (x, y), rotation=rotation))
+def place(cell, device, x, y):
+    cell.add(gdstk.Reference(device, (x, y)))
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -243,12 +243,9 @@ def trimbank():
 
     def riser(layer, x, y_from, net):
         y = track_y(net)
-        box(cell, layer, x - 0.1 if layer == "Metal2" else x - 0.15, min(y, y_from) - 0.1,
-            x + 0.1 if layer == "Metal2" else x + 0.15, max(y, y_from) + 0.1)
-        if layer == "Metal2":
-            via(cell, x, y, "Metal2", "Metal3")
-        else:
-            via(cell, x, y, "Metal3", "Metal4")
+        half = 0.1 if layer == "Metal2" else 0.15
+        box(cell, layer, x - half, min(y, y_from) - 0.1, x + half, max(y, y_from) + 0.1)
+        via(cell, x, y, *sorted([layer, "Metal3"]))
         spans.setdefault(net, []).append(x)
 
     for slot, device in enumerate(trim_devices()):
@@ -261,7 +258,7 @@ def trimbank():
             via(cell, x0 + 0.39, PMOS_ROW + 1.59, "Metal1", "Metal2")
             riser("Metal2", x0 + 0.39, PMOS_ROW + 1.59, "VDD")
             continue
-        name, kind, width, length, drain, gate, source = device
+        _, kind, width, length, drain, gate, source = device
         y0 = 0.0 if kind == "nmos" else PMOS_ROW
         place(cell, pcell(kind, w=f"{width}u", l=f"{length}u"), x0, y0)
         gate_x = x0 + 0.34 + length / 2
@@ -316,9 +313,6 @@ def trimbank():
     return cell
 
 
-# OTA: drawn here once its sizes are final (build/gds/ota.gds)
-
-
 def write(cell):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell.flatten()
@@ -330,3 +324,4 @@ if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     write(caparray())
     write(trimbank())
+    # The OTA (build/gds/ota.gds) is drawn here once its sizes are final

@@ -27,9 +27,10 @@ the comments of their SPICE files under `circuit/`.
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
-wire loads). Nothing is drawn or extracted yet, and no figure comes from the model, which is not
-built yet. Each figure names the bench that made it; the runs are `signoff run
+Every figure in the tables of this section is from the schematic (transistor-level SPICE with
+junction areas and estimated wire loads), taken before the capacitor array and trim bank were
+drawn. Since then every bench simulates those two cells as extracted from their layouts (see "Core
+layout"). No figure comes from the model, which is not built yet. Each figure names the bench that made it; the runs are `signoff run
 signoff/trestle.toml` (CI) and `signoff sim` of one bench, on this machine with ngspice 45.
 
 The rows of the specification, from the last full `signoff run signoff/trestle.toml` on this
@@ -87,6 +88,81 @@ outputs at +/-0.2 V a side and holds u = x - d = 0.2 V differential, so the stat
 separate from the gain. The pole rows themselves (pole_low, pole_high) belong to the model and are
 pending.
 
+## Core layout
+
+`make core` runs `layout/core.py`, which draws the capacitor array and the trim bank of one path
+from the kit's PCells (cmim, nmos, pmos, ptap1, ntap1, via_stack) and writes
+`build/gds/caparray.gds` and `build/gds/trimbank.gds`. The OTA is drawn by the same script once
+its sizes are final. `signoff/core.toml` checks the cells with the kit's DRC deck, LVS and
+extraction, and `signoff/trestle.toml` simulates the extracted netlists in every bench.
+
+![Capacitor array (left) and trim bank (right)](doc/core_layout.png)
+
+The picture is drawn by `scripts/plot_layout.py` from the GDS.
+
+### Capacitor array
+
+The 16 places of a 4 x 4 core hold the 14 units of C1, C2 and C3 (1, 4 and 2 units of 7 x 7 um
+a half) and the two small centre units of C3, inside a ring of 20 dummies. Rows are listed from
+the bottom:
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 3 | C3P centre unit | C2P | C2N | C3P |
+| 2 | C2N | C1P | C3N | C2P |
+| 1 | C2P | C3N | C1N | C2N |
+| 0 | C3P | C2N | C2P | C3N centre unit |
+
+Every capacitor is point symmetric about the centre of the core, and C2P and C2N have one unit in
+every row and every column. C1 has one unit a half, so C1P and C1N form a symmetric pair, as do
+the two centre units. The schematic had two full-size dummies in the core; their places now hold
+the centre units, so the schematic lists 20 dummies.
+
+Each top plate leaves its unit by the same TopMetal1 stub, north across the whole row channel,
+and lands on that row's Metal4 bus for its net, which runs east to a Metal5 riser. Each bottom
+plate drops through a via stack at its west edge onto that row's Metal2 bus for its net, under
+the row's own plates, and the buses run west to Metal3 risers. No bottom-plate wire crosses a
+top-plate wire, and Metal5 guards on VSS line both sides of every row channel. A coupling from one
+capacitor's bottom plate into another's top plate moves the pole like a change of C2, and the
+largest one left is 0.24 fF (C2BP to C2TN). The dummies' plates form one Metal5 ring on VSS with
+a ptap1 tie, and each dummy's top plate reaches the ring by the same stub as a core unit.
+
+### Trim bank
+
+The 16 NMOS and 10 PMOS of one half sit in two rows, each device at its own x, with a Metal3 track
+a net in the channel between the rows. Sources and drains rise on Metal2 and gates on Metal4, so
+no riser crosses another. The seven MIMs sit east of the rows, with their bottom plates dropped
+to their tracks and their top plates on one TopMetal1 bus (B). TopMetal1 must be 1.64 um wide, so
+every trim MIM carries about 0.26 fF of its own pad over its bottom plate. The bit 2 and bit 3
+MIMs are therefore 1.22 um (1.29 um before drawing), and the larger bit 1 MIM is 1.465 um.
+
+### Results
+
+From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
+
+| Cell | Size | Area | DRC | LVS | Extracted wiring |
+|---|---|---|---|---|---|
+| caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
+| trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
+| ota | not drawn | | | | |
+
+Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
+as it was before drawing (with its estimated wire loads) and on the extracted cells:
+
+| Figure | Schematic | Extracted | Bench |
+|---|---|---|---|
+| Trim LSB / largest / smallest step, % of C3 | 0.440 / 0.441 / 0.439 | 0.431 / 0.449 / 0.430 | trimbank |
+| Trim span, % of C3 | 6.60 | 6.50 | trimbank |
+| Trim capacitance at codes 0 / 7 / 15 | 4.30 / 9.03 / 14.43 fF | 4.82 / 9.52 / 14.89 fF | trimbank |
+| C2 / C3 of one half | 298.4 / 153.6 fF | 300.5 / 155.0 fF | trimbank |
+| Ideal-OTA pole at code 7 | 1.0022 | 1.0009 | trimbank |
+| C1 / C2 seen from the top plate | 74.6 / 298.5 fF | 75.3 / 300.6 fF | switches |
+| Worst branch R x C | 0.246 ns | 0.248 ns | switches |
+| Phase-line load P1 / P2 | 43.2 / 65.0 fF | 43.8 / 64.8 fF | switches |
+
+With the extracted cells the trimbank bench also gives a largest step of 0.430% at ss_cold and
+0.472% at ff_cold, and the settle bench gives 42.4 ns at ss_cold (41.7 ns on the schematic).
+
 ## Ports
 
 | Port | Dir | Description |
@@ -114,12 +190,13 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | Command | What it does |
 |---|---|
 | `make typ` | The whole modulator at tt (512 samples through signoff), the path step bench, the trim bank bench, then the 4096-sample record at tt outside signoff |
-| `make check` | Unit tests of the measurement code, then `signoff run signoff/trestle.toml`, then the pending list |
+| `make check` | Unit tests of the measurement code, `make core`, then `signoff run` on `signoff/trestle.toml` and `signoff/core.toml`, then the pending list |
+| `make core` | The capacitor array and trim bank as GDS in `build/gds`, drawn by `layout/core.py` with the layout interpreter (`LAYOUT_PYTHON`, by default `build/layout-venv/bin/python`, a venv of `$PYTHON_EXE` with gdstk that `.ci/run` makes) |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the four corners into `build/tables` |
 | `make corners` | The whole modulator at every corner |
 | `make blocks` | Every block bench at one corner (`make blocks CORNER=ss_cold`) |
 | `make segment-check` | After `make typ`: the 512-sample tt record once in one piece and once restarted at every checkpoint, compared bit by bit |
-| `make mc`, `make model`, `make trim`, `make core`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
+| `make mc`, `make model`, `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
 
