@@ -5,7 +5,7 @@
 * ramp ends.
 .include ../circuit/path.spice
 .include ../circuit/trestle.spice
-.option method=gear
+.option method=gear reltol=1e-4
 
 vvdd vdd_src 0 pwl(0 0 1u {vdd})
 rvdd vdd_src vdd 1

@@ -160,8 +160,13 @@ as it was before drawing (with its estimated wire loads) and on the extracted ce
 | Worst branch R x C | 0.246 ns | 0.248 ns | switches |
 | Phase-line load P1 / P2 | 43.2 / 65.0 fF | 43.8 / 64.8 fF | switches |
 
-With the extracted cells the trimbank bench also gives a largest step of 0.430% at ss_cold and
-0.472% at ff_cold, and the settle bench gives 42.4 ns at ss_cold (41.7 ns on the schematic).
+With the extracted cells the trimbank bench gives steps of 0.416% to 0.431% of C3 at ss_cold and
+0.431% to 0.474% at ff_cold. In the `signoff run signoff/trestle.toml -j 2` on the extracted cells,
+settling at ss_cold was 42.4 ns (41.7 ns on the schematic), the OTA rows read 57.2 dB and 63.9
+degrees at their worst corner, and main_typical and main_corners read 37.8 and 35.7 dB at their
+worst. The startup deck stopped at ss_cold in that run (see `doc/failures/startup-nan-stop.md`)
+and now runs with reltol = 1e-4; its rerun on the extracted cells gave 5.4, 2.2, 1.6 and 6.8 mV at tt,
+ss_cold, ss_hot and ff_cold.
 
 ## Ports
 
