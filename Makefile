@@ -3,6 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/trestle.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_PYTHON ?= build/layout-venv/bin/python
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
@@ -15,7 +17,7 @@ all: check
 tables:
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
-typ:
+typ: core
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 	$(SIGNOFF) sim $(CONFIG) path_step --corner tt
 	$(SIGNOFF) sim $(CONFIG) trimbank --corner tt
@@ -46,34 +48,39 @@ segment-check: tt-header
 	cat build/segments/continuous/figures.txt build/segments/restarted/figures.txt
 	$(PYTHON) scripts/compare_records.py build/segments/continuous build/segments/restarted
 
-corners:
+corners: core
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) modulator --corner $$corner || exit 1; done
 
 # Each block's short bench once at the crossed corners, outside CI
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_cold_slow_rc,ss_hot_fast_rc
 CROSSED_BENCHES := ota ota_step settle switches trimbank comparator clockgen path_step startup
-crossed:
+crossed: core
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/signoff/crossed | tee build/crossed.txt
 
-blocks:
+blocks: core
 	for bench in ota settle switches trimbank comparator clockgen startup; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q -s
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# Every configuration is run even when an earlier one fails.
+check: test core
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The layout interpreter is the kit's Python with gdstk added (.ci/run makes it).
+core:
+	@test -x $(LAYOUT_PYTHON) || { echo "no $(LAYOUT_PYTHON): make a venv from \$$PYTHON_EXE with --system-site-packages and install gdstk" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/core.py
 
 # The whole modulator over 8 fixed mismatch seeds at one corner, outside CI
 # (make mc CORNER=ss_cold)
-mc:
+mc: core
 	mkdir -p build
 	$(SIGNOFF) sim benches/mc.toml modulator --corner $(CORNER) --samples 8 -j 8 --out build/signoff/mc | tee build/mc.txt
 
-model trim core datasheet:
+model trim datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

@@ -6,7 +6,7 @@
 * 3 us after the ramp ends. A second reset is released 0.2 ns before a rising CLK edge.
 .include ../circuit/path.spice
 .include ../circuit/trestle.spice
-.option method=gear
+.option method=gear reltol=1e-4
 
 vvdd vdd_src 0 pwl(0 0 1u {vdd})
 rvdd vdd_src vdd 1

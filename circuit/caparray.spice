@@ -3,7 +3,8 @@
 .subckt caparray C1TP C1BP C2TP C2BP C3TP C3BP C1TN C1BN C2TN C2BN C3TN C3BN VSS
 
 * XC3PCENTRE and XC3NCENTRE (4.35 fF) offset the trim bank's capacitance at
-* code 7 (9.0 fF), so the ideal-OTA pole is 1.002 there.
+* code 7, so the ideal-OTA pole is 1.001 there with both cells extracted
+* (9.5 fF of trim, C2 300.5 fF, C3 155.0 fF at tt; 1.002 on the schematic).
 
 * Every unit is its own instance so that each gets its own mismatch draw.
 * Top plate (PLUS) on the virtual-ground side, bottom plate on the driven side.
@@ -28,17 +29,8 @@ XC3N1 C3TN C3BN cap_cmim w=7u l=7u
 XC3N2 C3TN C3BN cap_cmim w=7u l=7u
 XC3NCENTRE C3TN C3BN cap_cmim w=1.65u l=1.65u
 
-* Bottom-plate parasitics (estimates). Metal5 to substrate is 7.1 aF/um2 and
-* 27.5 aF/um of edge in the kit's extraction rules, so a 7 x 7 um unit with its
-* 0.6 um plate enclosure gives 1.4 fF, and we add 0.5 fF of routing per capacitor.
-CB1P C1BP VSS 1.9f
-CB2P C2BP VSS 6.1f
-CB3P C3BP VSS 3.3f
-CB1N C1BN VSS 1.9f
-CB2N C2BN VSS 6.1f
-CB3N C3BN VSS 3.3f
-
-* Dummies: 2 in the 4 x 4 core and a ring of 20 around it
+* Dummies: a ring of 20 around the 4 x 4 core, whose two free places hold
+* the centre units of C3
 XD1 VSS VSS cap_cmim w=7u l=7u
 XD2 VSS VSS cap_cmim w=7u l=7u
 XD3 VSS VSS cap_cmim w=7u l=7u
@@ -59,7 +51,5 @@ XD17 VSS VSS cap_cmim w=7u l=7u
 XD18 VSS VSS cap_cmim w=7u l=7u
 XD19 VSS VSS cap_cmim w=7u l=7u
 XD20 VSS VSS cap_cmim w=7u l=7u
-XD21 VSS VSS cap_cmim w=7u l=7u
-XD22 VSS VSS cap_cmim w=7u l=7u
 
 .ends caparray
