@@ -57,11 +57,15 @@ blocks:
 test:
 	$(PYTHON) -m pytest -q -s
 
+# The model bench over the 8 fixed mismatch seeds, two runs at a time
+mc:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 8 -j 2 --out build/signoff/mc.$(CORNER)
+
 check: test
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-mc model trim core datasheet:
+model trim core datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

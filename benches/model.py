@@ -45,6 +45,17 @@ SAVED = ["v(outpa)", "v(outna)", "v(inpa)", "v(inna)", "v(da)", "v(pa1)", "v(pa2
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)? aborted|"
                         r"no such vector|doanalyses")
 STEP_TIMEOUT = 1200
+# The path step at ss_hot stopped once with "timestep too small" on a NaN
+# solution (design review R18). Such a step is run again from the start with a
+# tighter tolerance, which moves or removes the stop and moves p by about 0.0005.
+NAN_STOP = re.compile(r"(?i)timestep too small")
+RETRY_OPTIONS = ["reltol=2.5e-4", "reltol=1e-4"]
+
+
+class SimulationStop(RuntimeError):
+    def __init__(self, message, retry):
+        super().__init__(message)
+        self.retry = retry
 
 
 def corner_value(name):
@@ -90,13 +101,13 @@ vt{name}0 t{name}0 0 {{(code{name} - 2*floor(code{name}/2)) * vdd}}
 """
 
 
-def deck(corner, options):
+def deck(corner):
     vdd, vcm, vrefp, vrefn = corner
     return f"""* trestle-if model bench: both paths stepped in one transient, each at its own trim code
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/circuit/path.spice
-.option method=gear {options}
+.option method=gear
 .param codea={UNTRIMMED} codeb={UNTRIMMED}
 
 vvdd vdd_src 0 {vdd}
@@ -200,20 +211,23 @@ class Session:
         self.log.flush()
         return "".join(output)
 
-    def step(self, code_a, code_b):
+    def step(self, code_a, code_b, options):
         name = f"step_{self.steps}_a{code_a:02d}_b{code_b:02d}.txt"
         path = self.folder / name
         if path.exists():
             path.unlink()
         output = self.command([f"alterparam codea = {code_a}", f"alterparam codeb = {code_b}", "reset",
-                               f"tran 1n {STOP:.6g} 0 {self.max_step:.6g}", f"wrdata {name} {' '.join(SAVED)}", "destroy all"])
+                               f"option {options}", f"tran 1n {STOP:.6g} 0 {self.max_step:.6g}",
+                               f"wrdata {name} {' '.join(SAVED)}", "destroy all"])
         self.steps += 1
         found = LOG_ERRORS.search(output)
         if found:
-            raise RuntimeError(f"ngspice: {found.group(0).strip()} at codes {code_a} and {code_b}")
+            raise SimulationStop(f"ngspice: {found.group(0).strip()} at codes {code_a} and {code_b}",
+                                 bool(NAN_STOP.search(output)))
         data = waves.read_wrdata(path, SAVED)
         if abs(data["time"][-1] - STOP) > 1e-12:
-            raise RuntimeError(f"ngspice stopped at {data['time'][-1]:.4g} s at codes {code_a} and {code_b}")
+            raise SimulationStop(f"ngspice stopped at {data['time'][-1]:.4g} s at codes {code_a} and {code_b}",
+                                 False)
         return data
 
     def close(self):
@@ -241,15 +255,25 @@ def fit_both(data, vdd, reference, codes):
 
 
 class Stepper:
-    def __init__(self, session, vdd, reference):
+    def __init__(self, session, vdd, reference, options):
         self.session = session
+        self.options = options
+        self.retries = []
         self.vdd = vdd
         self.reference = reference
         self.fits = {"a": {}, "b": {}}
 
     def run(self, codes):
         """Step path A at codes['a'] and path B at codes['b'] in one transient."""
-        data = self.session.step(codes["a"], codes["b"])
+        for options in [self.options] + RETRY_OPTIONS:
+            try:
+                data = self.session.step(codes["a"], codes["b"], options)
+                break
+            except SimulationStop as stop:
+                if not stop.retry or options == RETRY_OPTIONS[-1]:
+                    raise
+                self.retries.append(f"{stop}; run again with the next tolerance")
+                print(f"# {stop}; run again with the next tolerance")
         for path, fit in fit_both(data, self.vdd, self.reference, codes).items():
             before = self.fits[path].get(codes[path])
             # A code stepped again must give the same pole, or the sample's
@@ -274,7 +298,8 @@ class Stepper:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--options", default="reltol=5e-4")
+    parser.add_argument("--options", default="reltol=5e-4",
+                        help="ngspice options of every step (the option command, after each reset)")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--codes", nargs="*", default=None,
                         help="step only these A,B code pairs (for example 7,7 8,8 7,7) and print the fits")
@@ -283,10 +308,10 @@ def main():
     vdd, vcm = corner_value("vdd"), corner_value("vcm")
     vrefp, vrefn = corner_value("vrefp"), corner_value("vrefn")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    (folder / "model.sp").write_text(deck((vdd, vcm, vrefp, vrefn), args.options))
+    (folder / "model.sp").write_text(deck((vdd, vcm, vrefp, vrefn)))
 
     session = Session(folder, "model.sp", args.max_step)
-    stepper = Stepper(session, vdd, vrefp - vrefn)
+    stepper = Stepper(session, vdd, vrefp - vrefn, args.options)
     picked = {}
     try:
         if args.codes is not None:
@@ -319,6 +344,7 @@ def main():
     if status != 0:
         sys.exit(f"model: ngspice exited with {status}")
     print(f"steps = {session.steps}")
+    print(f"retries = {len(stepper.retries)}")
     if args.codes is not None:
         return
     if not all(picked[path] in stepper.fits[path] for path in "ab"):

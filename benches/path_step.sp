@@ -6,7 +6,8 @@
 * 0, -0.3 and 0 V). The state swings between about -0.27 and +0.25 V differential at
 * tt. The gain pull on the pole grows with that swing.
 .include ../circuit/path.spice
-.option method=gear
+* The default reltol stopped code 7 at ss_hot with "timestep too small" at 1.27 us
+.option method=gear reltol=5e-4
 .param code=7
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
