@@ -262,6 +262,7 @@ class Stepper:
         self.vdd = vdd
         self.reference = reference
         self.fits = {"a": {}, "b": {}}
+        self.pairs = set()
 
     def run(self, codes):
         """Step path A at codes['a'] and path B at codes['b'] in one transient."""
@@ -274,22 +275,29 @@ class Stepper:
                     raise
                 self.retries.append(f"{stop}; run again with the next tolerance")
                 print(f"# {stop}; run again with the next tolerance")
-        for path, fit in fit_both(data, self.vdd, self.reference, codes).items():
+        pair = (codes["a"], codes["b"])
+        fits = fit_both(data, self.vdd, self.reference, codes)
+        for path, fit in fits.items():
             before = self.fits[path].get(codes[path])
-            # A code stepped again must give the same pole, or the sample's
-            # mismatch draw did not hold across the reset.
-            if before is not None and abs(before.pole - fit.pole) > 1e-5:
-                raise RuntimeError(f"path {path.upper()} at code {codes[path]} gave p = {before.pole:.6f} "
-                                   f"and then {fit.pole:.6f}: the mismatch draw changed between steps")
-            self.fits[path][codes[path]] = fit
-            print(f"# path {path.upper()} code {codes[path]:2d}: p = {fit.pole:.5f}, g = {fit.gain:.5f}, "
+            if before is None:
+                self.fits[path][codes[path]] = fit
+            # The same pair of codes again must give the same poles, or the
+            # sample's mismatch draw did not hold across the reset. Beside
+            # another code on the other path the pole moves by about 1e-4,
+            # through the shared references and supply; the first fit is kept.
+            elif pair in self.pairs and abs(before.pole - fit.pole) > 1e-5:
+                raise RuntimeError(f"path {path.upper()} at codes {pair} gave p = {before.pole:.6f} and then "
+                                   f"{fit.pole:.6f}: the mismatch draw changed between steps")
+            again = "" if before is None else f" again, {fit.pole - before.pole:+.6f} from the first"
+            print(f"# path {path.upper()} code {codes[path]:2d}{again}: p = {fit.pole:.5f}, g = {fit.gain:.5f}, "
                   f"DAC gain = {fit.dac_gain:.5f}, fit rms {fit.rms * 1e3:.3f} mV")
+        self.pairs.add(pair)
 
     def run_lists(self, wanted):
         """Step every new code in wanted['a'] and wanted['b'], both paths in each transient."""
         todo = {path: [code for code in wanted[path] if code not in self.fits[path]] for path in "ab"}
         while todo["a"] or todo["b"]:
-            # a path with nothing new steps its untrimmed code again, as a check of the mismatch draw
+            # a path with nothing new steps its untrimmed code again
             self.run({path: todo[path].pop(0) if todo[path] else UNTRIMMED for path in "ab"})
 
     def pole_by_code(self, path):

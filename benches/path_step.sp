@@ -6,8 +6,9 @@
 * 0, -0.3 and 0 V). The state swings between about -0.27 and +0.25 V differential at
 * tt. The gain pull on the pole grows with that swing.
 .include ../circuit/path.spice
-* The default reltol stopped code 7 at ss_hot with "timestep too small" at 1.27 us
-.option method=gear reltol=5e-4
+* At ss_hot the default reltol stopped code 7 at 1.27 us and 5e-4 stopped two codes
+* at 0.27 us, each with "timestep too small"; 1e-4 goes through.
+.option method=gear reltol=1e-4
 .param code=7
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}

@@ -221,9 +221,15 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The output moves 4.4 mV with the bit between the end of the transfer and P1E, so the
        step fit reads g = 0.462 against 0.483 for the input path.
      - medium
-     - Not repaired yet: two input amplitudes at each bit level, fitting g, p and the DAC gain
-       separately.
-     - ``path_step`` prints g, p and the DAC gain; a test with a known bit-locked offset.
+     - The path step holds x = -0.2 and -0.5 V with D = 1, then +0.2 and +0.5 V with D = 0,
+       three transfers each, and fits s[m+1] = -p s[m] + g x[m] + c(v[m]) with one level for
+       each bit, in the circuit's signs. The state is read just before the sampling edge, after
+       the output has moved with the DAC release, which leaves the DAC charge exactly
+       bit-locked. At tt (schematic, ``path_step`` and ``model``) g = 0.482 and the DAC gain is
+       0.487, 0.9% above g.
+     - ``path_step`` and ``model`` print g, p and the DAC gain; ``tests/test_stepfit.py`` fits a
+       record with a known bit-locked offset, catches a swapped input or DAC sign and refuses
+       NaN, short, still and one-amplitude records.
    * - R25
      - The circuit gives s[m+1] = -p s[m] + g x[m] + g v[m] with g = 0.486 from the centre unit
        on C3; the documents and ``trestle/loop.py`` carry the opposite input sign and g = 0.5.
