@@ -3,7 +3,7 @@
 * settles the start and is not fitted; then come four stretches of three with the
 * input and bit held: x = -0.2 and -0.5 V with D = 1, then x = +0.2 and +0.5 V with
 * D = 0 (x differential, DAC step VREFP - VREFN = 0.5 V at tt, so u = x - d = +0.3,
-* 0, -0.3 and 0 V). The state swings between about -0.27 and +0.25 V differential at
+* 0, -0.3 and 0 V). The state swings between about -0.23 and +0.24 V differential at
 * tt. The gain pull on the pole grows with that swing.
 .include ../circuit/path.spice
 * At ss_hot the default reltol stopped code 7 at 1.27 us and 5e-4 stopped two codes

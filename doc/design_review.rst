@@ -57,7 +57,8 @@ specification, with no simulation.
        length was fixed, the model fault aimed at sndr_peak.
      - The ``modulator`` bench prints its CPU time (about 2340 CPU s a corner with four runs on
        the machine, over the 25 minutes planned; its limit is 90 minutes); the slice timing is
-       in the README.
+       in the README. The ``model`` bench steps both paths in one transient and one ngspice
+       session, three or four transients a run, and prints cpu_s: 330 to 530 CPU s a run.
    * - R6
      - The noise estimate counted C1 alone; C2 and the OTA noise sampled on C2 raise it to
        about -65 dBFS.
@@ -239,9 +240,14 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
    * - R26
      - The untrimmed pole is known only at tt.
      - medium
-     - Not repaired yet: path_step at every corner; the span shown to cover corners and
-       3-sigma mismatch.
-     - ``path_step`` and ``trimbank`` at every corner, over seeds at tt.
+     - ``path_step`` runs at every corner and the ``model`` bench steps both paths at every
+       corner and over 8 seeds at tt (schematic). The untrimmed pole at code 7 lies between
+       0.9901 (ss_hot) and 0.9944 (ff_cold), its sigma over the 16 paths of the seeds is
+       0.16% (the kit's unit mismatch predicts 0.18% for the differential path), and one code
+       moves it by 0.43% to 0.44%. Corners with 3 sigma of 0.25% span 0.983 to 1.002, which
+       codes 6 to 9 bring into the window, so six codes are left at either end of the range.
+     - ``path_step`` and ``trimbank`` at every corner; ``model`` at every corner and over 8
+       seeds at tt.
    * - R27
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
        about 1.9 dB low.
