@@ -54,15 +54,13 @@ Lgn vgn gn 1e12
 Bcm cm VSS v = 0.5*(v(op) + v(on)) - v(VCM) + v(VCMI)
 Lcm xo.cmc cm 1e12
 
-* C3, always across the OTA
-XC3P1 vgp outp cap_cmim w=7u l=7u
-XC3P2 vgp outp cap_cmim w=7u l=7u
-XC3N1 vgn outn cap_cmim w=7u l=7u
-XC3N2 vgn outn cap_cmim w=7u l=7u
+* C1, C2 and C3 of the path's own array (C3 always across the OTA), and its
+* trim bank at code 7 beside C2
+XCAP t1p b1p t2p b2p vgp outp t1n b1n t2n b2n vgn outn VSS caparray
+XTRIMP b2p t2p VSS VDD VDD VDD VCMI VDD VSS trimbank
+XTRIMN b2n t2n VSS VDD VDD VDD VCMI VDD VSS trimbank
 
 * C1, input and DAC branch (D = 1: P side to VREFN)
-XC1P t1p b1p cap_cmim w=7u l=7u
-XC1N t1n b1n cap_cmim w=7u l=7u
 XT1P b1p VIN p1 p1n VDD VSS local_tgate wn=3u wp=5u
 XT1N b1n VIN p1 p1n VDD VSS local_tgate wn=3u wp=5u
 XD1P b1p VREFN p2 p2n VDD VSS local_tgate wn=3u wp=5u
@@ -73,14 +71,6 @@ XS2P t1p vgp p2 VSS local_nswitch wn=2u
 XS2N t1n vgn p2 VSS local_nswitch wn=2u
 
 * C2, sampled from the output, cross-coupled in transfer
-XC2P1 t2p b2p cap_cmim w=7u l=7u
-XC2P2 t2p b2p cap_cmim w=7u l=7u
-XC2P3 t2p b2p cap_cmim w=7u l=7u
-XC2P4 t2p b2p cap_cmim w=7u l=7u
-XC2N1 t2n b2n cap_cmim w=7u l=7u
-XC2N2 t2n b2n cap_cmim w=7u l=7u
-XC2N3 t2n b2n cap_cmim w=7u l=7u
-XC2N4 t2n b2n cap_cmim w=7u l=7u
 XT2P b2p outp p1 p1n VDD VSS local_tgate wn=8u wp=16u
 XT2N b2n outn p1 p1n VDD VSS local_tgate wn=8u wp=16u
 XB2P b2p VCM p2 p2n VDD VSS local_tgate wn=10u wp=6u
@@ -90,15 +80,13 @@ XS3N t2n VCMI p1e VSS local_nswitch wn=5u
 XS4P t2p vgn p2 VSS local_nswitch wn=5u
 XS4N t2n vgp p2 VSS local_nswitch wn=5u
 
-* estimates: trim bank at mid code, comparator input, wiring
-CTP t2p b2p 10f
-CTN t2n b2n 10f
+* estimates: comparator input, wiring
 CQP outp VSS 10f
 CQN outn VSS 10f
 CWP outp VSS 10f
 CWN outn VSS 10f
-CGP vgp VSS 10f
-CGN vgn VSS 10f
+CGP vgp VSS 5f
+CGN vgn VSS 5f
 .ends probe
 
 * bench switches, at the path's sizes
@@ -220,6 +208,17 @@ meas ac pm_cm_transfer_deg find pct at=fct
 meas ac pm_cm_sampling_deg find pcs at=fcs
 meas ac tdc_dm find mdt at=1e3
 meas ac tdc_cm find mct at=1e3
+meas ac tdc_cm_sampling find mcs at=1e3
+
+* Low-frequency sign of each loop. A negative feedback loop reads near 0
+* degrees here; near 180 degrees the return ratio is negative and the loop
+* holds only with an open-loop pole in the right half plane.
+let rdt = 180/pi*ph(tdt)
+let rct = 180/pi*ph(tct)
+let rcs = 180/pi*ph(tcs)
+meas ac loop_1khz_dm_deg find rdt at=1e3
+meas ac loop_1khz_cm_deg find rct at=1e3
+meas ac loop_1khz_cm_sampling_deg find rcs at=1e3
 let pm_deg = min(min(pm_dm_transfer_deg, pm_dm_sampling_deg), min(pm_cm_transfer_deg, pm_cm_sampling_deg))
 let fdt_mhz = fdt/1e6
 let fds_mhz = fds/1e6
@@ -239,5 +238,9 @@ echo "ugf_cm_transfer_mhz = $&fct_mhz"
 echo "ugf_cm_sampling_mhz = $&fcs_mhz"
 echo "loop_1khz_dm_db = $&tdc_dm"
 echo "loop_1khz_cm_db = $&tdc_cm"
+echo "loop_1khz_cm_sampling_db = $&tdc_cm_sampling"
+echo "loop_1khz_dm_deg = $&loop_1khz_dm_deg"
+echo "loop_1khz_cm_deg = $&loop_1khz_cm_deg"
+echo "loop_1khz_cm_sampling_deg = $&loop_1khz_cm_sampling_deg"
 .endc
 .end

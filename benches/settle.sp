@@ -1,7 +1,9 @@
-* settle: the worst transfer, the path output stepping between about +0.5 and -0.5 V differential
+* settle: the worst transfer, the path output stepping across its range, with and without DAC charge
 * D = 1 holds d = -0.5 V. The input sits at x = d (u = 0) while the loop settles, then one
 * sample at x = +0.5 V sets s = +0.5 V, and x = -0.5 V after it makes every following transfer
-* swap s for -s. Settling is read on the transfers into -s and into +s.
+* swap s for -s with the C1 bottom plate at VREFN in both phases. Then x = 0 makes the state
+* cycle between +0.5 V and -0.25 V while the DAC moves C1 from VCM to VREFN in every transfer.
+* settle_ns is the worst of the four transfers.
 .include ../circuit/path.spice
 .option method=gear
 
@@ -21,10 +23,13 @@ rclk clk_src clk 100
 vrstn rstn_src 0 pwl(0 0 180n 0 180.2n {vdd})
 rrstn rstn_src rstn 1k
 
-* x = -0.5 V, one sample at +0.5 V (path A samples at the CLK edge at 1457.5 ns)
-vinp inp_src 0 pwl(0 {vcm - 0.25} 1400n {vcm - 0.25} 1401n {vcm + 0.25} 1500n {vcm + 0.25} 1501n {vcm - 0.25})
+* x = -0.5 V, one sample at +0.5 V (path A samples at the CLK edge at 1457.5 ns), then x = 0
+* from the sample at 1832.5 ns on
+vinp inp_src 0 pwl(0 {vcm - 0.25} 1400n {vcm - 0.25} 1401n {vcm + 0.25} 1500n {vcm + 0.25} 1501n {vcm - 0.25}
++ 1771n {vcm - 0.25} 1772n {vcm})
 rinp inp_src inp 200
-vinn inn_src 0 pwl(0 {vcm + 0.25} 1400n {vcm + 0.25} 1401n {vcm - 0.25} 1500n {vcm - 0.25} 1501n {vcm + 0.25})
+vinn inn_src 0 pwl(0 {vcm + 0.25} 1400n {vcm + 0.25} 1401n {vcm - 0.25} 1500n {vcm - 0.25} 1501n {vcm + 0.25}
++ 1771n {vcm + 0.25} 1772n {vcm})
 rinn inn_src inn 200
 vd d_src 0 {vdd}
 rd d_src d 1k
@@ -49,7 +54,7 @@ xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(xpath.c2tn) v(xpath.vgp) v(xpath.vgn)
 + v(xpath.c1bp) v(xpath.c1bn) v(xpath.c2bp) v(xpath.c2bn) v(vcm) v(vrefp) v(vrefn)
-tran 1n 1850n
+tran 1n 2050n
 let state = v(outp) - v(outn)
 let half = vecmax(v(vdd)) / 2
 let top_c1p = v(xpath.c1tp) - v(xpath.vgp)
@@ -58,9 +63,19 @@ let top_c2p = v(xpath.c2tp) - v(xpath.vgn)
 let top_c2n = v(xpath.c2tn) - v(xpath.vgp)
 let bottom_c2p = v(xpath.c2bp) - v(vcm)
 let bottom_c2n = v(xpath.c2bn) - v(vcm)
+let bottom_c1p = v(xpath.c1bp) - v(vrefn)
+let bottom_c1n = v(xpath.c1bn) - v(vrefp)
 let worst = 0
-* transfers from 1582.5 ns (into -s) and 1707.5 ns (into +s)
-foreach start 1582.5n 1707.5n
+let worst_swap = 0
+let worst_dac = 0
+let index = 0
+* x = d: transfers from 1582.5 ns (into -s) and 1707.5 ns (into +s)
+* x = 0: transfers from 1832.5 ns (into -0.25 V) and 1957.5 ns (into +0.5 V)
+let res_c1 = 0
+let res_c2 = 0
+let res_b2 = 0
+let res_b1 = 0
+foreach start 1582.5n 1707.5n 1832.5n 1957.5n
   meas tran rise_at when v(pa2)=$&half rise=1 from=$start
   meas tran fall_at when v(pa2)=$&half fall=1 from=$start
   let before = fall_at - 0.5n
@@ -72,19 +87,35 @@ foreach start 1582.5n 1707.5n
   if settle > worst
     let worst = settle
   end
+  if index < 2
+    let worst_swap = max(worst_swap, settle)
+  else
+    let worst_dac = max(worst_dac, settle)
+  end
+  let index = index + 1
   meas tran res_c1p find top_c1p at=$&before
   meas tran res_c1n find top_c1n at=$&before
   meas tran res_c2p find top_c2p at=$&before
   meas tran res_c2n find top_c2n at=$&before
   meas tran res_b2p find bottom_c2p at=$&before
   meas tran res_b2n find bottom_c2n at=$&before
+  meas tran res_b1p find bottom_c1p at=$&before
+  meas tran res_b1n find bottom_c1n at=$&before
+  let res_c1 = max(res_c1, max(abs(res_c1p), abs(res_c1n)))
+  let res_c2 = max(res_c2, max(abs(res_c2p), abs(res_c2n)))
+  let res_b2 = max(res_b2, max(abs(res_b2p), abs(res_b2n)))
+  let res_b1 = max(res_b1, max(abs(res_b1p), abs(res_b1n)))
 end
+echo "settle_swap_ns = $&worst_swap"
+echo "settle_dac_ns = $&worst_dac"
 echo "settle_ns = $&worst"
-let top_c1 = 1e6 * max(abs(res_c1p), abs(res_c1n))
-let top_c2 = 1e6 * max(abs(res_c2p), abs(res_c2n))
-let bottom_c2 = 1e6 * max(abs(res_b2p), abs(res_b2n))
+let top_c1 = 1e6 * res_c1
+let top_c2 = 1e6 * res_c2
+let bottom_c2 = 1e6 * res_b2
+let bottom_c1 = 1e6 * res_b1
 echo "residual_c1_top_uv = $&top_c1"
 echo "residual_c2_top_uv = $&top_c2"
 echo "residual_c2_bottom_uv = $&bottom_c2"
+echo "residual_c1_bottom_uv = $&bottom_c1"
 .endc
 .end

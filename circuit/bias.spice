@@ -1,7 +1,8 @@
 * trestle-if bias distribution: 1 uA in, one 1 uA sink per OTA
 .subckt bias IBIAS IBA IBB VDD VSS
-* long L so the outputs track at the OTA diode voltage
-XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNA IBA IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNB IBB IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Long and two fingers each, so that each OTA's currents match the input
+* within about 1.5% (1 sigma) and the three devices can share a common centroid
+XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMNA IBA IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMNB IBB IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 .ends bias

@@ -189,27 +189,38 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        4 of 18 exceed the startup row's 25 mV. The references are single small devices and the
        first-stage sinks run in triode at ss_cold.
      - medium
-     - Not repaired yet: multi-finger references, sinks in saturation at ss_cold, more range in
-       the common-mode pair.
-     - The startup figure over 8 fixed seeds at ss_cold.
+     - Every mirror is fingers of a long unit (PMOS 2/2 um, NMOS 4/8 um), the sink reference
+       has four fingers, the cascode gates have a bias branch of their own so the sinks keep
+       21 mV of saturation margin at ss_cold, and the common-mode pair has equal widths with
+       no skew. A DC run of 30 OTAs at ss_cold gives 5.2 to 5.5 mV sigma (19.7 mV before).
+     - ``startup`` over 8 fixed seeds at ss_cold: 7 seeds ran, 14 instances from -20.1 to
+       +9.0 mV (worst 20.1 mV). Seed 3 stopped at 0.90 us in the supply ramp with "timestep too
+       small"; see ``doc/failures/ota-cascode-bias-resistor.md``.
    * - R20
      - The settle bench never moves charge through the DAC (x = d keeps C1's bottom plate at
        VREFN in both phases).
      - medium
-     - Not repaired yet: an x = 0 case whose state cycles with the DAC switching.
+     - An x = 0 stretch follows the x = d transfers: the state cycles between about +0.48 and
+       -0.24 V while the DAC moves C1's bottom plate from VCM to VREFN. settle_ns is the worst of
+       the four transfers; settle_swap_ns and settle_dac_ns print each case.
      - ``settle`` at every corner, worst of both cases.
    * - R21
      - At ss_cold the settling tail has a 6.5 to 7 ns time constant, so 41.7 ns against 45 ns
        fails with an 8% slower tail; mismatch moves the OTA tail current by about 15%.
      - medium
-     - Not repaired yet: at least 10% settling margin at ss_cold under mismatch.
-     - ``settle`` over 8 fixed seeds at ss_cold.
+     - The tail was the output common mode recovering after the slew. Cascoded sinks in
+       saturation and the 4 uA common-mode tail bring ss_cold to 38.4 ns with the DAC case
+       (41.6 ns before on the same bench); see ``doc/failures/ota-settling-cold.md``.
+     - ``settle`` over 8 fixed seeds at ss_cold: 2 seeds ran (38.1 and 38.1 ns); 6 stopped at
+       the operating point, so the mismatch margin is not shown yet.
    * - R22
      - The common-mode return ratio is negative at low frequency: the open common-mode loop
        has a right-half-plane pole, held only while the common-mode pair has gain.
      - medium
-     - Not repaired yet: print the low-frequency phase with the magnitude.
-     - ``ota`` prints the phase; a recovery case with the CMFB node forced to a rail.
+     - ``ota`` prints the loop phase at 1 kHz beside the magnitude for both common-mode
+       configurations; ``ota_recover`` forces the CMFB node to each rail for 100 ns and
+       measures the return to within 10 mV of VCM.
+     - ``ota_recover`` at every corner, held to 2 us by the ota_cm_recovery row.
    * - R23
      - The startup bench applies its wrong divider state at t = 0 with VDD at 0 V, and checks
        DPHASE once, which a divider that ignores RSTN passes half the time.
