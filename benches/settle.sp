@@ -50,6 +50,10 @@ xdph dph dphase vdd 0 outbuf
 cdphase dphase 0 50f
 xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n 0 0 0 0 vdd 0 path
 
+* With u = 0 the path only swaps s for -s, so the kick lands on whatever state the
+* start-up left. Start from s = 0; the deck checks it before the kick.
+.ic v(outp)={vcm} v(outn)={vcm}
+
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(xpath.c2tn) v(xpath.vgp) v(xpath.vgn)
@@ -57,6 +61,9 @@ save v(vdd) v(outp) v(outn) v(pa2) v(xpath.c1tp) v(xpath.c1tn) v(xpath.c2tp) v(x
 tran 1n 2050n
 let state = v(outp) - v(outn)
 let half = vecmax(v(vdd)) / 2
+meas tran kick_start find state at=1395n
+let state_before_kick_mv = 1000 * abs(kick_start)
+echo "state_before_kick_mv = $&state_before_kick_mv"
 let top_c1p = v(xpath.c1tp) - v(xpath.vgp)
 let top_c1n = v(xpath.c1tn) - v(xpath.vgn)
 let top_c2p = v(xpath.c2tp) - v(xpath.vgn)
