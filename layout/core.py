@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 OUT = "build/gds"
 
 LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "nBuLay": (32, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -313,6 +313,237 @@ def trimbank():
     return cell
 
 
+# OTA
+#
+# Every finger is an ng = 1 device in a slot of its own, NMOS below the
+# channel and PMOS above it, never both in one slot. Source and drain rise on
+# Metal2 and the gate on Metal4 to one Metal3 track a net, as in the trim
+# bank, so no two risers meet. Sizes are read from the schematic, so a size
+# change needs no edit here.
+NETLIST = "circuit/ota.spice"
+GAP = 0.6
+WELL_GAP = 3.0
+TIE_PITCH = 8.0
+OTA_TRACKS = ["VSS", "NBX", "NB", "NC", "S3N", "S3P", "OUTN", "MZN", "XN", "XP", "MZP", "OUTP",
+              "CMC", "CMG", "SOP", "SCP", "SON", "SCN", "DP", "DN", "INP", "INN", "P1", "P1N",
+              "P2", "P2N", "VCM", "VCMI", "CTAIL", "TAIL", "NR", "IBIAS", "VDD"]
+OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
+
+
+def ota_devices():
+    """Instances of the ota subcircuit: name -> (model, nodes, w, l, ng), sizes in um."""
+    devices, inside = {}, False
+    for line in open(NETLIST):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "ota":
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return devices
+        elif inside:
+            if not words[0].upper().startswith("X"):
+                raise ValueError(f"{NETLIST}: unexpected line in ota: {line.strip()}")
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            model = nodes.pop()
+            w, l = (float(params[key].removesuffix("u")) for key in ("w", "l"))
+            devices[words[0]] = (model, nodes, w, l, int(params.get("ng", 1)))
+    raise ValueError(f"{NETLIST}: no complete subcircuit ota")
+
+
+def finger(device):
+    model, (drain, gate, source, bulk), w, l, ng = device
+    return ("mos", model.split("_")[-1], round(w / ng, 3), l, drain, gate, source)
+
+
+def matched(devices, names, rail):
+    """Fingers mirror-symmetric about the group's centre, with a dummy on the rail at each end."""
+    queues = [[name] * (devices[name][4] // 2) for name in names]
+    half = []
+    while any(queues):
+        for queue in queues:
+            if queue:
+                half.append(queue.pop())
+    order = half + [name for name in names if devices[name][4] % 2] + half[::-1]
+    slots = [finger(devices[name]) for name in order]
+    dummy = slots[0][:4] + (rail, rail, rail)
+    return [dummy] + slots + [dummy]
+
+
+def singles(devices, names):
+    return [finger(devices[name]) for name in names for _ in range(devices[name][4])]
+
+
+def ota_groups(devices):
+    """West to east: (slots, NWell net, or None for an NMOS group)."""
+    switches = {kind: [name for name, device in devices.items()
+                       if name.startswith("XS") and device[0] == f"sg13_lv_{kind}"] for kind in ("nmos", "pmos")}
+    resistors = [("res", *devices[name][1][:2], *devices[name][2:4], devices[name][0])
+                 for name, device in devices.items() if device[0] in ("rhigh", "rppd")]
+    return [
+        (matched(devices, ["XMT", "XMB1", "XMTC", "XMB0", "XMB3"], "VDD"), "VDD"),
+        (matched(devices, ["XM3", "XM4", "XMB2"], "VSS"), None),
+        (singles(devices, ["XMBN"]), None),
+        (matched(devices, ["XMR"], "NR"), "NR"),
+        (matched(devices, ["XMC3", "XMC4", "XMBC"], "VSS"), None),
+        (matched(devices, ["XM1", "XM2"], "TAIL"), "TAIL"),
+        (matched(devices, ["XM9", "XM10P", "XM10N"], "CTAIL"), "CTAIL"),
+        (matched(devices, ["XM6P", "XM6N"], "VSS"), None),
+        (resistors, None),
+        (matched(devices, ["XM7P", "XM7N"], "VDD"), "VDD"),
+        (singles(devices, switches["nmos"]), None),
+        (singles(devices, switches["pmos"]), "VDD"),
+    ]
+
+
+def layer_box(device, layer):
+    boxes = [polygon.bounding_box() for polygon in device.polygons if (polygon.layer, polygon.datatype) == LAYER[layer]]
+    return min(b[0][0] for b in boxes), max(b[1][0] for b in boxes)
+
+
+def ota():
+    cell = gdstk.Cell("ota")
+    devices = ota_devices()
+    groups = ota_groups(devices)
+    nets = {net for device in devices.values() for net in device[1]} - {"VSS"} | {"VSS"}
+    tracks = [net for net in OTA_TRACKS if net in nets] + sorted(nets - set(OTA_TRACKS))
+    track = {net: TRACK_FIRST + TRACK_PITCH * index for index, net in enumerate(tracks)}
+    pmos_y = TRACK_FIRST + TRACK_PITCH * len(tracks) + 0.6
+    slots = [slot for group, _ in groups for slot in group]
+    nmos_depth = max([slot[2] + 0.7 for slot in slots if slot[:2] == ("mos", "nmos")]
+                     + [slot[4] + 1.0 for slot in slots if slot[0] == "res"])
+    pmos_width = max(slot[2] for slot in slots if slot[:2] == ("mos", "pmos"))
+    ntap_y = pmos_y + pmos_width + 1.2
+    ptap_y = -nmos_depth - 1.0
+    spans = {}
+
+    def riser(layer, x, y_from, net):
+        y = track[net]
+        half = 0.1 if layer == "Metal2" else 0.15
+        box(cell, layer, x - half, min(y, y_from) - 0.1, x + half, max(y, y_from) + 0.1)
+        via(cell, x, y, *sorted([layer, "Metal3"]))
+        spans.setdefault(net, []).append(x)
+
+    # Rows
+    x, gaps, starts, previous_well = 0.0, [], [], None
+    for group, well in groups:
+        if well and previous_well and well != previous_well:
+            x += WELL_GAP
+        start = x
+        starts.append(start)
+        for slot in [("tap",)] + group + [("tap",)]:
+            if slot[0] == "tap" and well:
+                place(cell, pcell("ntap1", w="1u", l="0.78u"), x, pmos_y)
+                via(cell, x + 0.5, pmos_y + 0.39, "Metal1", "Metal2")
+                riser("Metal2", x + 0.5, pmos_y + 0.39, well)
+                box(cell, "Metal1", x + 0.35, pmos_y + 0.39, x + 0.65, ntap_y + 0.39)
+                width = 1.0
+            elif slot[0] == "tap":
+                place(cell, pcell("ptap1", w="0.78u", l="0.78u"), x, -0.78)
+                via(cell, x + 0.39, -0.39, "Metal1", "Metal2")
+                riser("Metal2", x + 0.39, -0.39, "VSS")
+                box(cell, "Metal1", x + 0.24, ptap_y, x + 0.54, -0.39)
+                width = 0.78
+            elif slot[0] == "res":
+                _, first, second, w, l, model = slot
+                bottom = -l - 0.6
+                place(cell, pcell(model, w=f"{w:g}u", l=f"{l:g}u"), x, bottom)
+                ends = [bottom - 0.28, bottom + l + 0.28]
+                for y in ends:
+                    box(cell, "Metal1", x + 0.02, y - 0.2, x + 0.48, y + 0.2)
+                    via(cell, x + 0.25, y, "Metal1", "Metal2")
+                box(cell, "Metal2", x + 0.15, ends[0] - 0.1, x + 1.3, ends[0] + 0.1)
+                riser("Metal2", x + 1.2, ends[0], first)
+                riser("Metal2", x + 0.25, ends[1], second)
+                width = 1.4
+            else:
+                _, kind, w, l, drain, gate, source = slot
+                device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
+                _, width = layer_box(device, "Activ")
+                gate_x0, gate_x1 = layer_box(device, "GatPoly")
+                y0 = -w if kind == "nmos" else pmos_y
+                place(cell, device, x, y0)
+
+                # Source and drain: Via1 at the strip end nearest the channel
+                via_y = -0.15 if kind == "nmos" else pmos_y + 0.15
+                for strip, net in ((x + 0.15, drain), (x + width - 0.15, source)):
+                    box(cell, "Metal1", strip - 0.15, via_y - 0.15, strip + 0.15, via_y + 0.15)
+                    via(cell, strip, via_y, "Metal1", "Metal2")
+                    riser("Metal2", strip, via_y, net)
+
+                # Gate: poly out past the far end to a contact
+                gate_x = x + (gate_x0 + gate_x1) / 2
+                contact_y = -w - 0.48 if kind == "nmos" else pmos_y + w + 0.48
+                box(cell, "GatPoly", x + gate_x0, contact_y, x + gate_x1, y0 + w / 2)
+                box(cell, "GatPoly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+                box(cell, "Cont", gate_x - 0.08, contact_y - 0.08, gate_x + 0.08, contact_y + 0.08)
+                box(cell, "Metal1", gate_x - 0.18, contact_y - 0.18, gate_x + 0.18, contact_y + 0.18)
+                via(cell, gate_x, contact_y, "Metal1", "Metal4")
+                riser("Metal4", gate_x, contact_y, gate)
+            x += width + GAP
+            gaps.append(x - GAP / 2)
+        end = x - GAP
+
+        # Each NWell tied along its far edge as well
+        if well:
+            count = max(2, int((end - start) / TIE_PITCH) + 1)
+            for index in range(count):
+                tap_x = round((start + (end - start - 1.0) * index / (count - 1)) / 0.005) * 0.005
+                place(cell, pcell("ntap1", w="1u", l="0.78u"), tap_x, ntap_y)
+            box(cell, "Metal1", start, ntap_y + 0.09, end, ntap_y + 0.69)
+            box(cell, "NWell", start - 0.31, pmos_y - 0.31, end + 0.31, ntap_y + 1.09)
+
+            # The deck grows nBuLay inside every NWell and joins it to each
+            # ntap's own, which left notches under 1 um (NBL.a). One box over
+            # the whole well avoids them. The PCells' pSD gaps between fingers
+            # are under 0.31 um (pSD.b), so one pSD box covers the fingers too.
+            box(cell, "nBuLay", start - 0.24, pmos_y - 0.24, end + 0.24, ntap_y + 1.02)
+            box(cell, "pSD", start + 1.0 + GAP - 0.18, pmos_y - 0.3, end - 1.0 - GAP + 0.18, pmos_y + pmos_width + 0.3)
+            previous_well = well
+    east = x - GAP
+
+    # Substrate ties along the south edge
+    for index in range(int(east / TIE_PITCH) + 1):
+        place(cell, pcell("ptap1", w="0.78u", l="0.78u"), index * TIE_PITCH, ptap_y - 0.39)
+    box(cell, "Metal1", 0.0, ptap_y - 0.3, east, ptap_y + 0.3)
+
+    # Capacitors in a tier above the PMOS row, from the output stage east.
+    # Each plate drops on a Metal5 leg to its track at a slot gap, where the
+    # channel holds no Metal4 riser. Every top plate leaves south on
+    # TopMetal1 to a TopVia1 below its own bottom plate.
+    tier_y = ntap_y + 4.0
+    free = [gap for gap in gaps if gap >= starts[7]] + [east + 1.0 + 1.5 * index for index in range(200)]
+    cursor, legs = starts[7], []
+    for name in OTA_CAPS:
+        _, (top, bottom), w, l, _ = devices[name]
+        bottom_leg = next(gap for gap in free if gap >= cursor)
+        centre = next(gap for gap in free if gap >= bottom_leg + w / 2 + 2.0)
+        x0 = round((centre - w / 2) / 0.005) * 0.005
+        place(cell, pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, tier_y)
+        box(cell, "Metal5", bottom_leg - 0.3, tier_y - 0.6, x0, tier_y + 0.6)
+        land_y = tier_y - 2.4
+        box(cell, "TopMetal1", centre - 0.82, land_y - 0.82, centre + 0.82, tier_y + l / 2)
+        via(cell, centre, land_y, "Metal5", "TopMetal1")
+        legs += [(bottom_leg, tier_y - 0.6, bottom), (centre, land_y, top)]
+        cursor = x0 + w + 0.6 + 1.5
+    for leg_x, leg_y, net in legs:
+        box(cell, "Metal5", leg_x - 0.3, track[net] - 0.3, leg_x + 0.3, leg_y)
+        via(cell, leg_x, track[net], "Metal3", "Metal5")
+        spans.setdefault(net, []).append(leg_x)
+
+    # Tracks, every port labelled at its west end
+    ports = next(line.split()[2:] for line in open(NETLIST) if line.lower().startswith(".subckt ota"))
+    for net, xs in spans.items():
+        box(cell, "Metal3", min(xs) - 0.2, track[net] - 0.15, max(xs) + 0.2, track[net] + 0.15)
+        if net in ports:
+            label(cell, "Metal3", net, min(xs), track[net])
+    missing = set(ports) - set(spans)
+    if missing:
+        raise ValueError(f"ota ports with no connection: {sorted(missing)}")
+    return cell
+
+
 def write(cell):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell.flatten()
@@ -324,4 +555,4 @@ if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     write(caparray())
     write(trimbank())
-    # The OTA (build/gds/ota.gds) is drawn here once its sizes are final
+    write(ota())
