@@ -324,9 +324,14 @@ NETLIST = "circuit/ota.spice"
 GAP = 0.6
 WELL_GAP = 3.0
 TIE_PITCH = 8.0
-OTA_TRACKS = ["VSS", "NBX", "NB", "NC", "S3N", "S3P", "OUTN", "MZN", "XN", "XP", "MZP", "OUTP",
-              "CMC", "CMG", "SOP", "SCP", "SON", "SCN", "DP", "DN", "INP", "INN", "P1", "P1N",
-              "P2", "P2N", "VCM", "VCMI", "CTAIL", "TAIL", "NR", "IBIAS", "VDD"]
+# Tracks from the NMOS row up. Each pair of differential nets is kept apart
+# by a quiet net, and the pitch is wider than the trim bank's, because the
+# coupling between neighbouring tracks cost the loop most of its margin.
+OTA_TRACKS = ["S3N", "NBX", "S3P", "NC", "XN", "NB", "XP", "VSS", "MZN", "NR", "MZP", "IBIAS",
+              "OUTN", "VCM", "OUTP", "VDD", "CMC", "P2N", "CMG", "P1N", "SOP", "P2", "SON", "P1",
+              "SCP", "VCMI", "SCN", "CTAIL", "DP", "INP", "TAIL", "INN", "DN"]
+OTA_PITCH = 0.9
+OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "SOP", "SON", "SCP", "SCN", "DP", "DN"]
 OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 
 
@@ -377,8 +382,8 @@ def singles(devices, names):
 
 def ota_groups(devices):
     """West to east: (slots, NWell net, or None for an NMOS group)."""
-    switches = {kind: [name for name, device in devices.items()
-                       if name.startswith("XS") and device[0] == f"sg13_lv_{kind}"] for kind in ("nmos", "pmos")}
+    switches = {kind: [name for name, device in devices.items() if name.startswith("XSW")
+                       and device[0] == f"sg13_lv_{kind}"] for kind in ("nmos", "pmos")}
     resistors = [("res", *devices[name][1][:2], *devices[name][2:4], devices[name][0])
                  for name, device in devices.items() if device[0] in ("rhigh", "rppd")]
     return [
@@ -392,7 +397,7 @@ def ota_groups(devices):
         (matched(devices, ["XM6P", "XM6N"], "VSS"), None),
         (resistors, None),
         (matched(devices, ["XM7P", "XM7N"], "VDD"), "VDD"),
-        (singles(devices, switches["nmos"]), None),
+        (singles(devices, switches["nmos"] + [name for name in devices if name.startswith("XSD")]), None),
         (singles(devices, switches["pmos"]), "VDD"),
     ]
 
@@ -402,14 +407,45 @@ def layer_box(device, layer):
     return min(b[0][0] for b in boxes), max(b[1][0] for b in boxes)
 
 
+def ota_tracks(spans):
+    """Track index a net, lowest first in OTA_TRACKS order. Nets whose spans
+    are apart share a track, and a differential pair never takes neighbouring
+    tracks where their spans overlap."""
+    extent = {net: (min(xs) - 1.0, max(xs) + 1.0) for net, xs in spans.items()}
+    order = [net for net in OTA_TRACKS if net in extent] + sorted(set(extent) - set(OTA_TRACKS))
+    partner = {}
+    for index in range(0, len(OTA_PAIRS), 2):
+        partner[OTA_PAIRS[index]], partner[OTA_PAIRS[index + 1]] = OTA_PAIRS[index + 1], OTA_PAIRS[index]
+    index, taken = {}, []
+    overlap = lambda a, b: extent[a][0] < extent[b][1] and extent[b][0] < extent[a][1]
+    for net in order:
+        for number in range(len(order)):
+            if number == len(taken):
+                taken.append([])
+            if any(overlap(net, other) for other in taken[number]):
+                continue
+            if partner.get(net) in index and abs(index[partner[net]] - number) <= 1 and overlap(net, partner[net]):
+                continue
+            taken[number].append(net)
+            index[net] = number
+            break
+    return index
+
+
 def ota():
+    dry, spans = draw_ota({net: 0 for net in OTA_TRACKS}, dry=True)
+    cell, _ = draw_ota(ota_tracks(spans))
+    return cell
+
+
+def draw_ota(index, dry=False):
     cell = gdstk.Cell("ota")
     devices = ota_devices()
     groups = ota_groups(devices)
-    nets = {net for device in devices.values() for net in device[1]} - {"VSS"} | {"VSS"}
-    tracks = [net for net in OTA_TRACKS if net in nets] + sorted(nets - set(OTA_TRACKS))
-    track = {net: TRACK_FIRST + TRACK_PITCH * index for index, net in enumerate(tracks)}
-    pmos_y = TRACK_FIRST + TRACK_PITCH * len(tracks) + 0.6
+    if dry:
+        index = {net: 0 for device in devices.values() for net in device[1]}
+    track = {net: TRACK_FIRST + OTA_PITCH * number for net, number in index.items()}
+    pmos_y = TRACK_FIRST + OTA_PITCH * (max(index.values()) + 1) + 0.6
     slots = [slot for group, _ in groups for slot in group]
     nmos_depth = max([slot[2] + 0.7 for slot in slots if slot[:2] == ("mos", "nmos")]
                      + [slot[4] + 1.0 for slot in slots if slot[0] == "res"])
@@ -541,7 +577,7 @@ def ota():
     missing = set(ports) - set(spans)
     if missing:
         raise ValueError(f"ota ports with no connection: {sorted(missing)}")
-    return cell
+    return cell, spans
 
 
 def write(cell):
