@@ -327,9 +327,9 @@ TIE_PITCH = 8.0
 # Tracks from the NMOS row up. Each pair of differential nets is kept apart
 # by a quiet net, and the pitch is wider than the trim bank's, because the
 # coupling between neighbouring tracks cost the loop most of its margin.
-OTA_TRACKS = ["S3N", "NBX", "S3P", "NC", "XN", "NB", "XP", "VSS", "MZN", "NR", "MZP", "IBIAS",
-              "OUTN", "VCM", "OUTP", "VDD", "CMC", "P2N", "CMG", "P1N", "SOP", "P2", "SON", "P1",
-              "SCP", "VCMI", "SCN", "CTAIL", "DP", "INP", "TAIL", "INN", "DN"]
+OTA_TRACKS = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP", "S3N", "NBX", "S3P", "NC", "NB", "VSS", "NR",
+              "IBIAS", "VCM", "VDD", "CMC", "P2N", "CMG", "P1N", "SOP", "P2", "SON", "P1", "SCP",
+              "VCMI", "SCN", "CTAIL", "DP", "INP", "TAIL", "INN", "DN"]
 OTA_PITCH = 0.9
 OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "SOP", "SON", "SCP", "SCN", "DP", "DN"]
 OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]

@@ -5,21 +5,28 @@ import sys
 
 import pya
 
-CELLS = ["caparray", "trimbank"]
+ROWS = [["caparray", "trimbank"], ["ota"]]
 GAP = 10.0
 
 
 def main(out="doc/core_layout.png"):
     layout = pya.Layout()
-    for name in CELLS:
-        layout.read(f"build/gds/{name}.gds")
+    for row in ROWS:
+        for name in row:
+            layout.read(f"build/gds/{name}.gds")
     top = layout.create_cell("core")
-    x = 0.0
-    for name in CELLS:
-        cell = layout.cell(name)
-        box = cell.dbbox()
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
+
+    # Rows from the top down, each cell left to right
+    y = 0.0
+    for row in ROWS:
+        x, height = 0.0, 0.0
+        for name in row:
+            cell = layout.cell(name)
+            box = cell.dbbox()
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, y - box.top)))
+            x += box.width() + GAP
+            height = max(height, box.height())
+        y -= height + GAP
 
     view = pya.LayoutView()
     view.show_layout(layout, False)
@@ -28,7 +35,7 @@ def main(out="doc/core_layout.png"):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1000, 560)
+    view.save_image(out, 1400, 560)
 
 
 if __name__ == "__main__":

@@ -90,13 +90,15 @@ pending.
 
 ## Core layout
 
-`make core` runs `layout/core.py`, which draws the capacitor array and the trim bank of one path
-from the kit's PCells (cmim, nmos, pmos, ptap1, ntap1, via_stack) and writes
-`build/gds/caparray.gds` and `build/gds/trimbank.gds`. The OTA is drawn by the same script once
-its sizes are final. `signoff/core.toml` checks the cells with the kit's DRC deck, LVS and
-extraction, and `signoff/trestle.toml` simulates the extracted netlists in every bench.
+`make core` runs `layout/core.py`, which draws the capacitor array, the trim bank and the OTA of
+one path from the kit's PCells (cmim, rhigh, rppd, nmos, pmos, ptap1, ntap1, via_stack) and writes
+`build/gds/caparray.gds`, `build/gds/trimbank.gds` and `build/gds/ota.gds`. `signoff/core.toml`
+checks the three cells with the kit's DRC deck, LVS and extraction, and runs the ota bench on the
+extracted OTA with the drawn capacitor array and trim bank as its load. `signoff/trestle.toml`
+simulates the extracted capacitor array and trim bank in every bench. The OTA joins them there
+once the phase margin row of the drawn core is met.
 
-![Capacitor array (left) and trim bank (right)](doc/core_layout.png)
+![Capacitor array and trim bank (top), OTA (bottom)](doc/core_layout.png)
 
 The picture is drawn by `scripts/plot_layout.py` from the GDS.
 
@@ -135,6 +137,43 @@ no riser crosses another. The seven MIMs sit east of the rows, with their bottom
 to their tracks and their top plates on one TopMetal1 bus (B). TopMetal1 must be 1.64 um wide, so
 every trim MIM carries about 0.26 fF of its own pad over its bottom plate. The bit 2 and bit 3
 MIMs are therefore 1.22 um (1.29 um before drawing), and the larger bit 1 MIM is 1.465 um.
+
+### OTA
+
+The script reads the OTA's instances from `circuit/ota.spice` and draws every device from the
+w, l and ng given there, so a size change needs no edit in the layout. Every finger is an ng = 1
+device in a slot of its own, NMOS below a routing channel and PMOS above it, and a slot never
+holds both. As in the trim bank, sources and drains rise on Metal2 and gates on Metal4 to one
+Metal3 track a net, so no riser crosses another. Nets whose spans do not overlap share a track,
+and the two nets of a differential pair (XN and XP, S3N and S3P, OUTN and OUTP, and so on) never
+sit on neighbouring tracks where their spans overlap.
+
+The matched devices form groups whose fingers are mirror symmetric about the group's centre,
+with one dummy of the same size at each end of the group, tied on all terminals to the group's
+rail so that LVS drops it:
+
+| Group | Fingers (west to east, half shown) | Rail |
+|---|---|---|
+| PMOS mirror on IBIAS | XMT, XMB1, XMTC interleaved, XMB0 and XMB3 at the centre | VDD |
+| First-stage sinks | XM3, XM4, XMB2 interleaved | VSS |
+| Cascodes | XMC3, XMC4, XMBC interleaved | VSS |
+| Input pair | XM1, XM2 alternating (ABAB BABA) in their own NWell on TAIL | TAIL |
+| Common-mode pair | XM9, XM10P, XM10N, XM9 | CTAIL |
+| Output sinks | XM6P, XM6N (AB BA) | VSS |
+| Output sources | XM7P, XM7N alternating | VDD |
+
+XMR sits in its own NWell on NR, with dummies too. Each NWell has an ntap1 at both ends of its
+row and a row of ntap1 along its far edge, and a row of ptap1 runs along the south edge of the
+cell. The rhigh nulling resistors and the rppd common-mode resistor stand in the NMOS row, and
+the MIMs (Miller, common-mode sense, sampling and dummy input capacitors) sit in a tier above the
+PMOS row. Each plate drops on a Metal5 leg to its track at a gap between two slots, where the
+channel holds no Metal4 riser, and each top plate leaves south on TopMetal1 to a TopVia1 below
+its own bottom plate. Every port is labelled on its Metal3 track.
+
+The kit's deck grows nBuLay under every NWell and joins it to each ntap1's own, which left
+notches narrower than 1 um (NBL.a), so one nBuLay box covers each well. The pmos PCell leaves
+0.24 um between the pSD of neighbouring fingers (pSD.b wants 0.31 um), so one pSD box covers the
+fingers of each PMOS group.
 
 ### Results
 
