@@ -183,7 +183,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | not drawn | | | | |
+| ota | 514.7 x 65.9 um | 30427 um2 | no errors | match | 857 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -206,6 +206,25 @@ degrees at their worst corner, and main_typical and main_corners read 37.8 and 3
 worst. The startup deck stopped at ss_cold in that run (see `doc/failures/startup-nan-stop.md`)
 and now runs with reltol = 1e-4; its rerun on the extracted cells gave 5.4, 2.2, 1.6 and 6.8 mV at tt,
 ss_cold, ss_hot and ff_cold.
+
+The OTA figures below come from the extracted OTA (with the drawn capacitor array and trim bank
+as its load) in the ota bench of `signoff run signoff/core.toml -j 2`, next to the schematic OTA
+under the same drawn load (tt only, same deck). The drawn OTA misses core_ota_phase_margin in the
+sampling phase at tt, ss_hot and ff_cold, and the row stays open (see
+`doc/failures/ota-layout-wiring.md`):
+
+| Corner | Phase margin, extracted | Lowest loop | Schematic OTA |
+|---|---|---|---|
+| tt | 56.6 deg | differential, sampling | 63.9 deg |
+| ss_cold | 66.3 deg | common mode, sampling | |
+| ss_hot | 58.0 deg | differential, sampling | |
+| ff_cold | 55.1 deg | differential, sampling | |
+
+`signoff/trestle.toml` still simulates the schematic OTA. With the extracted OTA in its place
+(a configuration in `build/` that adds the OTA's layout key), `signoff sim` gave 67.6 dB and
+56.6 degrees in the ota bench at tt (67.6 dB and 63.9 degrees on the schematic OTA), and the
+settle bench settled in 44.6 ns at ss_cold (52.7 ns on the schematic OTA in the same run, whose
+transfers ended at 0.96 V instead of 0.48 V).
 
 ## Ports
 
