@@ -223,8 +223,9 @@ sampling phase at tt, ss_hot and ff_cold, and the row stays open (see
 `signoff/trestle.toml` still simulates the schematic OTA. With the extracted OTA in its place
 (a configuration in `build/` that adds the OTA's layout key), `signoff sim` gave 67.6 dB and
 56.6 degrees in the ota bench at tt (67.6 dB and 63.9 degrees on the schematic OTA), and the
-settle bench settled in 44.6 ns at ss_cold (52.7 ns on the schematic OTA in the same run, whose
-transfers ended at 0.96 V instead of 0.48 V).
+settle bench settled in 44.6 ns at ss_cold (44.6 ns for the swap and 32.3 ns for the DAC case).
+The schematic OTA in the same settle run read 58.2 ns, with transfers that ended at 0.96 V
+differential instead of the 0.48 V of the extracted OTA, so that run needs a look of its own.
 
 ## Ports
 
