@@ -324,9 +324,10 @@ NETLIST = "circuit/ota.spice"
 GAP = 0.6
 WELL_GAP = 3.0
 TIE_PITCH = 8.0
-# Tracks from the NMOS row up. Each pair of differential nets is kept apart
-# by a quiet net, and the pitch is wider than the trim bank's, because the
-# coupling between neighbouring tracks cost the loop most of its margin.
+# Track order, lowest first: the first-stage and output nets take the tracks
+# next to the NMOS row. The pitch is wider than the trim bank's, and a
+# differential pair never shares a neighbouring track (ota_tracks), because
+# coupling between tracks cost the loop most of its phase margin.
 OTA_TRACKS = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP", "S3N", "NBX", "S3P", "NC", "NB", "VSS", "NR",
               "IBIAS", "VCM", "VDD", "CMC", "P2N", "CMG", "P1N", "SOP", "P2", "SON", "P1", "SCP",
               "VCMI", "SCN", "CTAIL", "DP", "INP", "TAIL", "INN", "DN"]
@@ -433,7 +434,7 @@ def ota_tracks(spans):
 
 
 def ota():
-    dry, spans = draw_ota({net: 0 for net in OTA_TRACKS}, dry=True)
+    _, spans = draw_ota({}, dry=True)
     cell, _ = draw_ota(ota_tracks(spans))
     return cell
 
