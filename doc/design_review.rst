@@ -203,8 +203,11 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - medium
      - An x = 0 stretch follows the x = d transfers: the state cycles between about +0.48 and
        -0.24 V while the DAC moves C1's bottom plate from VCM to VREFN. settle_ns is the worst of
-       the four transfers; settle_swap_ns and settle_dac_ns print each case.
-     - ``settle`` at every corner, worst of both cases.
+       the four transfers; settle_swap_ns and settle_dac_ns print each case. The path now
+       starts from s = 0 through ``.ic``, because the kick landed on whatever state the start-up
+       left (``doc/failures/settle-start-state.md``).
+     - ``settle`` at every corner, worst of both cases, with the start state held by the row
+       settle_start_state.
    * - R21
      - At ss_cold the settling tail has a 6.5 to 7 ns time constant, so 41.7 ns against 45 ns
        fails with an 8% slower tail; mismatch moves the OTA tail current by about 15%.
@@ -261,8 +264,11 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        0.16% (the kit's unit mismatch predicts 0.18% for the differential path), and one code
        moves it by 0.43% to 0.44%. Corners with 3 sigma of 0.25% span 0.983 to 1.002, which
        codes 6 to 9 bring into the window, so six codes are left at either end of the range.
-     - ``path_step`` and ``trimbank`` at every corner; ``model`` at every corner and over 8
-       seeds at tt.
+       Those figures are from the first OTA. With the repaired OTA and the extracted capacitor
+       array and trim bank, the model bench of the CI rehearsal reads 0.987 (ss_hot) to 0.999
+       at code 7 and picks codes 6 to 9, while ``path_step`` now stops at its operating point
+       at tt, ss_hot and ff_cold (listed in ``signoff/pending``).
+     - ``trimbank`` at every corner; ``model`` at every corner and over 8 seeds at tt.
    * - R27
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
        about 1.9 dB low.

@@ -27,66 +27,136 @@ the comments of their SPICE files under `circuit/`.
 
 ## Results
 
-Every figure in the tables of this section is from the schematic (transistor-level SPICE with
-junction areas and estimated wire loads), taken before the capacitor array and trim bank were
-drawn. Since then every bench simulates those two cells as extracted from their layouts (see "Core
-layout"). No figure comes from the model, which is not built yet. Each figure names the bench that made it; the runs are `signoff run
-signoff/trestle.toml` (CI) and `signoff sim` of one bench, on this machine with ngspice 45.
+Every figure below is from transistor-level SPICE on this machine with ngspice 45. The capacitor
+array and the trim bank are simulated as extracted from their layouts (capacitance only) in
+every bench. Every other cell, the OTA included, is the schematic with junction areas and
+estimated wire loads: the OTA is drawn and passes DRC and LVS, but its phase margin on the
+extracted layout is open (see "Core layout"), so the benches of the macro still simulate its
+schematic. No figure comes from the model of errors and noise, which is not built yet. Each
+figure names the bench that made it.
 
-The rows of the specification, from the last full `signoff run signoff/trestle.toml` on this
-machine (the rehearsal of CI, on the schematic):
+The rows of the specification and of the project, from `.ci/run` on a clean clone of this
+commit's parent tree (`signoff run signoff/trestle.toml`, the CI rehearsal):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 38.41 | 45.10 | 44.20 | 37.42 | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.14 | -6.07 | -6.08 | -6.13 | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.329 | 0.295 | 0.289 | 0.372 | modulator |
-| power: supply, references and IBIAS | at most 150 uW at tt | 123.2 | | | | modulator |
-| ota_gain: OTA DC gain under the path load | at least 50 dB | 59.7 | 59.2 | 57.2 | 62.2 | ota |
-| ota_phase_margin: lowest of four loops | at least 60 deg | 65.4 | 74.4 | 66.9 | 63.9 | ota |
-| settling: worst transfer (s to -s) to 0.1% | at most 45 ns | 31.4 | 41.7 | 40.5 | 23.2 | settle |
-| startup: output common mode 3 us after the supply ramp | at most 25 mV | 5.9 | 3.0 | 1.9 | 8.1 | startup |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | @SNDR@ | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | @TONE@ | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | @HEAD@ | modulator |
+| power: supply, references and IBIAS | at most 150 uW at tt | @POWER@ | modulator |
+| ota_gain: OTA DC gain under the path load | at least 50 dB | 67.6 | 66.6 | 64.3 | 70.0 | ota |
+| ota_phase_margin: lowest of four loops | at least 60 deg | 63.9 | 71.5 | 65.0 | 62.4 | ota |
+| settling: worst of four transfers to 0.1% | at most 45 ns | 29.4 | 39.4 | 37.4 | 25.9 | settle |
+| startup: output common mode 3 us after the supply ramp | at most 25 mV | 9.7 | 9.1 | 5.7 | 12.8 | startup |
+| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9929 to 0.9968 | 0.9947 to 0.9949 | 0.9951 | 0.9970 to 0.9972 | model |
+| ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | 1397 | 1397 | 1397 | 1522 | ota_recover |
+| startup_reset: divider reset from the wrong state, path A first | 1 | 1 | 1 | 1 | 1 | startup |
+| latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.011 | 0.014 | startup |
+| strobe_after_transfer: strobe after the transfer switches are off | at least 0 ps | 93 | 197 | 173 | 52 | clockgen |
+| settle_start_state: path state before the settle kick | at most 50 mV | 8.8 | 1.1 | 1.2 | 11.4 | settle |
 
-That run ended SIGNOFF OPEN: every row above is met, and what failed is on the pending list. The
-whole-modulator record restarts itself after a NaN stop of ngspice (see "Simulation time"). In
-that run it restarted once at tt (at 6.40 us) and twice at ss_hot (at 1.40 us and 23.90 us), and
-ran in one piece at ss_cold and ff_cold. It took 1522, 1447, 1551 and 1541 CPU s at tt, ss_cold,
-ss_hot and ff_cold, with the four records side by side, and the whole of `.ci/run` took 1581 s on
-8 cores. The startup bench also printed reset_ok = 1 at every corner: the divider, started in the
-wrong state, was put right by RSTN. The rows of the model (sndr_peak, image_rejection, pole_low,
-pole_high, model_agreement) and of the control logic have no bench yet and are pending. Power at
-the other corners, which no row judges, was 99.7 uW at ss_cold, 102.8 uW at ss_hot and 147.5 uW
-at ff_cold (1.32 V).
+@RUNTEXT@
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 512-sample record of that run at tt, drawn by `scripts/plot_spectrum.py`
-from the bits that the modulator bench saved. The same record in one piece, with no checkpoints,
-read 40.99 dB. The segment that was run again with a tighter tolerance moved the path outputs by
-up to 0.3 mV, one bit came out the other way at sample 164, and from there on 14 of the 512 bits
-differ. A 512-sample record has only a few bins in the band, so its SNDR reading scatters by
-several dB around the true value (the ideal loop read 36.5 to 54.4 dB, median 41.3 dB, over 20
-start phases in `tests/test_spectrum.py`).
+The spectrum above is a 512-sample record of an earlier CI rehearsal at tt, before the repairs of this
+section, drawn by `scripts/plot_spectrum.py` from the bits that the modulator bench saved.
+
+### Path poles and the trim (model bench)
+
+The `model` bench steps both paths of the whole path circuit (clock generator, OTA, extracted
+capacitor array and trim bank, switches, DAC and comparator) in one transient, at two input
+amplitudes for each bit level, and fits s[m+1] = -p s[m] + g x[m] + c(v[m]) for each path. It
+steps the codes around the window [0.99, 1.0], picks the code whose pole lies nearest 0.995 and
+confirms that code with its own step. The production trim from captured bitstreams will replace
+this pick. From the CI rehearsal:
+
+| Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 0.9963 / 0.9964 | 7 / 7 | 0.9963 / 0.9964 | 0.4826 / 0.4829 | 1.007 | 408 |
+| ss_cold | 0.9949 / 0.9947 | 7 / 7 | 0.9949 / 0.9947 | 0.4831 / 0.4830 | 1.002 | 435 |
+| ss_hot | 0.9876 / 0.9871 | 9 / 9 | 0.9951 / 0.9951 | 0.4787 / 0.4788 | 1.003 | 416 |
+| ff_cold | 0.9970 / 0.9972 | 7 / 7 | 0.9970 / 0.9972 | 0.4827 / 0.4829 | 1.012 | 452 |
+| tt, seed 1 | 0.9959 / 0.9974 | 7 / 6 | 0.9959 / 0.9933 | 0.4830 / 0.4819 | 1.007 | 572 |
+| tt, seed 2 | 0.9975 / 0.9930 | 6 / 7 | 0.9933 / 0.9930 | 0.4834 / 0.4821 | 1.008 | 620 |
+| tt, seed 3 | 0.9947 / 0.9955 | 7 / 7 | 0.9947 / 0.9955 | 0.4831 / 0.4820 | 1.007 | 483 |
+| tt, seed 4 | 0.9963 / 0.9940 | 7 / 7 | 0.9963 / 0.9940 | 0.4832 / 0.4824 | 1.008 | 440 |
+| tt, seed 5 | 0.9929 / 0.9976 | 7 / 6 | 0.9929 / 0.9936 | 0.4827 / 0.4828 | 1.008 | 632 |
+| tt, seed 6 | 0.9964 / 0.9989 | 7 / 6 | 0.9964 / 0.9948 | 0.4827 / 0.4832 | 1.007 | 616 |
+| tt, seed 7 | 0.9993 / 0.9968 | 6 / 7 | 0.9950 / 0.9968 | 0.4831 / 0.4844 | 1.006 | 619 |
+| tt, seed 8 | 0.9959 / 0.9968 | 7 / 7 | 0.9959 / 0.9968 | 0.4827 / 0.4827 | 1.006 | 504 |
+
+pole_low and pole_high are met at every corner and seed: the trimmed poles lie between 0.9929
+and 0.9972. The gain ratio of the two paths stays within 0.9974 to 1.0028 over the seeds. The
+untrimmed pole at code 7 spans 0.987 (ss_hot) to 0.999 (seed 7), and one code moves it by 0.39
+to 0.45%, so the 16 codes cover about 0.96 to 1.03 with many codes to spare each side. The DAC
+gain sits 0.2 to 1.2% above g, the bit-locked charge that the step fit now separates from g.
 
 Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
-on the schematic:
+on this commit's circuits (trim bank and capacitor array extracted, the rest schematic), except
+where a column says otherwise:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Worst branch switch R x C over the signal range, 3-sigma Vt (budget 1 ns at ss_cold) | 0.25 ns | 0.73 ns | 0.51 ns | 0.14 ns | switches |
-| Trim LSB / largest step, % of C3 (budget 0.5 / 0.6) | 0.440 / 0.441 | 0.439 / 0.439 | 0.439 / 0.439 | 0.441 / 0.450 | trimbank |
-| Trim span, % of C3 | 6.60 | 6.57 | 6.57 | 6.64 | trimbank |
-| Path pole p at codes 0 / 7 / 15, step u = 0.2 V | 0.962 / 0.992 / 1.027 | | | | path_step |
-| Path gain g at code 7 (with the per-cycle offset) | 0.462 | | | | path_step |
-| Clock non-overlap gap / sampling-edge skew / power | 2.21 ns / 14.4 ps / 10.8 uW | | | | clockgen |
-| OTA supply current | 46.0 uA | 41.7 uA | 43.0 uA | 49.8 uA | ota |
+| Worst branch switch R x C over the signal range, 3-sigma Vt (budget 1 ns at ss_cold) | 0.25 ns | 0.74 ns | 0.51 ns | 0.14 ns | switches |
+| Trim LSB / largest step, % of C3 (budget 0.5 / 0.6) | 0.431 / 0.449 | 0.431 / 0.431 | 0.431 / 0.431 | 0.431 / 0.474 | trimbank |
+| Trim span, % of C3 | 6.50 | 6.43 | 6.43 | 6.59 | trimbank |
+| Ideal-OTA pole at code 7 | 1.0009 | 1.0007 | 1.0007 | 1.0010 | trimbank |
+| Clock non-overlap gap / sampling-edge skew / power | 2.20 ns / 15.1 ps / 10.9 uW | 2.82 ns / 29.2 ps / 8.7 uW | 3.74 ns / 26.1 ps / 8.7 uW | 1.38 ns / 10.2 ps / 13.5 uW | clockgen (CI rehearsal) |
+| Comparator decision delay at 1 to 2 mV | 0.73 ns | 1.26 ns | 1.19 ns | 0.47 ns | comparator |
+| OTA supply current | 49.7 uA | 46.0 uA | 47.1 uA | 52.9 uA | ota (CI rehearsal) |
+| Settling, swap case / DAC case | 24.3 / 29.4 ns | 29.9 / 39.4 ns | 35.0 / 37.4 ns | 25.9 / 23.0 ns | settle (CI rehearsal) |
+| Narrowest phase pulse after a release 0.2 ns before a CLK edge | 59.2 ns | 58.4 ns | 57.2 ns | 60.5 ns | startup (CI rehearsal) |
 
-The clock generator's figures at the other corners, and the comparator's, were taken on the cells
-before the last change of the strobe gating and are not repeated here. The step bench starts the
-outputs at +/-0.2 V a side and holds u = x - d = 0.2 V differential, so the state swings by about
-0.5 V differential; its g also carries the path's per-cycle offset, which one step amplitude can't
-separate from the gain. The pole rows themselves (pole_low, pole_high) belong to the model and are
-pending.
+The comparator figures are from the schematic with the comparator latches reset by RSTN. The
+step bench (`path_step`) stops at its operating point at tt, ss_hot and ff_cold with the repaired
+OTA and is listed in `signoff/pending`; the model bench below steps the same path at every
+corner and seed. The settle bench starts the path from a zero state and checks it
+(settle_start_state), and takes the worst of two cases: the state swapped between +0.48 and
+-0.48 V with the DAC still, and the state cycling with the DAC moving C1's bottom plate.
+
+The 512-sample SNDR reading is biased both ways. A shaped-noise record reads several dB high
+against a long record (the ideal loop read 36.5 to 54.4 dB, median 41.3 dB, over 20 start
+phases, against about 50 dB on 16k samples), while white noise reads 1.8 dB low in power and its
+median SNDR 2.6 dB high (`tests/test_spectrum.py`). So a reading near 40 dB at tt is consistent
+with a loop near 50 dB, and the 45 dB row belongs to the model on long records.
+
+Mismatch of the whole modulator (`make mc CORNER=ss_cold`, about 3.5 CPU hours) has not been run
+yet and is listed in `signoff/pending`.
+
+### Crossed corners
+
+`make crossed` runs each block's short bench once at four crossings of the specification's ranges
+that the locked corners leave out (`benches/crossed.toml`, outside CI). It was run on the repaired
+schematic OTA with the extracted capacitor array and trim bank, before the settle bench was given
+its start state:
+
+| Corner | Process, supply, temperature, passives |
+|---|---|
+| ss_cold_high | ss, 1.32 V, -40 C, slow passives |
+| ff_hot_low | ff, 1.08 V, 85 C, fast passives |
+| ff_cold_slow_rc | ff, 1.32 V, -40 C, slow passives |
+| ss_hot_fast_rc | ss, 1.08 V, 85 C, fast passives |
+
+| Figure | ss_cold_high | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc | Bench |
+|---|---|---|---|---|---|
+| OTA gain, dB | 69.7 | 58.2 | 70.0 | 64.3 | ota |
+| OTA phase margin, deg (at least 60) | 71.5 | **51.9** | 71.5 | **57.9** | ota |
+| Settling, ns (at most 45) | 38.0 | 42.0 | 40.4 | 32.7 | settle |
+| Output common mode after start-up, mV (at most 25) | 11.5 | 6.6 | 11.1 | 7.6 | startup |
+| reset_ok / narrowest phase after a release near a CLK edge, ns | 1 / 59.9 | 1 / 58.8 | 1 / 60.5 | 1 / 57.2 | startup |
+| Worst switch R x C, ns | 0.27 | 0.23 | 0.17 | 0.42 | switches |
+| Trim LSB / largest step, % of C3 | 0.431 / 0.431 | 0.431 / 0.474 | 0.431 / 0.431 | 0.431 / 0.474 | trimbank |
+| Non-overlap gap, ns / skew, ps / strobe after P2 off, ps | 1.75 / 14.1 / 93.8 | 2.49 / 16.6 / 81.2 | 1.38 / 10.2 / 52.1 | 3.74 / 26.1 / 173.3 | clockgen |
+| Comparator decision delay at 1 to 2 mV, ns | 0.69 | 0.74 | 0.47 | 1.19 | comparator |
+| Path pole at codes 0 / 7 / 15 | stopped | 0.946 / 0.974 / 1.006 | stopped | stopped | path_step |
+
+Two blocks missed. The OTA's phase margin falls under 60 degrees hot with fast passives, where
+the Miller capacitor and nulling resistor are small while the output stage has its least gm, and
+the path step bench stopped at its operating point at three of the four crossings (gmin and
+source stepping both failed). Both are listed in `signoff/pending` and described in
+`doc/failures/crossed-corners.md`. At ff_hot_low the untrimmed pole is 0.974, lower than at any
+locked corner, and code 15 still reaches 1.006.
 
 ## Core layout
 
@@ -273,8 +343,11 @@ The test command of CI is `make check`; `.ci/run` installs what it needs first.
 tone at its known frequency and reads the in-band noise from a 4-term Blackman-Harris periodogram
 of the residual. A 100 kHz band over 512 samples holds only a few bins, so a reading on such a
 record scatters by several dB: the test over 20 start phases of the ideal loop prints the spread.
-`stepfit.fit_path` fits g and p to the states at the ends of successive transfers, and `waves`
-reads ngspice output, the interleaved bits in DPHASE order, the headroom and the power.
+`stepfit.fit_path` fits g, p and a level for each bit (the DAC gain) to the states read just
+before successive sampling edges, in the circuit's own signs, and `stepfit` also holds the code
+picks of the model bench. `waves` reads ngspice output, the interleaved bits in DPHASE order, the
+headroom and the power, in which a pin that takes power back counts as zero. `loop` is the ideal
+two-path loop in the circuit's sign (s[m+1] = -p s[m] + g x[m] + g v[m]).
 `restart` places the checkpoints of the whole-modulator record, reads the node voltages written
 there, shifts the sources of a restarted run and joins the pieces of the record.
 
@@ -283,7 +356,9 @@ there, shifts the sources of a restarted run and joins the pieces of the record.
 A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first clock generator and
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
-record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. The modulator bench
+record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. With the repaired OTA
+and comparator it takes 2000 to 2700 CPU s a corner on a loaded machine, more than the 30 CPU
+minutes aimed at (see the CI rehearsal above). The modulator bench
 prints its own CPU time as cpu_s, and the bench allows 90 minutes.
 
 ngspice can lose a long record to a NaN solution, which it then reuses at every smaller step
