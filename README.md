@@ -35,15 +35,15 @@ extracted layout is open (see "Core layout"), so the benches of the macro still 
 schematic. No figure comes from the model of errors and noise, which is not built yet. Each
 figure names the bench that made it.
 
-The rows of the specification and of the project, from `.ci/run` on a clean clone of this
-commit's parent tree (`signoff run signoff/trestle.toml`, the CI rehearsal):
+The rows of the specification and of the project, from `.ci/run` on a clean clone (`signoff run
+signoff/trestle.toml`, the CI rehearsal, 3213 s wall on 8 cores), on the circuits of this commit:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | @SNDR@ | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | @TONE@ | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | @HEAD@ | modulator |
-| power: supply, references and IBIAS | at most 150 uW at tt | @POWER@ | modulator |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 40.80 | 41.10 | failed | 41.52 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.04 | -6.01 | failed | -6.08 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.356 | 0.318 | failed | 0.394 | modulator |
+| power: supply, references and IBIAS | at most 150 uW at tt | 132.3 | | |  | modulator |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 67.6 | 66.6 | 64.3 | 70.0 | ota |
 | ota_phase_margin: lowest of four loops | at least 60 deg | 63.9 | 71.5 | 65.0 | 62.4 | ota |
 | settling: worst of four transfers to 0.1% | at most 45 ns | 29.4 | 39.4 | 37.4 | 25.9 | settle |
@@ -55,7 +55,17 @@ commit's parent tree (`signoff run signoff/trestle.toml`, the CI rehearsal):
 | strobe_after_transfer: strobe after the transfer switches are off | at least 0 ps | 93 | 197 | 173 | 52 | clockgen |
 | settle_start_state: path state before the settle kick | at most 50 mV | 8.8 | 1.1 | 1.2 | 11.4 | settle |
 
-@RUNTEXT@
+That run ended SIGNOFF FAIL. At ss_hot the whole-modulator record stopped at its first
+operating point ("Transient op failed, timestep too small"), so main_corners and path_swing have
+no value there. The repaired OTA's static operating point is hard to find: gmin and source
+stepping fail, and a nodeset at VCM on the outputs converges only to both outputs near the
+supply, because the switched-capacitor common-mode loop has no defined DC level in a static
+phase. The same stop hits the step bench (see below). The earlier OTA ran this record at every
+corner. Until that start is mended the macro is not signed off. The three records that ran took
+2451, 2482 and 2468 CPU s (tt, ss_cold, ff_cold); ss_cold restarted once after a NaN stop. Power
+at the other corners, which no row judges, was 109.4 uW at ss_cold and 156.3 uW at ff_cold
+(1.32 V). The core configuration (`signoff/core.toml`) ended SIGNOFF OPEN, with
+core_ota_phase_margin pending.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
