@@ -58,7 +58,7 @@ XM7P OUTP IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16
 XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * Miller compensation
-* 99 fF sets the GBW near 150 MHz, about 24 kohm at tt puts the zero in the
+* About 90 fF (7.7 um square) sets the GBW near 150 MHz, about 24 kohm at tt puts the zero in the
 * left half plane. A longer resistor buys sampling-phase margin but slows the
 * ss_cold transfer (9.5 um gave 42 ns against 38 ns in the settle bench).
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
