@@ -6,6 +6,7 @@ CONFIG := signoff/trestle.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_PYTHON ?= build/layout-venv/bin/python
 CORNER ?= tt
+MC_JOBS ?= 8
 CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
@@ -79,7 +80,7 @@ core:
 # (make mc CORNER=ss_cold)
 mc: core
 	mkdir -p build
-	$(SIGNOFF) sim benches/mc.toml modulator --corner $(CORNER) --samples 8 -j 8 --out build/signoff/mc | tee build/mc.txt
+	$(SIGNOFF) sim benches/mc.toml modulator --corner $(CORNER) --samples 8 -j $(MC_JOBS) --out build/signoff/mc | tee build/mc.txt
 
 model trim datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2

@@ -86,7 +86,13 @@ def deck(args, options, corner, start, end, marks, state, tag):
     """One run from `start` to `end`, writing its state at each mark and at the end."""
     vdd, vcm, vrefp, vrefn = corner
     saves = " ".join(DIGITAL + OUTPUTS + PIN_SIGNALS)
-    initial = f".include {state}" if state else "* starts from its operating point"
+    if state:
+        initial = f".include {state}"
+    else:
+        entries = []
+        for path in ("a", "b"):
+            entries += restart.path_start(f"xdut.xpath{path}.", f"xdut.outp{path}", f"xdut.outn{path}", vcm, vrefn)
+        initial = "* a defined start for the switched-capacitor common-mode loops\n.ic " + " ".join(entries)
     stops = "\n".join(f"stop when time = {mark - start:.12g}" for mark in marks)
     writes = "\n".join(f"wrnodev state_{tag}_{index}.ic\nresume" for index in range(len(marks)))
     return f"""* trestle-if whole modulator, {args.samples} samples, run {tag} from {start:.9g} s

@@ -70,7 +70,12 @@ cwire_pb2n pb2n 0 20f
 cwire_inp inp 0 15f
 cwire_inn inn 0 15f
 
-.ic v(outp)={vcm - 0.1} v(outn)={vcm + 0.1}
+* A defined start for both paths' switched-capacitor common-mode loops: in a
+* static phase their CMFB nodes, virtual grounds and outputs hang on capacitors,
+* and gmin and source stepping failed at tt, ss_hot and ff_cold. Recovery from a
+* railed CMFB node is the ota_recover bench's case.
+.ic v(outp)={vcm - 0.1} v(outn)={vcm + 0.1} v(xpath.vgp)={vrefn} v(xpath.vgn)={vrefn} v(xpath.xota.cmc)={vrefn}
+.ic v(outpb)={vcm} v(outnb)={vcm} v(xpathb.vgp)={vrefn} v(xpathb.vgn)={vrefn} v(xpathb.xota.cmc)={vrefn}
 
 .control
 set num_threads=1

@@ -115,3 +115,15 @@ def test_stitch_refuses_mismatched_or_empty_pieces():
         restart.stitch([(0, 1, piece([0, 1], 1.0)), (1, 2, other)])
     with pytest.raises(ValueError):
         restart.stitch([(0, 2, piece([0, 1, 2], 1.0)), (1, 2, piece([0, 1], 2.0))])
+
+
+def test_path_start_puts_the_state_between_the_outputs():
+    entries = restart.path_start("xdut.xpatha.", "xdut.outpa", "xdut.outna", 0.6, 0.35, state=0.2)
+    assert entries[:2] == ["v(xdut.outpa)=0.7", "v(xdut.outna)=0.5"]
+    assert "v(xdut.xpatha.xota.cmc)=0.35" in entries
+    assert "v(xdut.xpatha.vgp)=0.35" in entries and "v(xdut.xpatha.vgn)=0.35" in entries
+
+
+def test_path_start_needs_a_dotted_prefix():
+    with pytest.raises(ValueError):
+        restart.path_start("xdut.xpatha", "outp", "outn", 0.6, 0.35)

@@ -117,3 +117,21 @@ def stitch(pieces):
             joined[name].append(values[keep])
         last = absolute[keep][-1]
     return {name: np.concatenate(parts) for name, parts in joined.items()}
+
+
+def path_start(prefix, outp, outn, vcm, vcmi, state=0.0):
+    """.ic entries that give one path's static operating point a defined start.
+
+    In a static phase the switched-capacitor common-mode loop has no DC level:
+    its CMFB node, the virtual grounds and the outputs hang on capacitors, and
+    the solver found the railed solution (outputs near the supply) or none.
+    The outputs `outp` and `outn` start at vcm with `state` volts between them,
+    the virtual grounds and the CMFB node at vcmi, where the loop settles.
+    Recovery from a railed CMFB node is the ota_recover bench's case.
+    `prefix` is the path instance with its dot, for example "xdut.xpatha.".
+    """
+    if not prefix.endswith("."):
+        raise ValueError(f"path prefix {prefix!r} must end with a dot")
+    return [f"v({outp})={vcm + state / 2:.6g}", f"v({outn})={vcm - state / 2:.6g}",
+            f"v({prefix}vgp)={vcmi:.6g}", f"v({prefix}vgn)={vcmi:.6g}",
+            f"v({prefix}xota.cmc)={vcmi:.6g}"]
