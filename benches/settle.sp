@@ -5,7 +5,9 @@
 * cycle between +0.5 V and -0.25 V while the DAC moves C1 from VCM to VREFN in every transfer.
 * settle_ns is the worst of the four transfers.
 .include ../circuit/path.spice
-.option method=gear
+* Mismatch seed 1 at ss_cold stopped with "timestep too small" at the reset release
+* under the default reltol; 1e-4 goes through, as in the other benches.
+.option method=gear reltol=1e-4
 
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
@@ -51,8 +53,11 @@ cdphase dphase 0 50f
 xpathb vcm vcm outpb outnb 0 vdd vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n 0 0 0 0 vdd 0 path
 
 * With u = 0 the path only swaps s for -s, so the kick lands on whatever state the
-* start-up left. Start from s = 0; the deck checks it before the kick.
-.ic v(outp)={vcm} v(outn)={vcm}
+* start-up left. Start from s = 0; the deck checks it before the kick. The virtual
+* grounds and CMFB nodes of both paths start where their loops settle, because a
+* static phase leaves them on capacitors.
+.ic v(outp)={vcm} v(outn)={vcm} v(xpath.vgp)={vrefn} v(xpath.vgn)={vrefn} v(xpath.xota.cmc)={vrefn}
+.ic v(outpb)={vcm} v(outnb)={vcm} v(xpathb.vgp)={vrefn} v(xpathb.vgn)={vrefn} v(xpathb.xota.cmc)={vrefn}
 
 .control
 set num_threads=1

@@ -98,9 +98,18 @@ this pick. From the CI rehearsal:
 
 pole_low and pole_high are met at every corner and seed: the trimmed poles lie between 0.9929
 and 0.9972. The gain ratio of the two paths stays within 0.9974 to 1.0028 over the seeds. The
-untrimmed pole at code 7 spans 0.987 (ss_hot) to 0.999 (seed 7), and one code moves it by 0.39
-to 0.45%, so the 16 codes cover about 0.96 to 1.03 with many codes to spare each side. The DAC
-gain sits 0.2 to 1.2% above g, the bit-locked charge that the step fit now separates from g.
+untrimmed pole at code 7 spans 0.987 (ss_hot) to 0.999 (seed 7).
+
+The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
+the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0019, so 3 sigma is 0.0056.
+One code moves the pole by 0.40 to 0.44% (path_step, codes 0 and 15, every corner). The lowest
+untrimmed pole, 0.9874 at ss_hot, less 3 sigma is 0.9818, which code 10 brings into the window,
+and 0.9738 at the crossed corner ff_hot_low less 3 sigma is 0.9682, which needs code 13. The
+highest, 0.9971 at ff_cold, plus 3 sigma is 1.0027, which code 6 brings back. So codes 14 and 15
+and codes 0 to 5 are spare.
+
+The DAC gain sits 0.2 to 1.2% above g, the bit-locked charge that the step fit now separates
+from g.
 
 Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
 on this commit's circuits (trim bank and capacitor array extracted, the rest schematic), except
@@ -114,14 +123,18 @@ where a column says otherwise:
 | Ideal-OTA pole at code 7 | 1.0009 | 1.0007 | 1.0007 | 1.0010 | trimbank |
 | Clock non-overlap gap / sampling-edge skew / power | 2.20 ns / 15.1 ps / 10.9 uW | 2.82 ns / 29.2 ps / 8.7 uW | 3.74 ns / 26.1 ps / 8.7 uW | 1.38 ns / 10.2 ps / 13.5 uW | clockgen (CI rehearsal) |
 | Comparator decision delay at 1 to 2 mV | 0.73 ns | 1.26 ns | 1.19 ns | 0.47 ns | comparator |
+| Path pole at codes 0 / 7 / 15 | 0.966 / 0.9964 / 1.031 | 0.965 / 0.9949 / 1.029 | 0.958 / 0.9874 / 1.020 | 0.967 / 0.9971 / 1.032 | path_step |
+| Code that brings the pole into [0.99, 1.0], and the pole there | 7, 0.9964 | 7, 0.9949 | 9, 0.9957 | 7, 0.9971 | path_step |
+| Path g / DAC gain at code 7 | 0.4831 / 0.4861 | 0.4830 / 0.4840 | 0.4792 / 0.4806 | 0.4833 / 0.4886 | path_step |
 | OTA supply current | 49.7 uA | 46.0 uA | 47.1 uA | 52.9 uA | ota (CI rehearsal) |
 | Settling, swap case / DAC case | 24.3 / 29.4 ns | 29.9 / 39.4 ns | 35.0 / 37.4 ns | 25.9 / 23.0 ns | settle (CI rehearsal) |
 | Narrowest phase pulse after a release 0.2 ns before a CLK edge | 59.2 ns | 58.4 ns | 57.2 ns | 60.5 ns | startup (CI rehearsal) |
 
 The comparator figures are from the schematic with the comparator latches reset by RSTN. The
-step bench (`path_step`) stops at its operating point at tt, ss_hot and ff_cold with the repaired
-OTA and is listed in `signoff/pending`; the model bench below steps the same path at every
-corner and seed. The settle bench starts the path from a zero state and checks it
+step bench (`path_step`) figures are from `signoff sim signoff/trestle.toml path_step --corner
+tt,ss_cold,ss_hot,ff_cold` after every path's outputs, virtual grounds and CMFB node were given a
+defined start (see "Starting the switched-capacitor loops" below); it steps path A alone, with an
+idle path B on the other phases. The code is read off the fitted pole against code. The settle bench starts the path from a zero state and checks it
 (settle_start_state), and takes the worst of two cases: the state swapped between +0.48 and
 -0.48 V with the DAC still, and the state cycling with the DAC moving C1's bottom plate.
 
@@ -159,14 +172,16 @@ its start state:
 | Trim LSB / largest step, % of C3 | 0.431 / 0.431 | 0.431 / 0.474 | 0.431 / 0.431 | 0.431 / 0.474 | trimbank |
 | Non-overlap gap, ns / skew, ps / strobe after P2 off, ps | 1.75 / 14.1 / 93.8 | 2.49 / 16.6 / 81.2 | 1.38 / 10.2 / 52.1 | 3.74 / 26.1 / 173.3 | clockgen |
 | Comparator decision delay at 1 to 2 mV, ns | 0.69 | 0.74 | 0.47 | 1.19 | comparator |
-| Path pole at codes 0 / 7 / 15 | stopped | 0.946 / 0.974 / 1.006 | stopped | stopped | path_step |
+| Path pole at codes 0 / 7 / 15 | 0.967 / 0.9966 / 1.031 | 0.946 / 0.9738 / 1.006 | 0.967 / 0.9969 / 1.031 | 0.961 / 0.9910 / 1.025 | path_step |
+| Code that brings the pole into [0.99, 1.0], and the pole there | 7, 0.9966 | 12, 0.9937 | 7, 0.9969 | 8, 0.9953 | path_step |
 
-Two blocks missed. The OTA's phase margin falls under 60 degrees hot with fast passives, where
-the Miller capacitor and nulling resistor are small while the output stage has its least gm, and
-the path step bench stopped at its operating point at three of the four crossings (gmin and
-source stepping both failed). Both are listed in `signoff/pending` and described in
-`doc/failures/crossed-corners.md`. At ff_hot_low the untrimmed pole is 0.974, lower than at any
-locked corner, and code 15 still reaches 1.006.
+One block missed. The OTA's phase margin falls under 60 degrees hot with fast passives, where
+the Miller capacitor and nulling resistor are small while the output stage has its least gm.
+It is listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`. In the
+first run of `make crossed` the path step bench also stopped at its operating point at three of
+the four crossings. With the defined start of the switched-capacitor loops it ran at all four
+(`signoff sim benches/crossed.toml path_step`, the row above). At ff_hot_low the untrimmed pole
+is 0.974, lower than at any locked corner, and code 12 brings it into the window.
 
 ## Core layout
 
