@@ -50,21 +50,28 @@ XM10P XP VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36
 XM10N XN VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * output stage
-* gm about 230 uS at 14 uA for the sampling-phase load
-XM6P OUTP XP VSS VSS sg13_lv_nmos w=8u l=0.8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM6N OUTN XN VSS VSS sg13_lv_nmos w=8u l=0.8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* gm about 230 uS at 14 uA for the sampling-phase load. At 0.45 um instead of
+* 0.8 um the gate puts 45% less capacitance on XN and XP, which raises the pole
+* that the nulling resistor makes there, for 1.2 dB less DC gain. At 0.4 um the
+* settle bench stopped on a NaN solution at tt and ss_hot.
+XM6P OUTP XP VSS VSS sg13_lv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM6N OUTN XN VSS VSS sg13_lv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * twelve fingers of XMB0 a side (about 14 uA at tt)
 XM7P OUTP IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * Miller compensation
-* About 90 fF (7.7 um square) sets the GBW near 150 MHz, about 24 kohm at tt puts the zero in the
-* left half plane. A longer resistor buys sampling-phase margin but slows the
-* ss_cold transfer (9.5 um gave 42 ns against 38 ns in the settle bench).
+* About 90 fF (7.7 um square) sets the GBW near 150 MHz, and 23 kohm at tt
+* (7 um) puts the zero in the left half plane. The resistor is shorter than the
+* 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
+* high, gm1 times the resistor sits near unity gain and leaves a slow tail, so
+* the faster output device needs less of it. Sampling-phase margin comes from
+* the dummy input capacitors instead. More capacitance does not pay: 8 um
+* square gave 2 degrees more and 42.1 ns in the settle bench at ss_cold.
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
-XRZP MZP XP VSS rhigh w=0.5u l=8u
+XRZP MZP XP VSS rhigh w=0.5u l=7u
 XCCN OUTN MZN cap_cmim w=7.7u l=7.7u
-XRZN MZN XN VSS rhigh w=0.5u l=8u
+XRZN MZN XN VSS rhigh w=0.5u l=7u
 
 * switched-capacitor common-mode feedback
 * CS is charged to VCM - VCMI during P1 and placed across the outputs and CMC
@@ -95,12 +102,12 @@ XSW13 CMC P2N CMC VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.
 * a single two-terminal element between CMC and CMG.
 XRCM CMC CMG VSS rppd w=0.5u l=3.9u
 
-* Dummy input capacitors, on the inputs during P1 only. At about 1.8 times
-* C1 + C2 they hold the sampling-phase feedback factor near 0.18, which keeps
-* 65 degrees in that phase at ff_cold with the array's and trim bank's own
-* parasitics on the output.
-XCDP DP VCMI cap_cmim w=21u l=21u
-XCDN DN VCMI cap_cmim w=21u l=21u
+* Dummy input capacitors, on the inputs during P1 only. At about 2.6 times
+* C1 + C2 (25 um square, 21 um before) they hold the sampling-phase feedback
+* factor near 0.14, which leaves the differential loop 62 degrees at ff_hot_low
+* and the transfer phase untouched.
+XCDP DP VCMI cap_cmim w=25u l=25u
+XCDN DN VCMI cap_cmim w=25u l=25u
 * wide, so the dummy branch stays fast well past the loop crossover
 XSD1 INP P1 DP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XSD2 INN P1 DN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
