@@ -64,10 +64,11 @@ XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16
 * About 90 fF (7.7 um square) sets the GBW near 150 MHz, and 23 kohm at tt
 * (7 um) puts the zero in the left half plane. The resistor is shorter than the
 * 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
-* high, gm1 times the resistor sits near unity gain and leaves a slow tail, so
-* the faster output device needs less of it. Sampling-phase margin comes from
+* high, the loop gain above the zero (gm1 times the resistor times that factor)
+* sits near unity and leaves a slow tail, so the faster output device needs
+* less resistor. Sampling-phase margin comes from
 * the dummy input capacitors instead. More capacitance does not pay: 8 um
-* square gave 2 degrees more and 42.1 ns in the settle bench at ss_cold.
+* square gave about 2 degrees more and 42.1 ns in the settle bench at ss_cold.
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
 XRZP MZP XP VSS rhigh w=0.5u l=7u
 XCCN OUTN MZN cap_cmim w=7.7u l=7.7u
@@ -104,7 +105,7 @@ XRCM CMC CMG VSS rppd w=0.5u l=3.9u
 
 * Dummy input capacitors, on the inputs during P1 only. At about 2.6 times
 * C1 + C2 (25 um square, 21 um before) they hold the sampling-phase feedback
-* factor near 0.14, which leaves the differential loop 62 degrees at ff_hot_low
+* factor near 0.14, which leaves the differential loop 61 degrees at ff_hot_low
 * and the transfer phase untouched.
 XCDP DP VCMI cap_cmim w=25u l=25u
 XCDN DN VCMI cap_cmim w=25u l=25u
