@@ -66,9 +66,9 @@ XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16
 * 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
 * high, the loop gain above the zero (gm1 times the resistor times that factor)
 * sits near unity and leaves a slow tail, so the faster output device needs
-* less resistor. Sampling-phase margin comes from
-* the dummy input capacitors instead. More capacitance does not pay: 8 um
-* square gave about 2 degrees more and 42.1 ns in the settle bench at ss_cold.
+* less resistor. Sampling-phase margin comes from the dummy input capacitors
+* instead. More capacitance does not pay: 8 um square gave about 2 degrees
+* more and 42.1 ns in the settle bench at ss_cold.
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
 XRZP MZP XP VSS rhigh w=0.5u l=7u
 XCCN OUTN MZN cap_cmim w=7.7u l=7.7u
