@@ -194,9 +194,10 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        has four fingers, the cascode gates have a bias branch of their own so the sinks keep
        21 mV of saturation margin at ss_cold, and the common-mode pair has equal widths with
        no skew. A DC run of 30 OTAs at ss_cold gives 5.2 to 5.5 mV sigma (19.7 mV before).
-     - ``startup`` over 8 fixed seeds at ss_cold: 7 seeds ran, 14 instances from -20.1 to
-       +9.0 mV (worst 20.1 mV). Seed 3 stopped at 0.90 us in the supply ramp with "timestep too
-       small"; see ``doc/failures/ota-cascode-bias-resistor.md``.
+     - ``startup`` over 8 fixed seeds at ss_cold, with the OTA sized before the phase-margin
+       resize (``doc/failures/ota-margin-resize.md``): all 8 ran, cm_error_mv 6.1 to 19.8 mV.
+       Row ota_cm_mismatch: the ``ota`` bench over 8 fixed seeds at ss_cold, -5.5 to +11.2 mV
+       on the resized OTA (``signoff sim signoff/trestle.toml ota --corner ss_cold --samples 8``).
    * - R20
      - The settle bench never moves charge through the DAC (x = d keeps C1's bottom plate at
        VREFN in both phases).
@@ -259,15 +260,12 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The untrimmed pole is known only at tt.
      - medium
      - ``path_step`` runs at every corner and the ``model`` bench steps both paths at every
-       corner and over 8 seeds at tt (schematic). The untrimmed pole at code 7 lies between
-       0.9901 (ss_hot) and 0.9944 (ff_cold), its sigma over the 16 paths of the seeds is
-       0.16% (the kit's unit mismatch predicts 0.18% for the differential path), and one code
-       moves it by 0.43% to 0.44%. Corners with 3 sigma of 0.25% span 0.983 to 1.002, which
-       codes 6 to 9 bring into the window, so six codes are left at either end of the range.
-       Those figures are from the first OTA. With the repaired OTA and the extracted capacitor
-       array and trim bank, the model bench of the CI rehearsal reads 0.987 (ss_hot) to 0.999
-       at code 7 and picks codes 6 to 9, while ``path_step`` now stops at its operating point
-       at tt, ss_hot and ff_cold (listed in ``signoff/pending``).
+       corner and over 8 seeds at tt. With the repaired OTA and the extracted capacitor array
+       and trim bank, ``path_step`` reads 0.9874 (ss_hot) to 0.9971 (ff_cold) at code 7 and
+       picks codes 7 to 9; at the crossed corners 0.9738 (ff_hot_low) to 0.9969, codes 7 to 12.
+       The pole's sigma over the 16 paths of the model bench's seeds is 0.19% and one code moves
+       it by 0.40% to 0.44%, so the lowest corner less 3 sigma needs code 10 (code 13 at
+       ff_hot_low) and the highest plus 3 sigma code 6. Codes 0 to 5, 14 and 15 are spare.
      - ``trimbank`` at every corner; ``model`` at every corner and over 8 seeds at tt.
    * - R27
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
