@@ -315,25 +315,50 @@ def trimbank():
 
 # OTA
 #
-# Every finger is an ng = 1 device in a slot of its own, NMOS below the
-# channel and PMOS above it, never both in one slot. Source and drain rise on
-# Metal2 and the gate on Metal4 to one Metal3 track a net, as in the trim
-# bank, so no two risers meet. Sizes are read from the schematic, so a size
-# change needs no edit here.
+# Every finger is an ng = 1 device in a slot of its own. The main NMOS row
+# faces the main PMOS row across a channel of Metal3 tracks. The channel holds
+# two bands: the lower one for nets with a terminal in the NMOS row, the upper
+# one for nets with a terminal in the PMOS row or on a MIM. A riser never
+# leaves its own band, so the two rows' risers never meet, and a net with
+# terminals on both sides has a track in each band and one vertical jumper
+# between them where the channel is free.
+#
+# The first stage keeps out of that channel. The cascodes, the output sinks
+# and the nulling resistors stand in the NMOS row, and the input and
+# common-mode pairs in an island row below it, facing them across a short
+# channel that holds only XN and XP. The island's other nets leave on a bottom
+# channel under it and climb on Metal5 to the lower band west of the island.
+# Sizes are read from the schematic, so a size change needs no edit here.
 NETLIST = "circuit/ota.spice"
 GAP = 0.6
 WELL_GAP = 3.0
 TIE_PITCH = 8.0
-# Track order, lowest first: the first-stage and output nets take the tracks
-# next to the NMOS row. The pitch is wider than the trim bank's, and a
-# differential pair never shares a neighbouring track (ota_tracks), because
-# coupling between tracks cost the loop most of its phase margin.
-OTA_TRACKS = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP", "S3N", "NBX", "S3P", "NC", "NB", "VSS", "NR",
-              "IBIAS", "VCM", "VDD", "CMC", "P2N", "CMG", "P1N", "SOP", "P2", "SON", "P1", "SCP",
-              "VCMI", "SCN", "CTAIL", "DP", "INP", "TAIL", "INN", "DN"]
+OTA_FIRST = 1.5
 OTA_PITCH = 0.9
+FIRST_STAGE = ["XN", "XP"]
+ISLAND = ["cascodes", "output_sinks", "nulling"]
+# Track order of each band, nearest its own row first: the output, nulling
+# and input nets take the first tracks. Band m is the first-stage channel and
+# band b the one under the island.
+OTA_TRACKS = {
+    "n": ["OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "NC", "NB", "S3N", "S3P", "NBX", "VSS", "CMC", "CMG",
+          "VCMI", "VCM", "SOP", "SON", "P2", "P1", "P2N", "SCP", "SCN", "TAIL", "CTAIL", "DP", "DN"],
+    "p": ["OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "NC", "NB", "VDD", "VSS", "VCMI", "CMC", "CMG",
+          "TAIL", "IBIAS", "NR", "CTAIL", "VCM", "P2N", "P1N", "SOP", "SON", "SCP", "SCN", "DP", "DN"],
+    "m": ["XN", "XP"],
+    "b": ["INP", "TAIL", "INN", "VSS", "CTAIL", "VDD", "CMG", "VCMI", "IBIAS"],
+}
+# A first-stage, output or nulling net gets an empty track on each side
+# wherever another net runs beside it.
+OTA_QUIET = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP"]
+# The cascode sources carry the common mode, so they never run beside the
+# bias lines of the sinks and cascodes, nor those beside each other.
+OTA_APART = ["NB", "NC", "NBX", "S3N", "S3P"]
 OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "SOP", "SON", "SCP", "SCN", "DP", "DN"]
-OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
+OTA_CAPS = ["XCDP", "XCDN", "XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN"]
+SPACE = 0.25
+QUIET_SPACE = 1.5
+CLIMB_SPACE = 2.0
 
 
 def ota_devices():
@@ -381,26 +406,39 @@ def singles(devices, names):
     return [finger(devices[name]) for name in names for _ in range(devices[name][4])]
 
 
+def resistor(devices, name):
+    model, nodes, w, l, _ = devices[name]
+    return ("res", *nodes[:2], w, l, model)
+
+
 def ota_groups(devices):
-    """West to east: (slots, NWell net, or None for an NMOS group)."""
+    """The three rows west to east as (name, slots, NWell net or None, NMOS group to centre on)."""
     switches = {kind: [name for name, device in devices.items() if name.startswith("XSW")
                        and device[0] == f"sg13_lv_{kind}"] for kind in ("nmos", "pmos")}
-    resistors = [("res", *devices[name][1][:2], *devices[name][2:4], devices[name][0])
-                 for name, device in devices.items() if device[0] in ("rhigh", "rppd")]
-    return [
-        (matched(devices, ["XMT", "XMB1", "XMTC", "XMB0", "XMB3"], "VDD"), "VDD"),
-        (matched(devices, ["XM3", "XM4", "XMB2"], "VSS"), None),
-        (singles(devices, ["XMBN"]), None),
-        (matched(devices, ["XMR"], "NR"), "NR"),
-        (matched(devices, ["XMC3", "XMC4", "XMBC"], "VSS"), None),
-        (matched(devices, ["XM1", "XM2"], "TAIL"), "TAIL"),
-        (matched(devices, ["XM9", "XM10P", "XM10N"], "CTAIL"), "CTAIL"),
-        (matched(devices, ["XM6P", "XM6N"], "VSS"), None),
-        (resistors, None),
-        (matched(devices, ["XM7P", "XM7N"], "VDD"), "VDD"),
-        (singles(devices, switches["nmos"] + [name for name in devices if name.startswith("XSD")]), None),
-        (singles(devices, switches["pmos"]), "VDD"),
+    dummy_switches = [name for name in devices if name.startswith("XSD")]
+    resistors = [name for name, device in devices.items() if device[0] in ("rhigh", "rppd")]
+    nulling = [name for name in resistors if set(devices[name][1][:2]) & set(FIRST_STAGE)]
+    nmos = [
+        ("cascode_bias", singles(devices, ["XMBN", "XMBC"]), None, None),
+        ("sinks", matched(devices, ["XM3", "XM4", "XMB2"], "VSS"), None, None),
+        ("cascodes", matched(devices, ["XMC3", "XMC4"], "VSS"), None, None),
+        ("output_sinks", matched(devices, ["XM6P", "XM6N"], "VSS"), None, None),
+        ("nulling", [resistor(devices, name) for name in nulling], None, None),
+        ("switches", singles(devices, dummy_switches + switches["nmos"])
+         + [resistor(devices, name) for name in resistors if name not in nulling], None, None),
     ]
+    pmos = [
+        ("mirror", matched(devices, ["XMT", "XMB1", "XMB0", "XMB3"], "VDD"), "VDD", None),
+        ("reference", matched(devices, ["XMR"], "NR"), "NR", None),
+        ("output_sources", matched(devices, ["XM7P", "XM7N"], "VDD"), "VDD", "output_sinks"),
+        ("switches", singles(devices, switches["pmos"]), "VDD", "switches"),
+    ]
+    island = [
+        ("input_pair", matched(devices, ["XM1", "XM2"], "TAIL"), "TAIL", "cascodes"),
+        ("common_mode", matched(devices, ["XM9", "XM10P", "XM10N"], "CTAIL"), "CTAIL", "output_sinks"),
+        ("common_mode_tail", matched(devices, ["XMTC"], "VDD"), "VDD", None),
+    ]
+    return nmos, pmos, island
 
 
 def layer_box(device, layer):
@@ -408,154 +446,306 @@ def layer_box(device, layer):
     return min(b[0][0] for b in boxes), max(b[1][0] for b in boxes)
 
 
+def slot_width(slot, well):
+    if slot[0] == "tap":
+        return 1.0 if well else 0.78
+    if slot[0] == "res":
+        return 1.4
+    _, kind, w, l = slot[:4]
+    return layer_box(pcell(kind, w=f"{w:g}u", l=f"{l:g}u"), "Activ")[1]
+
+
 def ota_tracks(spans):
-    """Track index a net, lowest first in OTA_TRACKS order. Nets whose spans
-    are apart share a track, and a differential pair never takes neighbouring
-    tracks where their spans overlap."""
-    extent = {net: (min(xs) - 1.0, max(xs) + 1.0) for net, xs in spans.items()}
-    order = [net for net in OTA_TRACKS if net in extent] + sorted(set(extent) - set(OTA_TRACKS))
+    """Track number per (band, net), nearest the band's own row first. Nets
+    whose spans are apart share a track, a differential pair never takes
+    neighbouring tracks where their spans overlap, a net of OTA_QUIET has
+    no neighbour at all there, and no two nets of OTA_APART are neighbours."""
+    extent = {key: (min(xs) - 1.0, max(xs) + 1.0) for key, xs in spans.items()}
     partner = {}
     for index in range(0, len(OTA_PAIRS), 2):
         partner[OTA_PAIRS[index]], partner[OTA_PAIRS[index + 1]] = OTA_PAIRS[index + 1], OTA_PAIRS[index]
-    index, taken = {}, []
     overlap = lambda a, b: extent[a][0] < extent[b][1] and extent[b][0] < extent[a][1]
-    for net in order:
-        for number in range(len(order)):
-            if number == len(taken):
-                taken.append([])
-            if any(overlap(net, other) for other in taken[number]):
-                continue
-            if partner.get(net) in index and abs(index[partner[net]] - number) <= 1 and overlap(net, partner[net]):
-                continue
-            taken[number].append(net)
-            index[net] = number
-            break
+    index = {}
+    for band in OTA_TRACKS:
+        rank = {net: number for number, net in enumerate(OTA_TRACKS[band])}
+        order = sorted((key for key in extent if key[0] == band), key=lambda key: (rank.get(key[1], len(rank)), key[1]))
+        taken = []
+        for key in order:
+            pair = (band, partner.get(key[1]))
+            for number in range(3 * len(order)):
+                if number == len(taken):
+                    taken.append([])
+                if any(overlap(key, other) for other in taken[number]):
+                    continue
+                if pair in index and abs(index[pair] - number) <= 1 and overlap(key, pair):
+                    continue
+                beside = [other for near in (number - 1, number + 1) if 0 <= near < len(taken) for other in taken[near]]
+                if any(overlap(key, other) and (key[1] in OTA_QUIET or other[1] in OTA_QUIET) for other in beside):
+                    continue
+                if key[1] in OTA_APART and any(overlap(key, other) and other[1] in OTA_APART for other in beside):
+                    continue
+                taken[number].append(key)
+                index[key] = number
+                break
     return index
 
 
 def ota():
-    _, spans = draw_ota({}, dry=True)
+    _, spans = draw_ota(None)
     cell, _ = draw_ota(ota_tracks(spans))
     return cell
 
 
-def draw_ota(index, dry=False):
+def draw_ota(index):
+    """The OTA with the given track numbers, or with every track on one line
+    when index is None, which is enough to find the nets' spans."""
     cell = gdstk.Cell("ota")
     devices = ota_devices()
-    groups = ota_groups(devices)
-    if dry:
-        index = {net: 0 for device in devices.values() for net in device[1]}
-    track = {net: TRACK_FIRST + OTA_PITCH * number for net, number in index.items()}
-    pmos_y = TRACK_FIRST + OTA_PITCH * (max(index.values()) + 1) + 0.6
-    slots = [slot for group, _ in groups for slot in group]
-    nmos_depth = max([slot[2] + 0.7 for slot in slots if slot[:2] == ("mos", "nmos")]
-                     + [slot[4] + 1.0 for slot in slots if slot[0] == "res"])
-    pmos_width = max(slot[2] for slot in slots if slot[:2] == ("mos", "pmos"))
+    nmos_groups, pmos_groups, island_groups = ota_groups(devices)
+    counts = {band: 1 + max([number for (key, number) in (index or {}).items() if key[0] == band], default=0)
+              for band in OTA_TRACKS}
+    main_tracks = counts["n"] + counts["p"]
+
+    # Heights: the main rows as before, then the first-stage channel under
+    # the island's NMOS devices, the island row and the bottom channel
+    island_slots = [slot for name, group, _, _ in nmos_groups if name in ISLAND for slot in group]
+    main_slots = [slot for name, group, _, _ in nmos_groups if name not in ISLAND for slot in group]
+    pmos_y = OTA_FIRST + OTA_PITCH * (main_tracks - 1) + OTA_FIRST
+    nmos_depth = max([slot[2] + 0.7 for slot in main_slots if slot[0] == "mos"]
+                     + [slot[4] + 1.0 for slot in main_slots if slot[0] == "res"])
+    pmos_width = max(slot[2] for _, group, _, _ in pmos_groups for slot in group if slot[0] == "mos")
+    island_width = max(slot[2] for _, group, _, _ in island_groups for slot in group if slot[0] == "mos")
     ntap_y = pmos_y + pmos_width + 1.2
     ptap_y = -nmos_depth - 1.0
-    spans = {}
+    first_stage_y = -max(slot[2] + 0.68 for slot in island_slots if slot[0] == "mos") - 0.8
+    resistor_bottom = -max([slot[4] + 1.08 for slot in island_slots if slot[0] == "res"], default=0.0)
+    island_top = min(first_stage_y - OTA_PITCH * (counts["m"] - 1) - 1.4, resistor_bottom - 1.6)
+    bottom_y = island_top - island_width - 0.68 - 0.9
 
-    def riser(layer, x, y_from, net):
-        y = track[net]
+    def track(band, net):
+        if index is None:
+            return OTA_FIRST
+        number = index[(band, net)]
+        if band == "n":
+            return OTA_FIRST + OTA_PITCH * number
+        if band == "p":
+            return OTA_FIRST + OTA_PITCH * (main_tracks - 1 - number)
+        return (first_stage_y if band == "m" else bottom_y) - OTA_PITCH * number
+
+    spans, columns, upper_columns = {}, {"Metal2": [], "Metal4": []}, []
+
+    # Every vertical wire is kept as a box with its via pads, so that a
+    # jumper can be checked against it
+    def column(layer, x, y0, y1, net):
+        columns[layer].append((x - 0.2, min(y0, y1) - 0.2, x + 0.2, max(y0, y1) + 0.2, net))
+
+    # A jumper of a quiet net keeps clear of every other vertical wire, on
+    # any layer, by a wider margin where it can
+    def free(layer, x, y0, y1, wide=False):
+        x0, x1, y0, y1 = x - 0.2, x + 0.2, min(y0, y1) - 0.2, max(y0, y1) + 0.2
+        near = [(b, SPACE) for b in columns[layer]]
+        if wide:
+            near += [(b, QUIET_SPACE) for boxes in columns.values() for b in boxes]
+        return not any(x0 < b[2] + space and b[0] < x1 + space and y0 < b[3] + space and b[1] < y1 + space
+                       for b, space in near)
+
+    def riser(layer, x, y_from, net, band):
+        y = track(band, net)
         half = 0.1 if layer == "Metal2" else 0.15
         box(cell, layer, x - half, min(y, y_from) - 0.1, x + half, max(y, y_from) + 0.1)
         via(cell, x, y, *sorted([layer, "Metal3"]))
-        spans.setdefault(net, []).append(x)
+        column(layer, x, y_from, y, net)
+        spans.setdefault((band, net), []).append(x)
 
-    # Rows
-    x, gaps, starts, previous_well = 0.0, [], [], None
-    for group, well in groups:
-        if well and previous_well and well != previous_well:
-            x += WELL_GAP
-        start = x
-        starts.append(start)
-        for slot in [("tap",)] + group + [("tap",)]:
-            if slot[0] == "tap" and well:
-                place(cell, pcell("ntap1", w="1u", l="0.78u"), x, pmos_y)
-                via(cell, x + 0.5, pmos_y + 0.39, "Metal1", "Metal2")
-                riser("Metal2", x + 0.5, pmos_y + 0.39, well)
-                box(cell, "Metal1", x + 0.35, pmos_y + 0.39, x + 0.65, ntap_y + 0.39)
-                width = 1.0
-            elif slot[0] == "tap":
-                place(cell, pcell("ptap1", w="0.78u", l="0.78u"), x, -0.78)
-                via(cell, x + 0.39, -0.39, "Metal1", "Metal2")
-                riser("Metal2", x + 0.39, -0.39, "VSS")
+    def gate_contact(x0, x1, contact_y, poly_y, bottom):
+        gate_x = (x0 + x1) / 2
+        box(cell, "GatPoly", x0, contact_y, x1, poly_y)
+        box(cell, "GatPoly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+        box(cell, "Cont", gate_x - 0.08, contact_y - 0.08, gate_x + 0.08, contact_y + 0.08)
+        box(cell, "Metal1", gate_x - 0.18, contact_y - 0.18, gate_x + 0.18, contact_y + 0.18)
+        if bottom:
+            via(cell, gate_x, contact_y, "Metal1", bottom)
+        return gate_x
+
+    def strip_via(strip, via_y, layer):
+        box(cell, "Metal1", strip - 0.15, via_y - 0.15, strip + 0.15, via_y + 0.15)
+        via(cell, strip, via_y, "Metal1", layer)
+
+    def draw_slot(slot, x, well, row, island, gate_riser):
+        if slot[0] == "tap" and row == "p":
+            place(cell, pcell("ntap1", w="1u", l="0.78u"), x, pmos_y)
+            via(cell, x + 0.5, pmos_y + 0.39, "Metal1", "Metal2")
+            riser("Metal2", x + 0.5, pmos_y + 0.39, well, "p")
+            box(cell, "Metal1", x + 0.35, pmos_y + 0.39, x + 0.65, ntap_y + 0.39)
+        elif slot[0] == "tap" and row == "i":
+            place(cell, pcell("ntap1", w="1u", l="0.78u"), x, island_top - 0.78)
+            via(cell, x + 0.5, island_top - 0.39, "Metal1", "Metal2")
+            riser("Metal2", x + 0.5, island_top - 0.39, well, "b")
+        elif slot[0] == "tap":
+            place(cell, pcell("ptap1", w="0.78u", l="0.78u"), x, -0.78)
+            via(cell, x + 0.39, -0.39, "Metal1", "Metal2")
+            riser("Metal2", x + 0.39, -0.39, "VSS", "n")
+            if not island:
                 box(cell, "Metal1", x + 0.24, ptap_y, x + 0.54, -0.39)
-                width = 0.78
-            elif slot[0] == "res":
-                _, first, second, w, l, model = slot
-                bottom = -l - 0.6
-                place(cell, pcell(model, w=f"{w:g}u", l=f"{l:g}u"), x, bottom)
-                ends = [bottom - 0.28, bottom + l + 0.28]
-                for y in ends:
-                    box(cell, "Metal1", x + 0.02, y - 0.2, x + 0.48, y + 0.2)
-                    via(cell, x + 0.25, y, "Metal1", "Metal2")
-                box(cell, "Metal2", x + 0.15, ends[0] - 0.1, x + 1.3, ends[0] + 0.1)
-                riser("Metal2", x + 1.2, ends[0], first)
-                riser("Metal2", x + 0.25, ends[1], second)
-                width = 1.4
+        elif slot[0] == "res":
+            _, first, second, w, l, model = slot
+            bottom = -l - 0.6
+            place(cell, pcell(model, w=f"{w:g}u", l=f"{l:g}u"), x, bottom)
+            ends = [bottom - 0.28, bottom + l + 0.28]
+            for y in ends:
+                box(cell, "Metal1", x + 0.02, y - 0.2, x + 0.48, y + 0.2)
+                via(cell, x + 0.25, y, "Metal1", "Metal2")
+            if island:
+                inner, outer = (first, second) if first in FIRST_STAGE else (second, first)
+                riser("Metal2", x + 0.25, ends[0], inner, "m")
+                riser("Metal2", x + 0.25, ends[1], outer, "n")
             else:
-                _, kind, w, l, drain, gate, source = slot
-                device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
-                _, width = layer_box(device, "Activ")
-                gate_x0, gate_x1 = layer_box(device, "GatPoly")
+                box(cell, "Metal2", x + 0.15, ends[0] - 0.1, x + 1.3, ends[0] + 0.1)
+                riser("Metal2", x + 1.2, ends[0], first, "n")
+                riser("Metal2", x + 0.25, ends[1], second, "n")
+        else:
+            _, kind, w, l, drain, gate, source = slot
+            device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
+            _, width = layer_box(device, "Activ")
+            gate_x0, gate_x1 = layer_box(device, "GatPoly")
+            strips = ((x + 0.15, drain), (x + width - 0.15, source))
+            if row == "i":
+                # Island PMOS: XN and XP up on Metal2 from the top end, other
+                # sources and drains down on Metal4 from the bottom end, and
+                # the gate down on Metal2 from a contact below, which keeps
+                # clear of the Metal4 stacks' pads on a 0.5 um finger
+                y0 = island_top - w
+                place(cell, device, x, y0)
+                for strip, net in strips:
+                    if net in FIRST_STAGE:
+                        strip_via(strip, island_top - 0.15, "Metal2")
+                        riser("Metal2", strip, island_top - 0.15, net, "m")
+                    else:
+                        strip_via(strip, y0 + 0.15, "Metal4")
+                        riser("Metal4", strip, y0 + 0.15, net, "b")
+                contact_y = y0 - 0.48
+                gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, y0 + w / 2, gate_riser and "Metal2")
+                if gate_riser:
+                    riser("Metal2", gate_x, contact_y, gate, "b")
+            elif kind == "nmos" and island and drain in FIRST_STAGE:
+                # Cascode: drain down to the first-stage channel, source and
+                # gate up to the lower band, the source on Metal4
+                place(cell, device, x, -w)
+                for strip, net in strips:
+                    if net in FIRST_STAGE:
+                        strip_via(strip, -w + 0.15, "Metal2")
+                        riser("Metal2", strip, -w + 0.15, net, "m")
+                    else:
+                        strip_via(strip, -0.15, "Metal4")
+                        riser("Metal4", strip, -0.15, net, "n")
+                contact_y = 0.48
+                gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, -w / 2, gate_riser and "Metal2")
+                if gate_riser:
+                    riser("Metal2", gate_x, contact_y, gate, "n")
+            else:
                 y0 = -w if kind == "nmos" else pmos_y
                 place(cell, device, x, y0)
 
                 # Source and drain: Via1 at the strip end nearest the channel
                 via_y = -0.15 if kind == "nmos" else pmos_y + 0.15
-                for strip, net in ((x + 0.15, drain), (x + width - 0.15, source)):
-                    box(cell, "Metal1", strip - 0.15, via_y - 0.15, strip + 0.15, via_y + 0.15)
-                    via(cell, strip, via_y, "Metal1", "Metal2")
-                    riser("Metal2", strip, via_y, net)
+                for strip, net in strips:
+                    strip_via(strip, via_y, "Metal2")
+                    riser("Metal2", strip, via_y, net, "n" if kind == "nmos" else "p")
 
                 # Gate: poly out past the far end to a contact
-                gate_x = x + (gate_x0 + gate_x1) / 2
                 contact_y = -w - 0.48 if kind == "nmos" else pmos_y + w + 0.48
-                box(cell, "GatPoly", x + gate_x0, contact_y, x + gate_x1, y0 + w / 2)
-                box(cell, "GatPoly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
-                box(cell, "Cont", gate_x - 0.08, contact_y - 0.08, gate_x + 0.08, contact_y + 0.08)
-                box(cell, "Metal1", gate_x - 0.18, contact_y - 0.18, gate_x + 0.18, contact_y + 0.18)
-                via(cell, gate_x, contact_y, "Metal1", "Metal4")
-                riser("Metal4", gate_x, contact_y, gate)
-            x += width + GAP
-            gaps.append(x - GAP / 2)
-        end = x - GAP
+                gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, y0 + w / 2, gate_riser and "Metal4")
+                if gate_riser:
+                    riser("Metal4", gate_x, contact_y, gate, "m" if island and gate in FIRST_STAGE else
+                          "n" if kind == "nmos" else "p")
+                    if kind == "pmos":
+                        upper_columns.append(gate_x)
+            return gate_x, contact_y
 
-        # Each NWell tied along its far edge as well
-        if well:
-            count = max(2, int((end - start) / TIE_PITCH) + 1)
-            for index in range(count):
-                tap_x = round((start + (end - start - 1.0) * index / (count - 1)) / 0.005) * 0.005
-                place(cell, pcell("ntap1", w="1u", l="0.78u"), tap_x, ntap_y)
-            box(cell, "Metal1", start, ntap_y + 0.09, end, ntap_y + 0.69)
-            box(cell, "NWell", start - 0.31, pmos_y - 0.31, end + 0.31, ntap_y + 1.09)
+    # Rows: the NMOS row first, so that a PMOS group can be centred over or
+    # under its NMOS partner
+    placed, gaps, ends = {}, {"n": [], "p": []}, {}
+    for row, groups in (("n", nmos_groups), ("p", pmos_groups), ("i", island_groups)):
+        x, previous_well = 0.0, None
+        for name, group, well, centre_on in groups:
+            island = row == "i" or name in ISLAND
+            group = [("tap",)] + group + [("tap",)]
+            widths = [slot_width(slot, well) for slot in group]
+            if well and previous_well:
+                x += WELL_GAP
+            if centre_on:
+                west, east = placed[("n", centre_on)]
+                x = max(x, round(((west + east) / 2 - (sum(widths) + GAP * (len(widths) - 1)) / 2) / 0.005) * 0.005)
+            # Where every finger but the dummies shares one gate net, the
+            # contacts are joined by a Metal1 bar and only the middle finger
+            # rises to the track, so that the other risers do not cross the
+            # tracks of their own row
+            real = [number for number, slot in enumerate(group) if slot[0] == "mos" and len(set(slot[4:])) > 1]
+            joined = len(real) > 2 and len({group[number][5] for number in real}) == 1 \
+                and len({group[number][2] for number in real}) == 1
+            middle = real[len(real) // 2] if joined else None
+            start, contacts = x, []
+            for number, slot in enumerate(group):
+                width = widths[number]
+                contact = draw_slot(slot, x, well, row, island, not joined or number not in real or number == middle)
+                if joined and number in real:
+                    contacts.append(contact)
+                x += width + GAP
+                if row in gaps and not island:
+                    gaps[row].append(x - GAP / 2)
+            end = x - GAP
+            placed[(row, name)] = (start, end)
+            if contacts:
+                box(cell, "Metal1", contacts[0][0] - 0.18, contacts[0][1] - 0.18, contacts[-1][0] + 0.18, contacts[0][1] + 0.18)
 
-            # The deck grows nBuLay inside every NWell and joins it to each
-            # ntap's own, which left notches under 1 um (NBL.a). One box over
-            # the whole well avoids them. The PCells' pSD gaps between fingers
-            # are under 0.31 um (pSD.b), so one pSD box covers the fingers too.
-            box(cell, "nBuLay", start - 0.24, pmos_y - 0.24, end + 0.24, ntap_y + 1.02)
-            box(cell, "pSD", start + 1.0 + GAP - 0.18, pmos_y - 0.3, end - 1.0 - GAP + 0.18, pmos_y + pmos_width + 0.3)
-            previous_well = well
-    east = x - GAP
+            if well and row == "p":
+                # Each main NWell tied along its far edge as well
+                count = max(2, int((end - start) / TIE_PITCH) + 1)
+                for number in range(count):
+                    tap_x = round((start + (end - start - 1.0) * number / (count - 1)) / 0.005) * 0.005
+                    place(cell, pcell("ntap1", w="1u", l="0.78u"), tap_x, ntap_y)
+                box(cell, "Metal1", start, ntap_y + 0.09, end, ntap_y + 0.69)
+                low, high, finger_low, finger_high = pmos_y, ntap_y + 0.78, pmos_y, pmos_y + pmos_width
+            elif well:
+                low, high = island_top - island_width - 0.9, island_top
+                finger_low, finger_high = island_top - island_width, island_top
+            if well:
+                box(cell, "NWell", start - 0.31, low - 0.31, end + 0.31, high + 0.31)
 
-    # Substrate ties along the south edge
-    for index in range(int(east / TIE_PITCH) + 1):
-        place(cell, pcell("ptap1", w="0.78u", l="0.78u"), index * TIE_PITCH, ptap_y - 0.39)
-    box(cell, "Metal1", 0.0, ptap_y - 0.3, east, ptap_y + 0.3)
+                # The deck grows nBuLay inside every NWell and joins it to each
+                # ntap's own, which left notches under 1 um (NBL.a). One box over
+                # the whole well avoids them. The PCells' pSD gaps between fingers
+                # are under 0.31 um (pSD.b), so one pSD box covers the fingers too.
+                box(cell, "nBuLay", start - 0.24, low - 0.24, end + 0.24, high + 0.24)
+                box(cell, "pSD", start + 1.0 + GAP - 0.18, finger_low - 0.3, end - 1.0 - GAP + 0.18, finger_high + 0.3)
+                previous_well = well
+        ends[row] = x - GAP
+    east = max(ends.values())
+    island_west = min(start for (row, name), (start, _) in placed.items() if row == "i" or name in ISLAND)
+    island_east = max(end for (row, name), (_, end) in placed.items() if row == "i" or name in ISLAND)
 
-    # Capacitors in a tier above the PMOS row, from the output stage east.
-    # Each plate drops on a Metal5 leg to its track at a slot gap, where the
-    # channel holds no Metal4 riser. Every top plate leaves south on
-    # TopMetal1 to a TopVia1 below its own bottom plate.
+    # Substrate ties along the south edge of the main NMOS row, apart from
+    # the island
+    outside = [(0.0, island_west - 1.5), (island_east + 1.5, east)]
+    for west, east_end in outside:
+        if east_end - west < 0.78:
+            continue
+        for number in range(int((east_end - west - 0.78) / TIE_PITCH) + 1):
+            place(cell, pcell("ptap1", w="0.78u", l="0.78u"), west + number * TIE_PITCH, ptap_y - 0.39)
+        box(cell, "Metal1", west, ptap_y - 0.3, east_end, ptap_y + 0.3)
+
+    # Capacitors in a tier above the PMOS row, from the island east. Each
+    # plate drops on a Metal5 leg to its upper-band track at a gap between
+    # two PMOS slots, where the channel holds no Metal4 riser. Every top plate
+    # leaves south on TopMetal1 to a TopVia1 below its own bottom plate.
     tier_y = ntap_y + 4.0
-    free = [gap for gap in gaps if gap >= starts[7]] + [east + 1.0 + 1.5 * index for index in range(200)]
-    cursor, legs = starts[7], []
+    cursor = island_west
+    free_gaps = [gap for gap in gaps["p"] if gap >= cursor] + [ends["p"] + 1.0 + 1.5 * number for number in range(200)]
+    legs = []
     for name in OTA_CAPS:
         _, (top, bottom), w, l, _ = devices[name]
-        bottom_leg = next(gap for gap in free if gap >= cursor)
-        centre = next(gap for gap in free if gap >= bottom_leg + w / 2 + 2.0)
+        bottom_leg = next(gap for gap in free_gaps if gap >= cursor)
+        centre = next(gap for gap in free_gaps if gap >= bottom_leg + w / 2 + 2.0)
         x0 = round((centre - w / 2) / 0.005) * 0.005
         place(cell, pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, tier_y)
         box(cell, "Metal5", bottom_leg - 0.3, tier_y - 0.6, x0, tier_y + 0.6)
@@ -565,17 +755,94 @@ def draw_ota(index, dry=False):
         legs += [(bottom_leg, tier_y - 0.6, bottom), (centre, land_y, top)]
         cursor = x0 + w + 0.6 + 1.5
     for leg_x, leg_y, net in legs:
-        box(cell, "Metal5", leg_x - 0.3, track[net] - 0.3, leg_x + 0.3, leg_y)
-        via(cell, leg_x, track[net], "Metal3", "Metal5")
-        spans.setdefault(net, []).append(leg_x)
+        y = track("p", net)
+        box(cell, "Metal5", leg_x - 0.3, y - 0.3, leg_x + 0.3, leg_y)
+        via(cell, leg_x, y, "Metal3", "Metal5")
+        column("Metal4", leg_x, y, y, net)
+        spans.setdefault(("p", net), []).append(leg_x)
 
-    # Tracks, every port labelled at its west end
+    # Bottom-channel nets climb on Metal5 to a main track at a gap between
+    # NMOS slots outside the island, as near as possible to the net's main
+    # terminals, if it has any. A climb to the upper band keeps clear of the PMOS gate risers
+    # and the MIM legs there.
+    climbs = []
+    rank = {net: number for number, net in enumerate(OTA_TRACKS["b"])}
+    for net in sorted({net for band, net in spans if band == "b"}, key=lambda net: (rank.get(net, len(rank)), net)):
+        options = []
+        for band in ("n", "p"):
+            if (band, net) not in spans:
+                continue
+            west, east_end = min(spans[(band, net)]), max(spans[(band, net)])
+            for gap in gaps["n"]:
+                if any(abs(gap - other) < CLIMB_SPACE for other in climbs):
+                    continue
+                if band == "p" and any(abs(gap - other) < 0.8 for other in upper_columns + [leg[0] for leg in legs]):
+                    continue
+                options.append((max(west - gap, gap - east_end, 0.0), gap, band))
+        if not options:
+            continue
+        _, climb_x, band = min(options)
+        climbs.append(climb_x)
+        y0, y1 = track("b", net), track(band, net)
+        box(cell, "Metal5", climb_x - 0.2, y0 - 0.2, climb_x + 0.2, y1 + 0.2)
+        for y in (y0, y1):
+            via(cell, climb_x, y, "Metal3", "Metal5")
+        column("Metal4", climb_x, y1, y1, net)
+        spans[("b", net)].append(climb_x)
+        spans[(band, net)].append(climb_x)
+
+    # Jumpers between the two main tracks of a net, at the free column
+    # nearest the middle of both spans. Where the spans do not meet, both
+    # tracks cover the space between them. Where no column in the common
+    # span is free, a track may run on to one outside it if it meets no other
+    # net on its line.
+    def reaches(band, net, x):
+        xs = spans[(band, net)]
+        west, east_end = min(min(xs), x) - 1.0, max(max(xs), x) + 1.0
+        return not any(key[0] == band and key[1] != net and number == index[(band, net)]
+                       and west < max(spans[key]) + 1.0 and min(spans[key]) - 1.0 < east_end
+                       for key, number in index.items())
+
+    shared = sorted({net for band, net in spans if band == "n"} & {net for band, net in spans if band == "p"})
+    for net in shared:
+        lower, upper = spans[("n", net)], spans[("p", net)]
+        if max(lower) < min(upper) or max(upper) < min(lower):
+            west, east_end = sorted([max(lower), min(upper)] if max(lower) < min(upper) else [max(upper), min(lower)])
+            for xs in (lower, upper):
+                xs += [west, east_end]
+        if index is None:
+            continue
+        west, east_end = max(min(lower), min(upper)), min(max(lower), max(upper))
+        middle = (west + east_end) / 2
+        y0, y1 = track("n", net), track("p", net)
+        start, stop = min(lower + upper), max(lower + upper)
+        options = sorted((not west <= x <= east_end, abs(x - middle), x) for x in
+                         (round((start + 0.05 * step) / 0.005) * 0.005 for step in range(int((stop - start) / 0.05) + 1)))
+        choices = ((wide, layer, x) for wide in sorted({net in OTA_QUIET, False}, reverse=True)
+                   for outside, _, x in options if not outside or (reaches("n", net, x) and reaches("p", net, x))
+                   for layer in ("Metal4", "Metal2"))
+        wide, layer, x = next((choice for choice in choices if free(choice[1], choice[2], y0, y1, choice[0])),
+                              (None, None, None))
+        if layer is None:
+            raise ValueError(f"ota: no free column for the {net} jumper")
+        half = 0.1 if layer == "Metal2" else 0.15
+        box(cell, layer, x - half, y0 - 0.1, x + half, y1 + 0.1)
+        for y in (y0, y1):
+            via(cell, x, y, *sorted([layer, "Metal3"]))
+        column(layer, x, y0, y1, net)
+        lower.append(x)
+        upper.append(x)
+
+    # Tracks, every port labelled at the west end of one of its tracks
     ports = next(line.split()[2:] for line in open(NETLIST) if line.lower().startswith(".subckt ota"))
-    for net, xs in spans.items():
-        box(cell, "Metal3", min(xs) - 0.2, track[net] - 0.15, max(xs) + 0.2, track[net] + 0.15)
-        if net in ports:
-            label(cell, "Metal3", net, min(xs), track[net])
-    missing = set(ports) - set(spans)
+    labelled = set()
+    for (band, net), xs in sorted(spans.items()):
+        y = track(band, net)
+        box(cell, "Metal3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+        if net in ports and net not in labelled:
+            label(cell, "Metal3", net, min(xs), y)
+            labelled.add(net)
+    missing = set(ports) - labelled
     if missing:
         raise ValueError(f"ota ports with no connection: {sorted(missing)}")
     return cell, spans
