@@ -336,6 +336,10 @@ TIE_PITCH = 8.0
 OTA_FIRST = 1.5
 OTA_PITCH = 0.9
 FIRST_STAGE = ["XN", "XP"]
+# XN and XP swing in opposite directions, so their mutual capacitance counts
+# twice. Their tracks are 3.6 um apart, which the nulling resistors' length
+# allows without moving the island row down.
+FIRST_STAGE_PITCH = 1.8
 ISLAND = ["cascodes", "output_sinks", "nulling"]
 # Track order of each band, nearest its own row first: the output, nulling
 # and input nets take the first tracks. Band m is the first-stage channel and
@@ -351,12 +355,17 @@ OTA_TRACKS = {
 # A first-stage, output or nulling net gets an empty track on each side
 # wherever another net runs beside it.
 OTA_QUIET = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP"]
+# The outputs run side by side across the whole upper band, so they keep
+# three tracks between them.
+OTA_APART_PAIR = ["OUTN", "OUTP"]
 # The cascode sources carry the common mode, so they never run beside the
 # bias lines of the sinks and cascodes, nor those beside each other.
 OTA_APART = ["NB", "NC", "NBX", "S3N", "S3P"]
 OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "SOP", "SON", "SCP", "SCN", "DP", "DN"]
-OTA_CAPS = ["XCDP", "XCDN", "XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN"]
+OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 SPACE = 0.25
+# Source and drain strip width; a pair of fingers overlaps by one strip
+STRIP = 0.3
 QUIET_SPACE = 1.5
 CLIMB_SPACE = 2.0
 
@@ -388,17 +397,22 @@ def finger(device):
     return ("mos", model.split("_")[-1], round(w / ng, 3), l, drain, gate, source)
 
 
-def matched(devices, names, rail):
-    """Fingers mirror-symmetric about the group's centre, with a dummy on the rail at each end."""
-    queues = [[name] * (devices[name][4] // 2) for name in names]
+def matched(devices, names, rail, paired=False):
+    """Fingers mirror-symmetric about the group's centre, with a dummy on the rail at each end.
+    Paired, two fingers of a device share their drain where the half holds two."""
+    queues = []
+    for name in names:
+        count = devices[name][4] // 2
+        pairs = count // 2 if paired else 0
+        queues.append([("mos2", name)] * pairs + [("mos", name)] * (count - 2 * pairs))
     half = []
     while any(queues):
         for queue in queues:
             if queue:
-                half.append(queue.pop())
-    order = half + [name for name in names if devices[name][4] % 2] + half[::-1]
-    slots = [finger(devices[name]) for name in order]
-    dummy = slots[0][:4] + (rail, rail, rail)
+                half.append(queue.pop(0))
+    order = half + [("mos", name) for name in names if devices[name][4] % 2] + half[::-1]
+    slots = [(kind,) + finger(devices[name])[1:] for kind, name in order]
+    dummy = finger(devices[names[0]])[:4] + (rail, rail, rail)
     return [dummy] + slots + [dummy]
 
 
@@ -421,7 +435,7 @@ def ota_groups(devices):
     nmos = [
         ("cascode_bias", singles(devices, ["XMBN", "XMBC"]), None, None),
         ("sinks", matched(devices, ["XM3", "XM4", "XMB2"], "VSS"), None, None),
-        ("cascodes", matched(devices, ["XMC3", "XMC4"], "VSS"), None, None),
+        ("cascodes", matched(devices, ["XMC3", "XMC4"], "VSS", paired=True), None, None),
         ("output_sinks", matched(devices, ["XM6P", "XM6N"], "VSS"), None, None),
         ("nulling", [resistor(devices, name) for name in nulling], None, None),
         ("switches", singles(devices, dummy_switches + switches["nmos"])
@@ -430,11 +444,11 @@ def ota_groups(devices):
     pmos = [
         ("mirror", matched(devices, ["XMT", "XMB1", "XMB0", "XMB3"], "VDD"), "VDD", None),
         ("reference", matched(devices, ["XMR"], "NR"), "NR", None),
-        ("output_sources", matched(devices, ["XM7P", "XM7N"], "VDD"), "VDD", "output_sinks"),
+        ("output_sources", matched(devices, ["XM7P", "XM7N"], "VDD", paired=True), "VDD", "output_sinks"),
         ("switches", singles(devices, switches["pmos"]), "VDD", "switches"),
     ]
     island = [
-        ("input_pair", matched(devices, ["XM1", "XM2"], "TAIL"), "TAIL", "cascodes"),
+        ("input_pair", matched(devices, ["XM1", "XM2"], "TAIL", paired=True), "TAIL", "cascodes"),
         ("common_mode", matched(devices, ["XM9", "XM10P", "XM10N"], "CTAIL"), "CTAIL", "output_sinks"),
         ("common_mode_tail", matched(devices, ["XMTC"], "VDD"), "VDD", None),
     ]
@@ -451,8 +465,9 @@ def slot_width(slot, well):
         return 1.0 if well else 0.78
     if slot[0] == "res":
         return 1.4
-    _, kind, w, l = slot[:4]
-    return layer_box(pcell(kind, w=f"{w:g}u", l=f"{l:g}u"), "Activ")[1]
+    shape, kind, w, l = slot[:4]
+    width = layer_box(pcell(kind, w=f"{w:g}u", l=f"{l:g}u"), "Activ")[1]
+    return 2 * width - STRIP if shape == "mos2" else width
 
 
 def ota_tracks(spans):
@@ -477,7 +492,8 @@ def ota_tracks(spans):
                     taken.append([])
                 if any(overlap(key, other) for other in taken[number]):
                     continue
-                if pair in index and abs(index[pair] - number) <= 1 and overlap(key, pair):
+                if pair in index and abs(index[pair] - number) <= (3 if key[1] in OTA_APART_PAIR else 1) \
+                        and overlap(key, pair):
                     continue
                 beside = [other for near in (number - 1, number + 1) if 0 <= near < len(taken) for other in taken[near]]
                 if any(overlap(key, other) and (key[1] in OTA_QUIET or other[1] in OTA_QUIET) for other in beside):
@@ -511,15 +527,15 @@ def draw_ota(index):
     island_slots = [slot for name, group, _, _ in nmos_groups if name in ISLAND for slot in group]
     main_slots = [slot for name, group, _, _ in nmos_groups if name not in ISLAND for slot in group]
     pmos_y = OTA_FIRST + OTA_PITCH * (main_tracks - 1) + OTA_FIRST
-    nmos_depth = max([slot[2] + 0.7 for slot in main_slots if slot[0] == "mos"]
+    nmos_depth = max([slot[2] + 0.7 for slot in main_slots if slot[0].startswith("mos")]
                      + [slot[4] + 1.0 for slot in main_slots if slot[0] == "res"])
-    pmos_width = max(slot[2] for _, group, _, _ in pmos_groups for slot in group if slot[0] == "mos")
-    island_width = max(slot[2] for _, group, _, _ in island_groups for slot in group if slot[0] == "mos")
+    pmos_width = max(slot[2] for _, group, _, _ in pmos_groups for slot in group if slot[0].startswith("mos"))
+    island_width = max(slot[2] for _, group, _, _ in island_groups for slot in group if slot[0].startswith("mos"))
     ntap_y = pmos_y + pmos_width + 1.2
     ptap_y = -nmos_depth - 1.0
-    first_stage_y = -max(slot[2] + 0.68 for slot in island_slots if slot[0] == "mos") - 0.8
+    first_stage_y = -max(slot[2] + 0.68 for slot in island_slots if slot[0].startswith("mos")) - 0.8
     resistor_bottom = -max([slot[4] + 1.08 for slot in island_slots if slot[0] == "res"], default=0.0)
-    island_top = min(first_stage_y - OTA_PITCH * (counts["m"] - 1) - 1.4, resistor_bottom - 1.6)
+    island_top = min(first_stage_y - FIRST_STAGE_PITCH * (counts["m"] - 1) - 1.4, resistor_bottom - 1.6)
     bottom_y = island_top - island_width - 0.68 - 0.9
 
     def track(band, net):
@@ -530,7 +546,9 @@ def draw_ota(index):
             return OTA_FIRST + OTA_PITCH * number
         if band == "p":
             return OTA_FIRST + OTA_PITCH * (main_tracks - 1 - number)
-        return (first_stage_y if band == "m" else bottom_y) - OTA_PITCH * number
+        if band == "m":
+            return first_stage_y - FIRST_STAGE_PITCH * number
+        return bottom_y - OTA_PITCH * number
 
     spans, columns, upper_columns = {}, {"Metal2": [], "Metal4": []}, []
 
@@ -549,10 +567,17 @@ def draw_ota(index):
         return not any(x0 < b[2] + space and b[0] < x1 + space and y0 < b[3] + space and b[1] < y1 + space
                        for b, space in near)
 
+    # A riser to a track just beside its start keeps the metal's minimum area
     def riser(layer, x, y_from, net, band):
         y = track(band, net)
         half = 0.1 if layer == "Metal2" else 0.15
-        box(cell, layer, x - half, min(y, y_from) - 0.1, x + half, max(y, y_from) + 0.1)
+        reach = max(0.0, 0.8 - abs(y - y_from))
+        low, high = min(y, y_from) - 0.1, max(y, y_from) + 0.1
+        if y_from > y:
+            high += reach
+        else:
+            low -= reach
+        box(cell, layer, x - half, low, x + half, high)
         via(cell, x, y, *sorted([layer, "Metal3"]))
         column(layer, x, y_from, y, net)
         spans.setdefault((band, net), []).append(x)
@@ -571,7 +596,7 @@ def draw_ota(index):
         box(cell, "Metal1", strip - 0.15, via_y - 0.15, strip + 0.15, via_y + 0.15)
         via(cell, strip, via_y, "Metal1", layer)
 
-    def draw_slot(slot, x, well, row, island, gate_riser):
+    def draw_slot(slot, x, well, row, island, gate_riser, flip=False, shared=False):
         if slot[0] == "tap" and row == "p":
             place(cell, pcell("ntap1", w="1u", l="0.78u"), x, pmos_y)
             via(cell, x + 0.5, pmos_y + 0.39, "Metal1", "Metal2")
@@ -603,12 +628,25 @@ def draw_ota(index):
                 box(cell, "Metal2", x + 0.15, ends[0] - 0.1, x + 1.3, ends[0] + 0.1)
                 riser("Metal2", x + 1.2, ends[0], first, "n")
                 riser("Metal2", x + 0.25, ends[1], second, "n")
+        elif slot[0] == "mos2":
+            # The west finger is flipped so that both drains fall on the
+            # middle strip, which the east finger then leaves alone. Both
+            # gates share the west finger's riser through a Metal1 bar.
+            single = ("mos",) + slot[1:]
+            shift = slot_width(single, well) - STRIP
+            contacts = (draw_slot(single, x, well, row, island, gate_riser, flip=True)
+                        + draw_slot(single, x + shift, well, row, island, False, shared=True))
+            (west, contact_y), (east, _) = contacts
+            box(cell, "Metal1", west - 0.18, contact_y - 0.18, east + 0.18, contact_y + 0.18)
+            return contacts
         else:
             _, kind, w, l, drain, gate, source = slot
             device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
             _, width = layer_box(device, "Activ")
             gate_x0, gate_x1 = layer_box(device, "GatPoly")
-            strips = ((x + 0.15, drain), (x + width - 0.15, source))
+            strips = ((x + 0.15, source), (x + width - 0.15, drain)) if flip else ((x + 0.15, drain), (x + width - 0.15, source))
+            if shared:
+                strips = strips[1:]
             if row == "i":
                 # Island PMOS: XN and XP up on Metal2 from the top end, other
                 # sources and drains down on Metal4 from the bottom end, and
@@ -660,7 +698,7 @@ def draw_ota(index):
                           "n" if kind == "nmos" else "p")
                     if kind == "pmos":
                         upper_columns.append(gate_x)
-            return gate_x, contact_y
+            return [(gate_x, contact_y)]
 
     # Rows: the NMOS row first, so that a PMOS group can be centred over or
     # under its NMOS partner
@@ -680,7 +718,7 @@ def draw_ota(index):
             # contacts are joined by a Metal1 bar and only the middle finger
             # rises to the track, so that the other risers do not cross the
             # tracks of their own row
-            real = [number for number, slot in enumerate(group) if slot[0] == "mos" and len(set(slot[4:])) > 1]
+            real = [number for number, slot in enumerate(group) if slot[0] in ("mos", "mos2") and len(set(slot[4:])) > 1]
             joined = len(real) > 2 and len({group[number][5] for number in real}) == 1 \
                 and len({group[number][2] for number in real}) == 1
             middle = real[len(real) // 2] if joined else None
@@ -689,7 +727,7 @@ def draw_ota(index):
                 width = widths[number]
                 contact = draw_slot(slot, x, well, row, island, not joined or number not in real or number == middle)
                 if joined and number in real:
-                    contacts.append(contact)
+                    contacts += contact
                 x += width + GAP
                 if row in gaps and not island:
                     gaps[row].append(x - GAP / 2)
@@ -734,12 +772,13 @@ def draw_ota(index):
             place(cell, pcell("ptap1", w="0.78u", l="0.78u"), west + number * TIE_PITCH, ptap_y - 0.39)
         box(cell, "Metal1", west, ptap_y - 0.3, east_end, ptap_y + 0.3)
 
-    # Capacitors in a tier above the PMOS row, from the island east. Each
+    # Capacitors in a tier above the PMOS row, from the Miller capacitors over
+    # the nulling resistors east. Each
     # plate drops on a Metal5 leg to its upper-band track at a gap between
     # two PMOS slots, where the channel holds no Metal4 riser. Every top plate
     # leaves south on TopMetal1 to a TopVia1 below its own bottom plate.
     tier_y = ntap_y + 4.0
-    cursor = island_west
+    cursor = placed[("n", "nulling")][0] - 12.0
     free_gaps = [gap for gap in gaps["p"] if gap >= cursor] + [ends["p"] + 1.0 + 1.5 * number for number in range(200)]
     legs = []
     for name in OTA_CAPS:
