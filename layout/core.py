@@ -315,20 +315,22 @@ def trimbank():
 
 # OTA
 #
-# Every finger is an ng = 1 device in a slot of its own. The main NMOS row
-# faces the main PMOS row across a channel of Metal3 tracks. The channel holds
-# two bands: the lower one for nets with a terminal in the NMOS row, the upper
-# one for nets with a terminal in the PMOS row or on a MIM. A riser never
-# leaves its own band, so the two rows' risers never meet, and a net with
-# terminals on both sides has a track in each band and one vertical jumper
-# between them where the channel is free.
+# Every finger is an ng = 1 device in a slot of its own, or one of a pair of
+# fingers of one device that overlap on their common drain strip. The main
+# NMOS row faces the main PMOS row across a channel of Metal3 tracks. The
+# channel holds two bands: the lower one for nets with a terminal in the NMOS
+# row, the upper one for nets with a terminal in the PMOS row or on a MIM. A
+# riser never leaves its own band, so the two rows' risers never meet, and a
+# net with terminals on both sides has a track in each band and one vertical
+# jumper between them where the channel is free.
 #
 # The first stage keeps out of that channel. The cascodes, the output sinks
-# and the nulling resistors stand in the NMOS row, and the input and
-# common-mode pairs in an island row below it, facing them across a short
-# channel that holds only XN and XP. The island's other nets leave on a bottom
-# channel under it and climb on Metal5 to the lower band west of the island.
-# Sizes are read from the schematic, so a size change needs no edit here.
+# and the nulling resistors stand in the NMOS row, and the input pair, the
+# common-mode pair and its tail source in an island row below it, facing them
+# across a short channel that holds only XN and XP. The island's other nets
+# leave on a bottom channel under it and climb on Metal5 to the main channel
+# beside the island. Sizes are read from the schematic, so a size change
+# needs no edit here.
 NETLIST = "circuit/ota.spice"
 GAP = 0.6
 WELL_GAP = 3.0
@@ -340,6 +342,7 @@ FIRST_STAGE = ["XN", "XP"]
 # twice. Their tracks are 3.6 um apart, which the nulling resistors' length
 # allows without moving the island row down.
 FIRST_STAGE_PITCH = 1.8
+# NMOS groups over the first-stage channel
 ISLAND = ["cascodes", "output_sinks", "nulling"]
 # Track order of each band, nearest its own row first: the output, nulling
 # and input nets take the first tracks. Band m is the first-stage channel and
@@ -364,10 +367,10 @@ OTA_APART = ["NB", "NC", "NBX", "S3N", "S3P"]
 OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "SOP", "SON", "SCP", "SCN", "DP", "DN"]
 OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 SPACE = 0.25
-# Source and drain strip width; a pair of fingers overlaps by one strip
-STRIP = 0.3
 QUIET_SPACE = 1.5
 CLIMB_SPACE = 2.0
+# Source and drain strip width; a pair of fingers overlaps by one strip
+STRIP = 0.3
 
 
 def ota_devices():
@@ -522,7 +525,7 @@ def draw_ota(index):
               for band in OTA_TRACKS}
     main_tracks = counts["n"] + counts["p"]
 
-    # Heights: the main rows as before, then the first-stage channel under
+    # Heights: the main rows, then the first-stage channel under
     # the island's NMOS devices, the island row and the bottom channel
     island_slots = [slot for name, group, _, _ in nmos_groups if name in ISLAND for slot in group]
     main_slots = [slot for name, group, _, _ in nmos_groups if name not in ISLAND for slot in group]
@@ -644,7 +647,9 @@ def draw_ota(index):
             device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
             _, width = layer_box(device, "Activ")
             gate_x0, gate_x1 = layer_box(device, "GatPoly")
-            strips = ((x + 0.15, source), (x + width - 0.15, drain)) if flip else ((x + 0.15, drain), (x + width - 0.15, source))
+            strips = ((x + 0.15, drain), (x + width - 0.15, source))
+            if flip:
+                strips = ((x + 0.15, source), (x + width - 0.15, drain))
             if shared:
                 strips = strips[1:]
             if row == "i":
@@ -718,7 +723,8 @@ def draw_ota(index):
             # contacts are joined by a Metal1 bar and only the middle finger
             # rises to the track, so that the other risers do not cross the
             # tracks of their own row
-            real = [number for number, slot in enumerate(group) if slot[0] in ("mos", "mos2") and len(set(slot[4:])) > 1]
+            real = [number for number, slot in enumerate(group)
+                    if slot[0] in ("mos", "mos2") and len(set(slot[4:])) > 1]
             joined = len(real) > 2 and len({group[number][5] for number in real}) == 1 \
                 and len({group[number][2] for number in real}) == 1
             middle = real[len(real) // 2] if joined else None
@@ -734,7 +740,8 @@ def draw_ota(index):
             end = x - GAP
             placed[(row, name)] = (start, end)
             if contacts:
-                box(cell, "Metal1", contacts[0][0] - 0.18, contacts[0][1] - 0.18, contacts[-1][0] + 0.18, contacts[0][1] + 0.18)
+                (west, contact_y), (east, _) = contacts[0], contacts[-1]
+                box(cell, "Metal1", west - 0.18, contact_y - 0.18, east + 0.18, contact_y + 0.18)
 
             if well and row == "p":
                 # Each main NWell tied along its far edge as well
@@ -855,8 +862,8 @@ def draw_ota(index):
         middle = (west + east_end) / 2
         y0, y1 = track("n", net), track("p", net)
         start, stop = min(lower + upper), max(lower + upper)
-        options = sorted((not west <= x <= east_end, abs(x - middle), x) for x in
-                         (round((start + 0.05 * step) / 0.005) * 0.005 for step in range(int((stop - start) / 0.05) + 1)))
+        columns_x = [round((start + 0.05 * step) / 0.005) * 0.005 for step in range(int((stop - start) / 0.05) + 1)]
+        options = sorted((not west <= x <= east_end, abs(x - middle), x) for x in columns_x)
         choices = ((wide, layer, x) for wide in sorted({net in OTA_QUIET, False}, reverse=True)
                    for outside, _, x in options if not outside or (reaches("n", net, x) and reaches("p", net, x))
                    for layer in ("Metal4", "Metal2"))

@@ -30,9 +30,9 @@ the comments of their SPICE files under `circuit/`.
 Every figure below is from transistor-level SPICE on this machine with ngspice 45. The capacitor
 array and the trim bank are simulated as extracted from their layouts (capacitance only) in
 every bench. Every other cell, the OTA included, is the schematic with junction areas and
-estimated wire loads: the OTA is drawn and passes DRC and LVS, but its phase margin on the
-extracted layout is open (see "Core layout"), so the benches of the macro still simulate its
-schematic. No figure comes from the model of errors and noise, which is not built yet. Each
+estimated wire loads: the OTA is drawn, passes DRC and LVS and meets the phase margin row of the
+drawn core on its extracted layout, but the benches of the macro still simulate its schematic
+(see "Core layout"). No figure comes from the model of errors and noise, which is not built yet. Each
 figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` on a clean clone (`signoff run
@@ -175,8 +175,9 @@ one path from the kit's PCells (cmim, rhigh, rppd, nmos, pmos, ptap1, ntap1, via
 `build/gds/caparray.gds`, `build/gds/trimbank.gds` and `build/gds/ota.gds`. `signoff/core.toml`
 checks the three cells with the kit's DRC deck, LVS and extraction, and runs the ota bench on the
 extracted OTA with the drawn capacitor array and trim bank as its load. `signoff/trestle.toml`
-simulates the extracted capacitor array and trim bank in every bench. The OTA joins them there
-once the phase margin row of the drawn core is met.
+simulates the extracted capacitor array and trim bank in every bench. The OTA now meets the
+phase margin row of the drawn core but is not yet listed there, so the macro's benches still
+simulate its schematic.
 
 ![Capacitor array and trim bank (top), OTA (bottom)](doc/core_layout.png)
 
@@ -222,38 +223,62 @@ MIMs are therefore 1.22 um (1.29 um before drawing), and the larger bit 1 MIM is
 
 The script reads the OTA's instances from `circuit/ota.spice` and draws every device from the
 w, l and ng given there, so a size change needs no edit in the layout. Every finger is an ng = 1
-device in a slot of its own, NMOS below a routing channel and PMOS above it, and a slot never
-holds both. As in the trim bank, sources and drains rise on Metal2 and gates on Metal4 to one
-Metal3 track a net, so no riser crosses another. Nets whose spans do not overlap share a track,
-and the two nets of a differential pair (XN and XP, S3N and S3P, OUTN and OUTP, and so on) never
-sit on neighbouring tracks where their spans overlap.
+device in a slot of its own, except that two fingers of one device may overlap on a common drain
+strip (a pair). The main NMOS row faces the main PMOS row across a channel of Metal3 tracks. The
+channel holds two bands: the lower one for nets with a terminal in the NMOS row, the upper one
+for nets with a terminal in the PMOS row or on a MIM. Sources and drains rise on Metal2 and gates
+on Metal4, and a riser never leaves the band of its own row, so no riser meets another. A net
+with terminals on both sides has a track in each band and one vertical jumper between them, at
+a column the script checks to be free. Nets whose spans do not overlap share a track.
+
+The first stage keeps out of that channel, because XN and XP are where wiring capacitance costs
+the most phase margin. The cascodes, the output sinks and the nulling resistors stand in the
+NMOS row with their XN and XP terminals facing down, and the input pair, the common-mode pair
+and the common-mode tail source stand in an island row below them, drains facing up. Between the
+two lies a short channel that holds only XN and XP, 3.6 um apart. The island's other nets leave
+on a channel under it and climb on Metal5 to the main channel at gaps between NMOS slots, as near
+as possible to the rest of the net. On a 0.5 um finger a gate contact and a Metal4 stack on the
+same end of the finger are too close for Metal2 spacing, so where both ends are taken the gate
+rises on Metal2 from a Metal1-to-Metal2 contact and the source on Metal4.
 
 The matched devices form groups whose fingers are mirror symmetric about the group's centre,
-with one dummy of the same size at each end of the group, tied on all terminals to the group's
-rail so that LVS drops it:
+with one dummy of the same size at each end, tied on all terminals to the group's rail so that
+LVS drops it. Pairs are named as such:
 
-| Group | Fingers (west to east, half shown) | Rail |
-|---|---|---|
-| PMOS mirror on IBIAS | XMT, XMB1, XMTC interleaved, XMB0 and XMB3 at the centre | VDD |
-| First-stage sinks | XM3, XM4, XMB2 interleaved | VSS |
-| Cascodes | XMC3, XMC4, XMBC interleaved | VSS |
-| Input pair | XM1, XM2 alternating (ABAB BABA) in their own NWell on TAIL | TAIL |
-| Common-mode pair | XM9, XM10P, XM10N, XM9 | CTAIL |
-| Output sinks | XM6P, XM6N (AB BA) | VSS |
-| Output sources | XM7P, XM7N alternating | VDD |
+| Group | Row | Fingers (west half) | Rail |
+|---|---|---|---|
+| PMOS mirror on IBIAS | PMOS | XMT, XMB1 interleaved, XMB0 and XMB3 at the centre | VDD |
+| Reference | PMOS | XMR, own NWell on NR | NR |
+| Output sources | PMOS | XM7P and XM7N pairs alternating | VDD |
+| Cascode bias | NMOS | XMBN, XMBC, no dummies | |
+| First-stage sinks | NMOS | XM3, XM4, XMB2 interleaved | VSS |
+| Cascodes | NMOS | XMC3 pair, XMC4 pair, XMC3, XMC4 | VSS |
+| Output sinks | NMOS | XM6P, XM6N (AB BA) | VSS |
+| Input pair | island | XM1 pair, XM2 pair (AB BA), own NWell on TAIL | TAIL |
+| Common-mode pair | island | XM9, XM10P, XM10N, XM9, own NWell on CTAIL | CTAIL |
+| Common-mode tail | island | XMTC | VDD |
 
-XMR sits in its own NWell on NR, with dummies too. Each NWell has an ntap1 at both ends of its
-row and a row of ntap1 along its far edge, and a row of ptap1 runs along the south edge of the
-cell. The rhigh nulling resistors and the rppd common-mode resistor stand in the NMOS row, and
-the MIMs (Miller, common-mode sense, sampling and dummy input capacitors) sit in a tier above the
-PMOS row. Each plate drops on a Metal5 leg to its track at a gap between two slots, where the
-channel holds no Metal4 riser, and each top plate leaves south on TopMetal1 to a TopVia1 below
-its own bottom plate. Every port is labelled on its Metal3 track.
+Where every finger of a group but the dummies has the same gate net, a Metal1 bar joins the gate
+contacts and only the middle finger rises to its track. XMTC left the IBIAS mirror for the island
+because CTAIL across the cell cost the common-mode loop about 2 degrees, so it is no longer
+interleaved with XMB0. XMBC left the cascode group for the same kind of reason; both are bias
+devices whose mismatch the loops absorb.
 
-The kit's deck grows nBuLay under every NWell and joins it to each ntap1's own, which left
-notches narrower than 1 um (NBL.a), so one nBuLay box covers each well. The pmos PCell leaves
-0.24 um between the pSD of neighbouring fingers (pSD.b wants 0.31 um), so one pSD box covers the
-fingers of each PMOS group.
+Each main NWell has an ntap1 at both ends and a row of ntap1 along its far edge, and each island
+well has the taps at its ends only. Rows of ptap1 run along the south edge of the NMOS row outside the
+island, and every NMOS group has a ptap1 at each end. The rppd common-mode resistor stands among
+the switches, and the MIMs sit in a tier above the PMOS row, the Miller capacitors first, above
+the nulling resistors. Each plate drops on a Metal5 leg to its upper-band track at a gap between
+two PMOS slots, and each top plate leaves south on TopMetal1 to a TopVia1 below its own bottom
+plate. Every port is labelled on a Metal3 track.
+
+The track order keeps the sensitive nets apart: XN, XP, OUTN, OUTP, MZN and MZP get an empty
+track on each side where another net runs beside them, OUTN and OUTP keep three tracks between
+them in the upper band, and the cascode sources (S3N, S3P) never run beside the bias lines NB,
+NC and NBX. The kit's deck grows nBuLay under every NWell and joins it to each ntap1's own, which
+left notches narrower than 1 um (NBL.a), so one nBuLay box covers each well. The pmos PCell
+leaves 0.24 um between the pSD of neighbouring fingers (pSD.b wants 0.31 um), so one pSD box
+covers the fingers of each PMOS group.
 
 ### Results
 
@@ -263,7 +288,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 514.7 x 65.9 um | 30427 um2 | no errors | match | 857 fF |
+| ota | 356.2 x 82.4 um | 29333 um2 | no errors | match | 651 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -287,25 +312,37 @@ worst. The startup deck stopped at ss_cold in that run (see `doc/failures/startu
 and now runs with reltol = 1e-4; its rerun on the extracted cells gave 5.4, 2.2, 1.6 and 6.8 mV at tt,
 ss_cold, ss_hot and ff_cold.
 
-The OTA figures below come from the extracted OTA (with the drawn capacitor array and trim bank
-as its load) in the ota bench of `signoff run signoff/core.toml -j 2`, next to the schematic OTA
-under the same drawn load (tt only, same deck). The drawn OTA misses core_ota_phase_margin in the
-sampling phase at tt, ss_hot and ff_cold, and the row stays open (see
-`doc/failures/ota-layout-wiring.md`):
+The OTA figures below come from the extracted OTA, with the drawn capacitor array and trim bank
+as its load, in the ota bench of `signoff run signoff/core.toml -j 2` on this commit. The
+schematic column reruns the decks of that run in ngspice with the schematic OTA put back in
+place of the extracted one, so both columns see the same drawn load. core_ota_phase_margin is
+met at every corner, and the layout costs about 2 degrees against the schematic
+(`doc/failures/ota-layout-wiring.md` tells how it got there):
 
-| Corner | Phase margin, extracted | Lowest loop | Schematic OTA |
-|---|---|---|---|
-| tt | 56.6 deg | differential, sampling | 63.9 deg |
-| ss_cold | 66.3 deg | common mode, sampling | |
-| ss_hot | 58.0 deg | differential, sampling | |
-| ff_cold | 55.1 deg | differential, sampling | |
+| Corner | Phase margin, extracted | Lowest loop | Schematic OTA | Lost to layout |
+|---|---|---|---|---|
+| tt | 61.7 deg | differential, sampling | 64.0 deg | 2.3 deg |
+| ss_cold | 69.7 deg | common mode, sampling | 71.5 deg | 1.8 deg |
+| ss_hot | 62.7 deg | differential, sampling | 65.0 deg | 2.3 deg |
+| ff_cold | 60.4 deg | differential, sampling | 62.4 deg | 2.1 deg |
 
-`signoff/trestle.toml` still simulates the schematic OTA. With the extracted OTA in its place
-(a configuration in `build/` that adds the OTA's layout key), `signoff sim` gave 67.6 dB and
-56.6 degrees in the ota bench at tt (67.6 dB and 63.9 degrees on the schematic OTA), and the
-settle bench settled in 44.6 ns at ss_cold (44.6 ns for the swap and 32.3 ns for the DAC case).
-The schematic OTA in the same settle run read 58.2 ns, with transfers that ended at 0.96 V
-differential instead of the 0.48 V of the extracted OTA, so that run needs a look of its own.
+The extracted wiring capacitance of the nets that set the margin, each the sum of the wiring
+capacitors on that net in the same run:
+
+| Net | Wiring capacitance |
+|---|---|
+| XN / XP | 11.0 / 10.8 fF |
+| OUTP / OUTN | 25.5 / 21.7 fF |
+| XN to XP (mutual) | 2.0 fF |
+| INP to INN (mutual) | 0.8 fF |
+
+The outputs differ by 4 fF because OUTN takes the track nearest the PMOS row and OUTP the one
+three tracks further down. `signoff/pending` still lists core_ota_phase_margin, so that run ends
+SIGNOFF FAIL on the pending entry alone (nothing fails under it) until the entry is removed.
+
+`signoff/trestle.toml` still simulates the schematic OTA. The macro's benches have not been run
+with this extracted OTA; an earlier trial with the first drawn OTA in their place (56.6 degrees
+in the ota bench at tt, 44.6 ns in the settle bench at ss_cold) no longer applies.
 
 ## Ports
 
