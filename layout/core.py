@@ -820,7 +820,7 @@ def draw_ota(index):
                 continue
             west, east_end = min(spans[(band, net)]), max(spans[(band, net)])
             for gap in gaps["n"]:
-                if any(abs(gap - other) < CLIMB_SPACE for other in climbs):
+                if island_west - 1.0 < gap < island_east + 1.0 or any(abs(gap - other) < CLIMB_SPACE for other in climbs):
                     continue
                 if band == "p" and any(abs(gap - other) < 0.8 for other in upper_columns + [leg[0] for leg in legs]):
                     continue
