@@ -358,8 +358,8 @@ OTA_TRACKS = {
 # A first-stage, output or nulling net gets an empty track on each side
 # wherever another net runs beside it.
 OTA_QUIET = ["XN", "XP", "OUTN", "OUTP", "MZN", "MZP"]
-# The outputs run side by side across the whole upper band, so they keep
-# three tracks between them.
+# The outputs run side by side over much of the cell, so they keep three
+# tracks between them.
 OTA_APART_PAIR = ["OUTN", "OUTP"]
 # The cascode sources carry the common mode, so they never run beside the
 # bias lines of the sinks and cascodes, nor those beside each other.

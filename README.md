@@ -274,7 +274,7 @@ plate. Every port is labelled on a Metal3 track.
 
 The track order keeps the sensitive nets apart: XN, XP, OUTN, OUTP, MZN and MZP get an empty
 track on each side where another net runs beside them, OUTN and OUTP keep three tracks between
-them in the upper band, and the cascode sources (S3N, S3P) never run beside the bias lines NB,
+them, and the cascode sources (S3N, S3P) never run beside the bias lines NB,
 NC and NBX. The kit's deck grows nBuLay under every NWell and joins it to each ntap1's own, which
 left notches narrower than 1 um (NBL.a), so one nBuLay box covers each well. The pmos PCell
 leaves 0.24 um between the pSD of neighbouring fingers (pSD.b wants 0.31 um), so one pSD box
@@ -336,8 +336,8 @@ capacitors on that net in the same run:
 | XN to XP (mutual) | 2.0 fF |
 | INP to INN (mutual) | 1.0 fF |
 
-The outputs differ by 4 fF because OUTN takes the track nearest the PMOS row and OUTP the one
-three tracks further down. `signoff/pending` still lists core_ota_phase_margin, so that run ends
+The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
+one four tracks further out. `signoff/pending` still lists core_ota_phase_margin, so that run ends
 SIGNOFF FAIL on the pending entry alone (nothing fails under it) until the entry is removed.
 
 `signoff/trestle.toml` still simulates the schematic OTA. The macro's benches have not been run
