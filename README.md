@@ -261,24 +261,24 @@ LVS drops it. Pairs are named as such:
 Where every finger of a group but the dummies has the same gate net, a Metal1 bar joins the gate
 contacts and only the middle finger rises to its track. XMTC left the IBIAS mirror for the island
 because CTAIL across the cell cost the common-mode loop about 2 degrees, so it is no longer
-interleaved with XMB0. XMBC left the cascode group for the same kind of reason; both are bias
-devices whose mismatch the loops absorb.
+interleaved with XMB0, and XMBC left the cascode group to keep XN and XP short. The common-mode
+loop absorbs an error in XMTC's current, and XMBC only sets the cascode gates. Mismatch has not
+been simulated on this layout.
 
 Each main NWell has an ntap1 at both ends and a row of ntap1 along its far edge, and each island
-well has the taps at its ends only. Rows of ptap1 run along the south edge of the NMOS row outside the
-island, and every NMOS group has a ptap1 at each end. The rppd common-mode resistor stands among
-the switches, and the MIMs sit in a tier above the PMOS row, the Miller capacitors first, above
-the nulling resistors. Each plate drops on a Metal5 leg to its upper-band track at a gap between
-two PMOS slots, and each top plate leaves south on TopMetal1 to a TopVia1 below its own bottom
-plate. Every port is labelled on a Metal3 track.
+well has the taps at its ends only. Rows of ptap1 run along the south edge of the NMOS row outside
+the island, and every NMOS group has a ptap1 at each end. The rppd common-mode resistor stands
+among the switches, and the MIMs sit in a tier above the PMOS row, the Miller capacitors first,
+above the nulling resistors. Each plate drops on a Metal5 leg to its upper-band track at a gap
+between two PMOS slots, and each top plate leaves south on TopMetal1 to a TopVia1 below its own
+bottom plate. Every port is labelled on a Metal3 track.
 
-The track order keeps the sensitive nets apart: XN, XP, OUTN, OUTP, MZN and MZP get an empty
-track on each side where another net runs beside them, OUTN and OUTP keep three tracks between
-them, and the cascode sources (S3N, S3P) never run beside the bias lines NB,
-NC and NBX. The kit's deck grows nBuLay under every NWell and joins it to each ntap1's own, which
-left notches narrower than 1 um (NBL.a), so one nBuLay box covers each well. The pmos PCell
-leaves 0.24 um between the pSD of neighbouring fingers (pSD.b wants 0.31 um), so one pSD box
-covers the fingers of each PMOS group.
+The track order keeps the sensitive nets apart: XN, XP, OUTN, OUTP, MZN and MZP get an empty track
+on each side where another net runs beside them, OUTN and OUTP keep three tracks between them, and
+the cascode sources (S3N, S3P) never run beside the bias lines NB, NC and NBX. The kit's deck grows
+nBuLay under every NWell and joins it to each ntap1's own, which left notches narrower than 1 um
+(NBL.a), so one nBuLay box covers each well. The pmos PCell leaves 0.24 um between the pSD of
+neighbouring fingers (pSD.b wants 0.31 um), so one pSD box covers the fingers of each PMOS group.
 
 ### Results
 
