@@ -368,7 +368,7 @@ OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN
 OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 SPACE = 0.25
 QUIET_SPACE = 1.5
-CLIMB_SPACE = 2.0
+CLIMB_SPACE = 3.0
 # Source and drain strip width; a pair of fingers overlaps by one strip
 STRIP = 0.3
 
@@ -808,8 +808,8 @@ def draw_ota(index):
         spans.setdefault(("p", net), []).append(leg_x)
 
     # Bottom-channel nets climb on Metal5 to a main track at a gap between
-    # NMOS slots outside the island, as near as possible to the net's main
-    # terminals, if it has any. A climb to the upper band keeps clear of the PMOS gate risers
+    # NMOS slots outside the island, or east of the rows, as near as possible
+    # to the net's main terminals, if it has any. A climb to the upper band keeps clear of the PMOS gate risers
     # and the MIM legs there.
     climbs = []
     rank = {net: number for number, net in enumerate(OTA_TRACKS["b"])}
@@ -819,7 +819,7 @@ def draw_ota(index):
             if (band, net) not in spans:
                 continue
             west, east_end = min(spans[(band, net)]), max(spans[(band, net)])
-            for gap in gaps["n"]:
+            for gap in gaps["n"] + [east + 1.0 + CLIMB_SPACE * number for number in range(20)]:
                 if island_west - 1.0 < gap < island_east + 1.0 or any(abs(gap - other) < CLIMB_SPACE for other in climbs):
                     continue
                 if band == "p" and any(abs(gap - other) < 0.8 for other in upper_columns + [leg[0] for leg in legs]):

@@ -288,7 +288,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 356.2 x 83.3 um | 29653 um2 | no errors | match | 664 fF |
+| ota | 356.2 x 84.2 um | 29974 um2 | no errors | match | 670 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -321,10 +321,10 @@ met at every corner, and the layout costs about 2 degrees against the schematic
 
 | Corner | Phase margin, extracted | Lowest loop | Schematic OTA | Lost to layout |
 |---|---|---|---|---|
-| tt | 61.7 deg | differential, sampling | 64.0 deg | 2.2 deg |
-| ss_cold | 70.0 deg | common mode, transfer | 71.5 deg | 1.5 deg |
+| tt | 61.8 deg | differential, sampling | 64.0 deg | 2.2 deg |
+| ss_cold | 69.7 deg | common mode, sampling | 71.5 deg | 1.8 deg |
 | ss_hot | 62.8 deg | differential, sampling | 65.0 deg | 2.2 deg |
-| ff_cold | 60.4 deg | differential, sampling | 62.4 deg | 2.0 deg |
+| ff_cold | 60.5 deg | differential, sampling | 62.4 deg | 2.0 deg |
 
 The extracted wiring capacitance of the nets that set the margin, each the sum of the wiring
 capacitors on that net in the same run:
@@ -332,9 +332,10 @@ capacitors on that net in the same run:
 | Net | Wiring capacitance |
 |---|---|
 | XN / XP | 11.0 / 10.8 fF |
-| OUTP / OUTN | 25.8 / 21.7 fF |
+| OUTP / OUTN | 25.6 / 21.6 fF |
+| INP / INN | 22.5 / 23.5 fF |
 | XN to XP (mutual) | 2.0 fF |
-| INP to INN (mutual) | 1.0 fF |
+| INP to INN (mutual) | 1.5 fF |
 
 The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
 one four tracks further out. `signoff/pending` still lists core_ota_phase_margin, so that run ends

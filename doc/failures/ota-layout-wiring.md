@@ -14,9 +14,9 @@ From `signoff run signoff/core.toml -j 2` on the commit that closes this note, w
 
 | Corner | Extracted OTA | Schematic OTA | Lowest loop |
 |---|---|---|---|
-| tt | 61.7 deg | 64.0 deg | differential, sampling |
-| ss_cold | 70.0 deg | 71.5 deg | common mode, transfer |
+| tt | 61.8 deg | 64.0 deg | differential, sampling |
+| ss_cold | 69.7 deg | 71.5 deg | common mode, sampling |
 | ss_hot | 62.8 deg | 65.0 deg | differential, sampling |
-| ff_cold | 60.4 deg | 62.4 deg | differential, sampling |
+| ff_cold | 60.5 deg | 62.4 deg | differential, sampling |
 
-XN and XP carry 11.0 and 10.8 fF of wiring, OUTP and OUTN 25.8 and 21.7 fF, and the mutual capacitance is 2.0 fF from XN to XP and 1.0 fF from INP to INN. The OTA is 356.2 x 83.3 um (29653 um2, against 30427 um2 for the row), with 664 fF of wiring in all against 857 fF. The margin at ff_cold is 0.4 degrees above the limit, so a size change in the OTA should be followed by a rerun of this configuration.
+XN and XP carry 11.0 and 10.8 fF of wiring, OUTP and OUTN 25.6 and 21.6 fF, and the mutual capacitance is 2.0 fF from XN to XP and 1.5 fF from INP to INN. The OTA is 356.2 x 84.2 um (29974 um2, against 30427 um2 for the row), with 670 fF of wiring in all against 857 fF. The cell is shorter but taller, so the area hardly changed. The margin at ff_cold is 0.5 degrees above the limit, so a size change in the OTA should be followed by a rerun of this configuration.
