@@ -6,7 +6,7 @@ The second layout packed nets whose spans do not overlap onto one track (17 trac
 
 ## Fix: a compact layout with the first stage in an island
 
-Folding the row so that NMOS and PMOS groups face each other across one channel (two bands of tracks, one per row, joined by a jumper a net) made the cell shorter but hardly changed the margin: 56.4 degrees at ff_cold, with 24 fF on XN and 26 fF on XP. A track and a jumper across the whole channel stay long for every net that has terminals in both rows. Removing only the wiring capacitors on XN and XP from that extraction gave back 4.7 degrees at ff_cold, so we took the first stage out of the main channel. The cascodes, the output sinks and the nulling resistors now face the input pair, the common-mode pair and its tail source across a short channel that holds only XN and XP. The island's other nets leave on a channel under it. That cut XN and XP to 14 fF each.
+Folding the row so that NMOS and PMOS groups face each other across one channel (two bands of tracks, one per row, joined by one jumper per net) made the cell shorter but hardly changed the margin: 56.4 degrees at ff_cold, with 24 fF on XN and 26 fF on XP. A track and a jumper across the whole channel stay long for every net that has terminals in both rows. Removing only the wiring capacitors on XN and XP from that extraction gave back 4.7 degrees at ff_cold, so we took the first stage out of the main channel. The cascodes, the output sinks and the nulling resistors now face the input pair, the common-mode pair and its tail source across a short channel that holds only XN and XP. The island's other nets leave on a channel under it. That cut XN and XP to 14 fF each.
 
 Three more things then showed up in the ota bench, each found by removing one net's wiring capacitors from the extracted netlist at ff_cold. CTAIL ran across the cell from XMTC in the IBIAS mirror and cost the common-mode loop about 2 degrees, so XMTC moved into the island. IBIAS's wiring cost the common-mode loop 4 degrees, much of it where the 24 gate risers of XM7 crossed both output tracks; every group whose fingers share one gate net now joins the contacts with a Metal1 bar and sends one riser, which gave back 2 of them. The 3.5 fF from XN to XP was worth 1.2 degrees in the differential loop. Pairs of fingers that share their drain strip in the input pair, the cascodes and the output sources, XN and XP 3.6 um apart, and OUTN and OUTP three tracks apart gave the final figures.
 
