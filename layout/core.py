@@ -369,6 +369,7 @@ OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 SPACE = 0.25
 QUIET_SPACE = 1.5
 CLIMB_SPACE = 3.0
+JUMPER_REACH = 20.0
 # Source and drain strip width; a pair of fingers overlaps by one strip
 STRIP = 0.3
 
@@ -779,13 +780,13 @@ def draw_ota(index):
             place(cell, pcell("ptap1", w="0.78u", l="0.78u"), west + number * TIE_PITCH, ptap_y - 0.39)
         box(cell, "Metal1", west, ptap_y - 0.3, east_end, ptap_y + 0.3)
 
-    # Capacitors in a tier above the PMOS row, from the Miller capacitors over
-    # the nulling resistors east. Each
-    # plate drops on a Metal5 leg to its upper-band track at a gap between
-    # two PMOS slots, where the channel holds no Metal4 riser. Every top plate
-    # leaves south on TopMetal1 to a TopVia1 below its own bottom plate.
+    # Capacitors in a tier above the PMOS row, from the output sources east,
+    # the Miller capacitors first. Each plate drops on a Metal5 leg to its
+    # upper-band track at a gap between two PMOS slots, where the channel
+    # holds no Metal4 riser. Every top plate leaves south on TopMetal1 to a
+    # TopVia1 below its own bottom plate.
     tier_y = ntap_y + 4.0
-    cursor = placed[("n", "nulling")][0] - 12.0
+    cursor = placed[("p", "output_sources")][0]
     free_gaps = [gap for gap in gaps["p"] if gap >= cursor] + [ends["p"] + 1.0 + 1.5 * number for number in range(200)]
     legs = []
     for name in OTA_CAPS:
@@ -861,7 +862,7 @@ def draw_ota(index):
         west, east_end = max(min(lower), min(upper)), min(max(lower), max(upper))
         middle = (west + east_end) / 2
         y0, y1 = track("n", net), track("p", net)
-        start, stop = min(lower + upper), max(lower + upper)
+        start, stop = min(lower + upper) - JUMPER_REACH, max(lower + upper) + JUMPER_REACH
         columns_x = [round((start + 0.05 * step) / 0.005) * 0.005 for step in range(int((stop - start) / 0.05) + 1)]
         options = sorted((not west <= x <= east_end, abs(x - middle), x) for x in columns_x)
         choices = ((wide, layer, x) for wide in sorted({net in OTA_QUIET, False}, reverse=True)

@@ -268,8 +268,8 @@ been simulated on this layout.
 Each main NWell has an ntap1 at both ends and a row of ntap1 along its far edge, and each island
 well has the taps at its ends only. Rows of ptap1 run along the south edge of the NMOS row outside
 the island, and every NMOS group has a ptap1 at each end. The rppd common-mode resistor stands
-among the switches, and the MIMs sit in a tier above the PMOS row, the Miller capacitors first,
-above the nulling resistors. Each plate drops on a Metal5 leg to its upper-band track at a gap
+among the switches, and the MIMs sit in a tier above the PMOS row, from the output sources
+east, the Miller capacitors first. Each plate drops on a Metal5 leg to its upper-band track at a gap
 between two PMOS slots, and each top plate leaves south on TopMetal1 to a TopVia1 below its own
 bottom plate. Every port is labelled on a Metal3 track.
 
@@ -288,7 +288,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 356.2 x 84.2 um | 29974 um2 | no errors | match | 670 fF |
+| ota | 323.2 x 82.4 um | 26615 um2 | no errors | match | 654 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -332,10 +332,10 @@ capacitors on that net in the same run:
 | Net | Wiring capacitance |
 |---|---|
 | XN / XP | 11.0 / 10.8 fF |
-| OUTP / OUTN | 25.6 / 21.6 fF |
-| INP / INN | 22.5 / 23.5 fF |
+| OUTP / OUTN | 25.1 / 21.0 fF |
+| INP / INN | 19.9 / 21.9 fF |
 | XN to XP (mutual) | 2.0 fF |
-| INP to INN (mutual) | 1.5 fF |
+| INP to INN (mutual) | 1.2 fF |
 
 The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
 one four tracks further out. `signoff/pending` still lists core_ota_phase_margin, so that run ends

@@ -19,4 +19,4 @@ From `signoff run signoff/core.toml -j 2` on the commit that closes this note, w
 | ss_hot | 62.8 deg | 65.0 deg | differential, sampling |
 | ff_cold | 60.5 deg | 62.4 deg | differential, sampling |
 
-XN and XP carry 11.0 and 10.8 fF of wiring, OUTP and OUTN 25.6 and 21.6 fF, and the mutual capacitance is 2.0 fF from XN to XP and 1.5 fF from INP to INN. The OTA is 356.2 x 84.2 um (29974 um2, against 30427 um2 for the row), with 670 fF of wiring in all against 857 fF. The cell is shorter but taller, so the area hardly changed. The margin at ff_cold is 0.5 degrees above the limit, so a size change in the OTA should be followed by a rerun of this configuration.
+XN and XP carry 11.0 and 10.8 fF of wiring, OUTP and OUTN 25.1 and 21.0 fF, and the mutual capacitance is 2.0 fF from XN to XP and 1.2 fF from INP to INN. The OTA is 323.2 x 82.4 um (26615 um2, against 30427 um2 for the row), with 654 fF of wiring in all against 857 fF. The margin at ff_cold is 0.5 degrees above the limit, so a size change in the OTA should be followed by a rerun of this configuration.
