@@ -268,8 +268,8 @@ been simulated on this layout.
 Each main NWell has an ntap1 at both ends and a row of ntap1 along its far edge, and each island
 well has the taps at its ends only. Rows of ptap1 run along the south edge of the NMOS row outside
 the island, and every NMOS group has a ptap1 at each end. The rppd common-mode resistor stands
-among the switches, and the MIMs sit in a tier above the PMOS row, from the output sources
-east, the Miller capacitors first. Each plate drops on a Metal5 leg to its upper-band track at a gap
+among the switches, and the MIMs sit in a tier above the PMOS row, from the output sources east,
+the Miller capacitors first. Each plate drops on a Metal5 leg to its upper-band track at a gap
 between two PMOS slots, and each top plate leaves south on TopMetal1 to a TopVia1 below its own
 bottom plate. Every port is labelled on a Metal3 track.
 
