@@ -654,16 +654,19 @@ def draw_ota(index):
             if shared:
                 strips = strips[1:]
             if row == "i":
-                # Island PMOS: XN and XP up on Metal2 from the top end, other
+                # Island PMOS: XN and XP up on Metal4 from the top end, other
                 # sources and drains down on Metal4 from the bottom end, and
                 # the gate down on Metal2 from a contact below, which keeps
-                # clear of the Metal4 stacks' pads on a 0.5 um finger
+                # clear of the Metal4 stacks' pads on a 0.5 um finger. Every
+                # riser from the NMOS row into the first-stage channel is on
+                # Metal2, so the two sides never meet where they pass each
+                # other's track.
                 y0 = island_top - w
                 place(cell, device, x, y0)
                 for strip, net in strips:
                     if net in FIRST_STAGE:
-                        strip_via(strip, island_top - 0.15, "Metal2")
-                        riser("Metal2", strip, island_top - 0.15, net, "m")
+                        strip_via(strip, island_top - 0.15, "Metal4")
+                        riser("Metal4", strip, island_top - 0.15, net, "m")
                     else:
                         strip_via(strip, y0 + 0.15, "Metal4")
                         riser("Metal4", strip, y0 + 0.15, net, "b")
@@ -698,9 +701,10 @@ def draw_ota(index):
 
                 # Gate: poly out past the far end to a contact
                 contact_y = -w - 0.48 if kind == "nmos" else pmos_y + w + 0.48
-                gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, y0 + w / 2, gate_riser and "Metal4")
+                layer = "Metal2" if island and gate in FIRST_STAGE else "Metal4"
+                gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, y0 + w / 2, gate_riser and layer)
                 if gate_riser:
-                    riser("Metal4", gate_x, contact_y, gate, "m" if island and gate in FIRST_STAGE else
+                    riser(layer, gate_x, contact_y, gate, "m" if island and gate in FIRST_STAGE else
                           "n" if kind == "nmos" else "p")
                     if kind == "pmos":
                         upper_columns.append(gate_x)

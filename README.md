@@ -303,7 +303,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 323.2 x 82.4 um | 26615 um2 | no errors | match | 654 fF |
+| ota | 330.1 x 86.2 um | 28441 um2 | no errors | match | 659 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -331,25 +331,27 @@ The OTA figures below come from the extracted OTA, with the drawn capacitor arra
 as its load, in the ota bench of `signoff run signoff/core.toml -j 2` on this commit. The
 schematic column reruns the decks of that run in ngspice with the schematic OTA put back in
 place of the extracted one, so both columns see the same drawn load. core_ota_phase_margin is
-met at every corner, and the layout costs about 2 degrees against the schematic
-(`doc/failures/ota-layout-wiring.md` tells how it got there):
+met at every corner. The layout costs about 2 degrees against the schematic at tt, ss_hot and
+ff_cold and 3.5 degrees at ss_cold, where the common-mode loop in the transfer phase falls from
+78.7 to 70.9 degrees and becomes the lowest loop (`doc/failures/ota-layout-wiring.md` tells how
+the layout got there):
 
 | Corner | Phase margin, extracted | Lowest loop | Schematic OTA | Lost to layout |
 |---|---|---|---|---|
-| tt | 61.8 deg | differential, sampling | 64.0 deg | 2.2 deg |
-| ss_cold | 69.7 deg | common mode, sampling | 71.5 deg | 1.8 deg |
-| ss_hot | 62.8 deg | differential, sampling | 65.0 deg | 2.2 deg |
-| ff_cold | 60.5 deg | differential, sampling | 62.4 deg | 2.0 deg |
+| tt | 66.3 deg | common mode, sampling | 68.1 deg | 1.9 deg |
+| ss_cold | 70.9 deg | common mode, transfer | 74.4 deg | 3.5 deg |
+| ss_hot | 66.7 deg | common mode, sampling | 68.6 deg | 1.9 deg |
+| ff_cold | 65.7 deg | common mode, sampling | 67.5 deg | 1.8 deg |
 
 The extracted wiring capacitance of the nets that set the margin, each the sum of the wiring
 capacitors on that net in the same run:
 
 | Net | Wiring capacitance |
 |---|---|
-| XN / XP | 11.0 / 10.8 fF |
-| OUTP / OUTN | 25.1 / 21.0 fF |
-| INP / INN | 19.9 / 21.9 fF |
-| XN to XP (mutual) | 2.0 fF |
+| XN / XP | 10.0 / 10.1 fF |
+| OUTP / OUTN | 25.3 / 21.2 fF |
+| INP / INN | 20.0 / 21.9 fF |
+| XN to XP (mutual) | 1.6 fF |
 | INP to INN (mutual) | 1.2 fF |
 
 The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
