@@ -250,7 +250,9 @@ The first stage keeps out of that channel, because XN and XP are where wiring ca
 the most phase margin. The cascodes, the output sinks and the nulling resistors stand in the
 NMOS row with their XN and XP terminals facing down, and the input pair, the common-mode pair
 and the common-mode tail source stand in an island row below them, drains facing up. Between the
-two lies a short channel that holds only XN and XP, 3.6 um apart. The island's other nets leave
+two lies a short channel that holds only XN and XP, 3.6 um apart. Risers into it come down on
+Metal2 from the NMOS row and up on Metal4 from the island, so the two sides never meet where they
+pass each other's track. The island's other nets leave
 on a channel under it and climb on Metal5 to the main channel at gaps between NMOS slots, as near
 as possible to the rest of the net. On a 0.5 um finger a gate contact and a Metal4 stack on the
 same end of the finger are too close for Metal2 spacing, so where both ends are taken the gate
