@@ -144,8 +144,45 @@ phases, against about 50 dB on 16k samples), while white noise reads 1.8 dB low 
 median SNDR 2.6 dB high (`tests/test_spectrum.py`). So a reading near 40 dB at tt is consistent
 with a loop near 50 dB, and the 45 dB row belongs to the model on long records.
 
-Mismatch of the whole modulator (`make mc CORNER=ss_cold`, about 3.5 CPU hours) has not been run
-yet and is listed in `signoff/pending`.
+### Mismatch
+
+`make mc CORNER=ss_cold MC_JOBS=3` ran the whole modulator over 8 fixed mismatch seeds at
+ss_cold (`benches/mc.toml`, rows main_mismatch and path_swing_mismatch, outside CI). It ran on
+the schematic OTA as sized before the phase-margin resize (`doc/failures/ota-margin-resize.md`),
+with every path started through `.ic`, and took 1856 to 2248 CPU s a seed with no restart:
+
+| Seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR, dB (at least 30) | 38.31 | 37.84 | 35.90 | 37.87 | 36.32 | 39.29 | 37.42 | 38.63 | 38.69 |
+| Headroom, V (at least 0.15) | 0.316 | 0.324 | 0.311 | 0.307 | 0.310 | 0.307 | 0.311 | 0.321 | 0.308 |
+
+Both rows are met, with the worst seed at 35.9 dB and 0.307 V. The spread of 3.4 dB is within
+the scatter of a 512-sample reading (see above), and the headroom moves by 17 mV.
+
+The blocks that mismatch moves most were run over the same 8 seeds at ss_cold:
+
+| Figure | Range over 8 seeds | Run |
+|---|---|---|
+| Output common mode after start-up (startup row, at most 25 mV) | 6.1 to 19.8 mV | `startup`, OTA before the resize |
+| OTA output common-mode error (row ota_cm_mismatch, within 25 mV) | -5.5 to +11.2 mV | `ota`, resized schematic OTA |
+| The same | -3.2 to +8.7 mV | `ota`, resized OTA extracted |
+| Settling (row settling_mismatch, at most 40.5 ns) | 37.9 to 40.7 ns | `settle`, resized schematic OTA |
+| The same | 39.6 to 41.9 ns | `settle`, resized OTA extracted |
+
+The project holds the transfer at ss_cold to 40.5 ns over the seeds, 10% inside the 45 ns row.
+On the schematic one seed misses that by 0.2 ns, and with the extracted OTA four seeds miss it by
+up to 1.4 ns (`doc/failures/settle-mismatch-seed.md`). The row is on the pending list.
+
+### Starting the switched-capacitor loops
+
+In a static phase the switched-capacitor common-mode loop of a path has no DC level: its CMFB
+node, the virtual grounds and the outputs hang on capacitors. ngspice then found the railed
+solution or none, and the repaired OTA stopped the whole-modulator record at ss_hot and the
+step bench at three corners at their first operating point. Every bench that starts a path from
+its operating point now sets the path's outputs to VCM and its virtual grounds and CMFB node to
+VCMI through `.ic` (`restart.path_start` in the modulator bench). ngspice holds those nodes for
+the operating point only. The ota_recover bench covers the start that this leaves out, a CMFB
+node at a rail (`doc/failures/ota-static-operating-point.md`).
 
 ### Crossed corners
 
