@@ -216,8 +216,10 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The tail was the output common mode recovering after the slew. Cascoded sinks in
        saturation and the 4 uA common-mode tail bring ss_cold to 38.4 ns with the DAC case
        (41.6 ns before on the same bench); see ``doc/failures/ota-settling-cold.md``.
-     - ``settle`` over 8 fixed seeds at ss_cold: 2 seeds ran (38.1 and 38.1 ns); 6 stopped at
-       the operating point, so the mismatch margin is not shown yet.
+     - Row settling_mismatch: ``settle`` over 8 fixed seeds at ss_cold, at most 40.5 ns. With
+       every path started through ``.ic`` all 8 seeds run: 37.9 to 40.7 ns on the resized
+       schematic OTA and 39.6 to 41.9 ns with the OTA extracted, so the 10% margin is missed by
+       up to 1.4 ns (pending; ``doc/failures/settle-mismatch-seed.md``).
    * - R22
      - The common-mode return ratio is negative at low frequency: the open common-mode loop
        has a right-half-plane pole, held only while the common-mode pair has gain.
@@ -260,12 +262,12 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The untrimmed pole is known only at tt.
      - medium
      - ``path_step`` runs at every corner and the ``model`` bench steps both paths at every
-       corner and over 8 seeds at tt. With the repaired OTA and the extracted capacitor array
-       and trim bank, ``path_step`` reads 0.9874 (ss_hot) to 0.9971 (ff_cold) at code 7 and
-       picks codes 7 to 9; at the crossed corners 0.9738 (ff_hot_low) to 0.9969, codes 7 to 12.
-       The pole's sigma over the 16 paths of the model bench's seeds is 0.19% and one code moves
-       it by 0.40% to 0.44%, so the lowest corner less 3 sigma needs code 10 (code 13 at
-       ff_hot_low) and the highest plus 3 sigma code 6. Codes 0 to 5, 14 and 15 are spare.
+       corner and over 8 seeds at tt. With the resized OTA extracted, ``path_step`` reads 0.9926
+       (ss_hot) to 1.0018 (ff_cold) at code 7 and picks codes 5 to 8; on the schematic OTA
+       before the resize the crossed corners read 0.9738 (ff_hot_low) to 0.9969. The pole's
+       sigma over the 16 paths of the model bench's seeds is 0.21% and one code moves it by
+       0.40% to 0.44%, so the lowest locked corner less 3 sigma needs code 9 (code 13 at
+       ff_hot_low) and the highest plus 3 sigma code 5. Codes 0 to 4, 14 and 15 are spare.
      - ``trimbank`` at every corner; ``model`` at every corner and over 8 seeds at tt.
    * - R27
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise

@@ -27,45 +27,52 @@ the comments of their SPICE files under `circuit/`.
 
 ## Results
 
-Every figure below is from transistor-level SPICE on this machine with ngspice 45. The capacitor
-array and the trim bank are simulated as extracted from their layouts (capacitance only) in
-every bench. Every other cell, the OTA included, is the schematic with junction areas and
-estimated wire loads: the OTA is drawn, passes DRC and LVS and meets the phase margin row of the
-drawn core on its extracted layout, but the benches of the macro still simulate its schematic
-(see "Core layout"). No figure comes from the model of errors and noise, which is not built yet. Each
-figure names the bench that made it.
+Every figure below is from transistor-level SPICE on this machine with ngspice 45. The OTA, the
+capacitor array and the trim bank of the paths are simulated as extracted from their layouts
+(capacitance only) in every bench, except where a figure says "schematic". Every other cell is
+the schematic with junction areas and estimated wire loads. No figure comes from the model of
+errors and noise, which is not built yet. Each figure names the bench that made it.
 
-The rows of the specification and of the project, from `.ci/run` on a clean clone (`signoff run
-signoff/trestle.toml`, the CI rehearsal, 3213 s wall on 8 cores), on the circuits of this commit:
+The rows of the specification and of the project, from `.ci/run` on a clean clone of the commit
+that put the extracted OTA into every bench (`signoff run signoff/trestle.toml`, the CI
+rehearsal). Later commits change documents and `signoff/pending` only:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 40.80 | 41.10 | failed | 41.52 | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.04 | -6.01 | failed | -6.08 | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.356 | 0.318 | failed | 0.394 | modulator |
-| power: supply, references and IBIAS | at most 150 uW at tt | 132.3 | | |  | modulator |
-| ota_gain: OTA DC gain under the path load | at least 50 dB | 67.6 | 66.6 | 64.3 | 70.0 | ota |
-| ota_phase_margin: lowest of four loops | at least 60 deg | 63.9 | 71.5 | 65.0 | 62.4 | ota |
-| settling: worst of four transfers to 0.1% | at most 45 ns | 29.4 | 39.4 | 37.4 | 25.9 | settle |
-| startup: output common mode 3 us after the supply ramp | at most 25 mV | 9.7 | 9.1 | 5.7 | 12.8 | startup |
-| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9929 to 0.9968 | 0.9947 to 0.9949 | 0.9951 | 0.9970 to 0.9972 | model |
-| ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | 1397 | 1397 | 1397 | 1522 | ota_recover |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 41.03 | 37.11 | 40.13 | 41.94 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.01 | -5.95 | -6.01 | -6.01 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.342 | 0.298 | 0.293 | 0.396 | modulator |
+| power: supply, references and IBIAS | at most 150 uW at tt | 133.1 | | |  | modulator |
+| ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
+| ota_phase_margin: lowest of four loops | at least 60 deg | 66.3 | 70.9 | 66.7 | 65.7 | ota |
+| settling: worst of four transfers to 0.1% | at most 45 ns | 34.3 | 39.6 | 38.0 | 30.0 | settle |
+| startup: output common mode 3 us after the supply ramp | at most 25 mV | **38.2** | **33.3** | **31.4** | **40.0** | startup |
+| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9931 to 0.9970 | 0.9943 | 0.9969 | no run | model |
+| ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | **never** | **never** | **never** | **never** | ota_recover |
 | startup_reset: divider reset from the wrong state, path A first | 1 | 1 | 1 | 1 | 1 | startup |
 | latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.011 | 0.014 | startup |
 | strobe_after_transfer: strobe after the transfer switches are off | at least 0 ps | 93 | 197 | 173 | 52 | clockgen |
-| settle_start_state: path state before the settle kick | at most 50 mV | 8.8 | 1.1 | 1.2 | 11.4 | settle |
+| settle_start_state: path state before the settle kick | at most 50 mV | 4.1 | 4.4 | 4.0 | 4.3 | settle |
+| ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -3.2 to +8.7 | | | ota |
+| settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.6 to 41.9** | | | settle |
 
-That run ended SIGNOFF FAIL. At ss_hot the whole-modulator record stopped at its first
-operating point ("Transient op failed, timestep too small"), so main_corners and path_swing have
-no value there. The repaired OTA's static operating point is hard to find: gmin and source
-stepping fail, and a nodeset at VCM on the outputs converges only to both outputs near the
-supply, because the switched-capacitor common-mode loop has no defined DC level in a static
-phase. The same stop hits the step bench (see below). The earlier OTA ran this record at every
-corner. Until that start is mended the macro is not signed off. The three records that ran took
-2451, 2482 and 2468 CPU s (tt, ss_cold, ff_cold); ss_cold restarted once after a NaN stop. Power
-at the other corners, which no row judges, was 109.4 uW at ss_cold and 156.3 uW at ff_cold
-(1.32 V). The core configuration (`signoff/core.toml`) ended SIGNOFF OPEN, with
-core_ota_phase_margin pending.
+That run ended SIGNOFF FAIL, because startup and ota_cm_recovery failed with the OTA extracted
+from its layout. The drawn OTA couples the phase lines into the floating nodes of its
+switched-capacitor CMFB, which leaves the common mode about 31 mV high
+(`doc/failures/ota-layout-clock-coupling.md`). With the schematic OTA both rows were met (10.4
+mV at tt, recovery in 1397 ns), and with the 19 coupling capacitors taken out of the extracted
+OTA the recovery bench came back in 1272 ns. Both rows are now on the pending list until the
+layout is mended, as is settling_mismatch (`doc/failures/settle-mismatch-seed.md`). Every other
+row was met, and the core configuration (`signoff/core.toml`) ended SIGNOFF PASS.
+
+The model bench stopped at its operating point at ff_cold with the extracted OTA, because it
+starts only the path outputs through `.ic`, so its poles at ff_cold are missing; no row reads that
+run. The four modulator records ran with no restart and took 3075, 3046, 3051 and 3507 CPU s
+(tt, ss_cold, ss_hot, ff_cold), and the rehearsal took 5049 s wall. Both are over the 30 CPU
+minutes and 75 minutes aimed at, but for about half of its time the rehearsal shared the 8 cores
+with up to four trial simulations, and the same records took 1856 to 2248 CPU s a seed in `make
+mc`. Power at the other corners, which no row judges, was 110.0 uW at ss_cold and 157.3 uW at
+ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -83,32 +90,36 @@ this pick. From the CI rehearsal:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
 |---|---|---|---|---|---|---|
-| tt | 0.9963 / 0.9964 | 7 / 7 | 0.9963 / 0.9964 | 0.4826 / 0.4829 | 1.007 | 408 |
-| ss_cold | 0.9949 / 0.9947 | 7 / 7 | 0.9949 / 0.9947 | 0.4831 / 0.4830 | 1.002 | 435 |
-| ss_hot | 0.9876 / 0.9871 | 9 / 9 | 0.9951 / 0.9951 | 0.4787 / 0.4788 | 1.003 | 416 |
-| ff_cold | 0.9970 / 0.9972 | 7 / 7 | 0.9970 / 0.9972 | 0.4827 / 0.4829 | 1.012 | 452 |
-| tt, seed 1 | 0.9959 / 0.9974 | 7 / 6 | 0.9959 / 0.9933 | 0.4830 / 0.4819 | 1.007 | 572 |
-| tt, seed 2 | 0.9975 / 0.9930 | 6 / 7 | 0.9933 / 0.9930 | 0.4834 / 0.4821 | 1.008 | 620 |
-| tt, seed 3 | 0.9947 / 0.9955 | 7 / 7 | 0.9947 / 0.9955 | 0.4831 / 0.4820 | 1.007 | 483 |
-| tt, seed 4 | 0.9963 / 0.9940 | 7 / 7 | 0.9963 / 0.9940 | 0.4832 / 0.4824 | 1.008 | 440 |
-| tt, seed 5 | 0.9929 / 0.9976 | 7 / 6 | 0.9929 / 0.9936 | 0.4827 / 0.4828 | 1.008 | 632 |
-| tt, seed 6 | 0.9964 / 0.9989 | 7 / 6 | 0.9964 / 0.9948 | 0.4827 / 0.4832 | 1.007 | 616 |
-| tt, seed 7 | 0.9993 / 0.9968 | 6 / 7 | 0.9950 / 0.9968 | 0.4831 / 0.4844 | 1.006 | 619 |
-| tt, seed 8 | 0.9959 / 0.9968 | 7 / 7 | 0.9959 / 0.9968 | 0.4827 / 0.4827 | 1.006 | 504 |
+| tt | 0.9978 / 0.9974 | 6 / 6 | 0.9935 / 0.9931 | 0.4826 / 0.4829 | 1.006 | 827 |
+| ss_cold | 0.9986 / 0.9986 | 6 / 6 | 0.9943 / 0.9943 | 0.4850 / 0.4850 | 1.002 | 744 |
+| ss_hot | 0.9927 / 0.9927 | 8 / 8 | 0.9969 / 0.9969 | 0.4829 / 0.4831 | 1.003 | 758 |
+| ff_cold | stopped at its operating point | | | | | 119 |
+| tt, seed 1 | 0.9966 / 0.9943 | 7 / 7 | 0.9966 / 0.9943 | 0.4827 / 0.4823 | 1.006 | 617 |
+| tt, seed 2 | 0.9992 / 0.9947 | 6 / 7 | 0.9948 / 0.9947 | 0.4837 / 0.4831 | 1.006 | 849 |
+| tt, seed 3 | 0.9965 / 0.9982 | 7 / 6 | 0.9965 / 0.9935 | 0.4838 / 0.4822 | 1.006 | 793 |
+| tt, seed 4 | 0.9983 / 0.9947 | 6 / 7 | 0.9937 / 0.9947 | 0.4835 / 0.4825 | 1.007 | 769 |
+| tt, seed 5 | 0.9946 / 0.9970 | 7 / 7 | 0.9946 / 0.9970 | 0.4825 / 0.4833 | 1.007 | 597 |
+| tt, seed 6 | 0.9983 / 0.9970 | 6 / 7 | 0.9937 / 0.9970 | 0.4831 / 0.4840 | 1.006 | 799 |
+| tt, seed 7 | 1.0005 / 0.9995 | 6 / 6 | 0.9964 / 0.9957 | 0.4832 / 0.4839 | 1.005 | 752 |
+| tt, seed 8 | 0.9984 / 1.0007 | 6 / 6 | 0.9942 / 0.9966 | 0.4834 / 0.4838 | 1.006 | 750 |
 
-pole_low and pole_high are met at every corner and seed: the trimmed poles lie between 0.9929
-and 0.9972. The gain ratio of the two paths stays within 0.9974 to 1.0028 over the seeds. The
-untrimmed pole at code 7 spans 0.987 (ss_hot) to 0.999 (seed 7).
+This is from the CI rehearsal, with the OTA extracted. pole_low and pole_high are met over the
+8 seeds at tt, which the rows judge: the trimmed poles lie between 0.9935 and 0.9970. The gain
+ratio of the two paths stays within 0.9966 to 1.0018 over the seeds. The untrimmed pole at code
+7 spans 0.9927 (ss_hot) to 1.0007 (seed 8), about 0.002 higher than with the schematic OTA. At
+ff_cold the bench stopped at its operating point (see above), and `path_step` stands in there:
+1.0018 at code 7 and 0.9930 at code 5.
 
 The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
-the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0019, so 3 sigma is 0.0056.
-One code moves the pole by 0.40 to 0.44% (path_step, codes 0 and 15, every corner). The lowest
-untrimmed pole, 0.9874 at ss_hot, less 3 sigma is 0.9818, which code 10 brings into the window,
-and 0.9738 at the crossed corner ff_hot_low less 3 sigma is 0.9682, which needs code 13. The
-highest, 0.9971 at ff_cold, plus 3 sigma is 1.0027, which code 6 brings back. So codes 14 and 15
-and codes 0 to 5 are spare.
+the 8 seeds at tt (CI rehearsal, OTA extracted), the pole at code 7 has a standard deviation of
+0.0021, so 3 sigma is 0.0062. One code moves the pole by 0.40 to 0.44% (path_step, codes 0 and
+15, every corner). The lowest untrimmed pole at a locked corner, 0.9926 at ss_hot, less 3 sigma
+is 0.9864, which code 9 brings into the window. At the crossed corner ff_hot_low (0.9738 on the
+schematic OTA before the resize) less 3 sigma it is 0.9676, which needs code 13. The highest,
+1.0018 at ff_cold, plus 3 sigma is 1.0080, which code 5 brings back. So codes 0 to 4, 14 and 15
+are spare.
 
-The DAC gain sits 0.2 to 1.2% above g, the bit-locked charge that the step fit now separates
+The DAC gain sits 0.2 to 0.7% above g, the bit-locked charge that the step fit now separates
 from g.
 
 Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
@@ -123,18 +134,24 @@ where a column says otherwise:
 | Ideal-OTA pole at code 7 | 1.0009 | 1.0007 | 1.0007 | 1.0010 | trimbank |
 | Clock non-overlap gap / sampling-edge skew / power | 2.20 ns / 15.1 ps / 10.9 uW | 2.82 ns / 29.2 ps / 8.7 uW | 3.74 ns / 26.1 ps / 8.7 uW | 1.38 ns / 10.2 ps / 13.5 uW | clockgen (CI rehearsal) |
 | Comparator decision delay at 1 to 2 mV | 0.73 ns | 1.26 ns | 1.19 ns | 0.47 ns | comparator |
-| Path pole at codes 0 / 7 / 15 | 0.966 / 0.9964 / 1.031 | 0.965 / 0.9949 / 1.029 | 0.958 / 0.9874 / 1.020 | 0.967 / 0.9971 / 1.032 | path_step |
-| Code that brings the pole into [0.99, 1.0], and the pole there | 7, 0.9964 | 7, 0.9949 | 9, 0.9957 | 7, 0.9971 | path_step |
-| Path g / DAC gain at code 7 | 0.4831 / 0.4861 | 0.4830 / 0.4840 | 0.4792 / 0.4806 | 0.4833 / 0.4886 | path_step |
+| Path pole at codes 0 / 7 / 15 (OTA extracted) | 0.968 / 0.9979 / 1.032 | 0.968 / 0.9985 / 1.033 | 0.963 / 0.9926 / 1.027 | 0.971 / 1.0018 / 1.037 | path_step |
+| Code whose pole lies nearest 0.995, and the pole there | 6, 0.9936 | 6, 0.9942 | 8, 0.9969 | 5, 0.9930 | path_step |
+| Path g / DAC gain at code 7 | 0.4834 / 0.4857 | 0.4845 / 0.4852 | 0.4826 / 0.4836 | 0.4849 / 0.4895 | path_step |
 | OTA supply current | 49.7 uA | 46.0 uA | 47.1 uA | 52.9 uA | ota (CI rehearsal) |
 | Settling, swap case / DAC case | 24.3 / 29.4 ns | 29.9 / 39.4 ns | 35.0 / 37.4 ns | 25.9 / 23.0 ns | settle (CI rehearsal) |
 | Narrowest phase pulse after a release 0.2 ns before a CLK edge | 59.2 ns | 58.4 ns | 57.2 ns | 60.5 ns | startup (CI rehearsal) |
 
 The comparator figures are from the schematic with the comparator latches reset by RSTN. The
 step bench (`path_step`) figures are from `signoff sim signoff/trestle.toml path_step --corner
-tt,ss_cold,ss_hot,ff_cold` after every path's outputs, virtual grounds and CMFB node were given a
-defined start (see "Starting the switched-capacitor loops" below); it steps path A alone, with an
-idle path B on the other phases. The code is read off the fitted pole against code. The settle bench starts the path from a zero state and checks it
+tt,ss_cold,ss_hot,ff_cold` on the resized OTA extracted from its layout, with every path's
+outputs, virtual grounds and CMFB node given a defined start (see "Starting the
+switched-capacitor loops" below). It steps path A alone, with an idle path B on the other
+phases, and reads the code off the fitted pole against code. The resized and drawn OTA
+raised the untrimmed pole by 0.0015 to 0.0047 against the schematic OTA before the resize
+(0.9874 to 0.9971 at code 7 in the same bench), and at ff_cold it now lies just above 1.0, so
+codes 5 to 8 are picked.
+
+The settle bench starts the path from a zero state and checks it
 (settle_start_state), and takes the worst of two cases: the state swapped between +0.48 and
 -0.48 V with the DAC still, and the state cycling with the DAC moving C1's bottom plate.
 
@@ -188,8 +205,10 @@ node at a rail (`doc/failures/ota-static-operating-point.md`).
 
 `make crossed` runs each block's short bench once at four crossings of the specification's ranges
 that the locked corners leave out (`benches/crossed.toml`, outside CI). It was run on the repaired
-schematic OTA with the extracted capacitor array and trim bank, before the settle bench was given
-its start state:
+schematic OTA before its phase-margin resize, with the extracted capacitor array and trim bank,
+before the settle bench was given its start state. The path step row is from a rerun of that
+bench with the defined start of the switched-capacitor loops, on the same OTA, and the ota bench
+was run again on the resized OTA (see below):
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -212,13 +231,22 @@ its start state:
 | Path pole at codes 0 / 7 / 15 | 0.967 / 0.9966 / 1.031 | 0.946 / 0.9738 / 1.006 | 0.967 / 0.9969 / 1.031 | 0.961 / 0.9910 / 1.025 | path_step |
 | Code that brings the pole into [0.99, 1.0], and the pole there | 7, 0.9966 | 12, 0.9937 | 7, 0.9969 | 8, 0.9953 | path_step |
 
-One block missed. The OTA's phase margin falls under 60 degrees hot with fast passives, where
-the Miller capacitor and nulling resistor are small while the output stage has its least gm.
-It is listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`. In the
+One block missed. The OTA's phase margin fell under 60 degrees hot with fast passives, where the
+Miller capacitor and nulling resistor are small while the output stage has its least gm. The
+resized OTA (`doc/failures/ota-margin-resize.md`) reads, in `signoff sim benches/crossed.toml ota
+--corner ff_hot_low,ss_hot_fast_rc`:
+
+| Corner | Phase margin, schematic | Phase margin, extracted | Lowest loop, extracted |
+|---|---|---|---|
+| ff_hot_low | 61.3 deg | 58.2 deg | differential, sampling |
+| ss_hot_fast_rc | 64.4 deg | 62.2 deg | common mode, sampling |
+
+So ss_hot_fast_rc is mended, while the drawn OTA still misses at ff_hot_low by 1.8 degrees. That
+case is listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`. In the
 first run of `make crossed` the path step bench also stopped at its operating point at three of
 the four crossings. With the defined start of the switched-capacitor loops it ran at all four
-(`signoff sim benches/crossed.toml path_step`, the row above). At ff_hot_low the untrimmed pole
-is 0.974, lower than at any locked corner, and code 12 brings it into the window.
+(the row above). At ff_hot_low the untrimmed pole is 0.974, lower than at any locked corner, and
+code 12 brings it into the window.
 
 ## Core layout
 
@@ -227,9 +255,7 @@ one path from the kit's PCells (cmim, rhigh, rppd, nmos, pmos, ptap1, ntap1, via
 `build/gds/caparray.gds`, `build/gds/trimbank.gds` and `build/gds/ota.gds`. `signoff/core.toml`
 checks the three cells with the kit's DRC deck, LVS and extraction, and runs the ota bench on the
 extracted OTA with the drawn capacitor array and trim bank as its load. `signoff/trestle.toml`
-simulates the extracted capacitor array and trim bank in every bench. The OTA now meets the
-phase margin row of the drawn core but is not yet listed there, so the macro's benches still
-simulate its schematic.
+simulates all three extracted cells in every bench.
 
 ![Capacitor array and trim bank (top), OTA (bottom)](doc/core_layout.png)
 
@@ -359,12 +385,7 @@ as it was before drawing (with its estimated wire loads) and on the extracted ce
 | Phase-line load P1 / P2 | 43.2 / 65.0 fF | 43.8 / 64.8 fF | switches |
 
 With the extracted cells the trimbank bench gives steps of 0.416% to 0.431% of C3 at ss_cold and
-0.431% to 0.474% at ff_cold. In the `signoff run signoff/trestle.toml -j 2` on the extracted cells,
-settling at ss_cold was 42.4 ns (41.7 ns on the schematic), the OTA rows read 57.2 dB and 63.9
-degrees at their worst corner, and main_typical and main_corners read 37.8 and 35.7 dB at their
-worst. The startup deck stopped at ss_cold in that run (see `doc/failures/startup-nan-stop.md`)
-and now runs with reltol = 1e-4; its rerun on the extracted cells gave 5.4, 2.2, 1.6 and 6.8 mV at tt,
-ss_cold, ss_hot and ff_cold.
+0.431% to 0.474% at ff_cold.
 
 The OTA figures below come from the extracted OTA, with the drawn capacitor array and trim bank
 as its load, in the ota bench of `signoff run signoff/core.toml -j 2` on this commit. The
@@ -394,12 +415,15 @@ capacitors on that net in the same run:
 | INP to INN (mutual) | 1.2 fF |
 
 The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
-one four tracks further out. `signoff/pending` still lists core_ota_phase_margin, so that run ends
-SIGNOFF FAIL on the pending entry alone (nothing fails under it) until the entry is removed.
+one four tracks further out.
 
-`signoff/trestle.toml` still simulates the schematic OTA. The macro's benches have not been run
-with this extracted OTA; an earlier trial with the first drawn OTA in their place (56.6 degrees
-in the ota bench at tt, 44.6 ns in the settle bench at ss_cold) no longer applies.
+With the extracted OTA in place of the schematic, the macro's benches at ss_cold read 65.4 dB of
+gain, 70.9 degrees of phase margin and 39.6 ns of settling (38.3 ns with the schematic OTA), from
+`signoff sim signoff/trestle.toml ota settle --corner ss_cold`. The figures at every corner are
+in "Results". The drawn OTA couples the phase lines into the floating nodes of its
+switched-capacitor CMFB, so in the clocked benches its output common mode sits about 31 mV high
+and the startup and ota_cm_recovery rows fail (`doc/failures/ota-layout-clock-coupling.md`). The
+next layout must keep P1, P2 and P2N away from SCP, SCN, SOP, SON, CMC and CMG.
 
 ## Ports
 
