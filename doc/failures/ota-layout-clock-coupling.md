@@ -6,6 +6,6 @@ The extraction has coupling capacitors from the phase lines to every floating no
 
 In a copy of the ota_recover deck at tt with those 19 capacitors removed from the extracted OTA (devices and every other wiring capacitor kept), the common mode settled at 3.2 and 2.0 mV and came back within 10 mV in 1272 ns. So the coupling is the whole cause.
 
-A first try moved P1, P2, P1N and P2N to the far ends of both bands of the channel (a scratch branch, `signoff run signoff/core.toml` passed DRC, LVS and extraction). The coupling hardly moved: 1.49 fF from P1 to SCP, 1.67 fF from P2 to CMC and now 2.05 fF from P2N to SON. So it sits at the CMFB switches themselves, where each gate riser stands next to the riser of the floating node that the switch serves, and not in the channel.
+A first try moved P1, P2, P1N and P2N to the far ends of both bands of the channel (a scratch branch, `signoff run signoff/core.toml` passed DRC, LVS and extraction). The coupling hardly moved: 1.49 fF from P1 to SCP, 1.67 fF from P2 to CMC and now 2.05 fF from P2N to SON. So it most likely sits at the CMFB switches themselves, where each gate riser stands next to the riser of the floating node that the switch serves, and not in the channel; we have not yet checked that wire by wire.
 
 Not mended yet. The next layout must give the CMFB switches' gate and floating-node risers distance or a shield, and make the coupling of the two halves equal. A larger CS, or dummy switches that take back the coupled charge, would make the CMFB less sensitive to what is left. Until then startup and ota_cm_recovery are on the pending list.
