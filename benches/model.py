@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import stepfit, waves  # noqa: E402
+from trestle import restart, stepfit, waves  # noqa: E402
 
 WINDOW = (0.99, 1.0)
 UNTRIMMED = 7
@@ -158,7 +158,9 @@ cwire_pb1e pb1e 0 20f
 cwire_pb2 pb2 0 20f
 cwire_pb2n pb2n 0 20f
 
-.ic v(outpa)={vcm + START_STATE / 2} v(outna)={vcm - START_STATE / 2} v(outpb)={vcm + START_STATE / 2} v(outnb)={vcm - START_STATE / 2}
+* Outputs, virtual grounds and CMFB nodes start where the loops settle; with the
+* outputs alone the operating point failed at ff_cold with the extracted OTA.
+.ic {" ".join(restart.path_start("xpatha.", "outpa", "outna", vcm, vrefn, START_STATE) + restart.path_start("xpathb.", "outpb", "outnb", vcm, vrefn, START_STATE))}
 
 .control
 set num_threads=1

@@ -66,8 +66,8 @@ layout is mended, as is settling_mismatch (`doc/failures/settle-mismatch-seed.md
 row was met, and the core configuration (`signoff/core.toml`) ended SIGNOFF PASS.
 
 The model bench stopped at its operating point at ff_cold with the extracted OTA, because it
-starts only the path outputs through `.ic`, so its poles at ff_cold are missing; no row reads that
-run. The four modulator records ran with no restart and took 3075, 3046, 3051 and 3507 CPU s
+started only the path outputs through `.ic`; no row read that run. It now starts every path like
+the other benches (see "Path poles and the trim"). The four modulator records ran with no restart and took 3075, 3046, 3051 and 3507 CPU s
 (tt, ss_cold, ss_hot, ff_cold), and the rehearsal took 5049 s wall. Both are over the 30 CPU
 minutes and 75 minutes aimed at, but for about half of its time the rehearsal shared the 8 cores
 with up to four trial simulations, and the same records took 1856 to 2248 CPU s a seed in `make
@@ -93,7 +93,7 @@ this pick. From the CI rehearsal:
 | tt | 0.9978 / 0.9974 | 6 / 6 | 0.9935 / 0.9931 | 0.4826 / 0.4829 | 1.006 | 827 |
 | ss_cold | 0.9986 / 0.9986 | 6 / 6 | 0.9943 / 0.9943 | 0.4850 / 0.4850 | 1.002 | 744 |
 | ss_hot | 0.9927 / 0.9927 | 8 / 8 | 0.9969 / 0.9969 | 0.4829 / 0.4831 | 1.003 | 758 |
-| ff_cold | stopped at its operating point | | | | | 119 |
+| ff_cold (after the rehearsal, see below) | 1.0017 / 1.0016 | 5 / 5 | 0.9931 / 0.9929 | 0.4845 / 0.4850 | 1.010 | 527 |
 | tt, seed 1 | 0.9966 / 0.9943 | 7 / 7 | 0.9966 / 0.9943 | 0.4827 / 0.4823 | 1.006 | 617 |
 | tt, seed 2 | 0.9992 / 0.9947 | 6 / 7 | 0.9948 / 0.9947 | 0.4837 / 0.4831 | 1.006 | 849 |
 | tt, seed 3 | 0.9965 / 0.9982 | 7 / 6 | 0.9965 / 0.9935 | 0.4838 / 0.4822 | 1.006 | 793 |
@@ -107,8 +107,11 @@ This is from the CI rehearsal, with the OTA extracted. pole_low and pole_high ar
 8 seeds at tt, which the rows judge: the trimmed poles lie between 0.9935 and 0.9970. The gain
 ratio of the two paths stays within 0.9966 to 1.0018 over the seeds. The untrimmed pole at code
 7 spans 0.9927 (ss_hot) to 1.0007 (seed 8), about 0.002 higher than with the schematic OTA. At
-ff_cold the bench stopped at its operating point (see above), and `path_step` stands in there:
-1.0018 at code 7 and 0.9930 at code 5.
+ff_cold the bench stopped at its operating point in the rehearsal, because it started only the
+path outputs through `.ic`. It now starts the virtual grounds and CMFB nodes as well
+(`restart.path_start`), and `signoff sim signoff/trestle.toml model --corner ff_cold,tt` then
+gave the ff_cold row above and, at tt, 0.9937 / 0.9936 at code 6 (0.9935 / 0.9931 in the
+rehearsal). The seeds were not rerun with that start.
 
 The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
 the 8 seeds at tt (CI rehearsal, OTA extracted), the pole at code 7 has a standard deviation of
