@@ -218,8 +218,8 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        (41.6 ns before on the same bench); see ``doc/failures/ota-settling-cold.md``.
      - Row settling_mismatch: ``settle`` over 8 fixed seeds at ss_cold, at most 40.5 ns. With
        every path started through ``.ic`` all 8 seeds run: 37.9 to 40.7 ns on the resized
-       schematic OTA and 39.6 to 41.9 ns with the OTA extracted, so the 10% margin is missed by
-       up to 1.4 ns (pending; ``doc/failures/settle-mismatch-seed.md``).
+       schematic OTA and 39.9 to 41.1 ns with the present OTA layout extracted, so the 10%
+       margin is missed by up to 0.6 ns (pending; ``doc/failures/settle-mismatch-seed.md``).
    * - R22
      - The common-mode return ratio is negative at low frequency: the open common-mode loop
        has a right-half-plane pole, held only while the common-mode pair has gain.
@@ -228,8 +228,12 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        configurations; ``ota_recover`` forces the CMFB node to each rail for 100 ns and
        measures the return to within 10 mV of VCM.
      - ``ota`` reads about 180 degrees at 1 kHz in both common-mode configurations at every
-       corner. ``ota_recover`` returns in 1.40 us at tt, ss_cold and ss_hot and 1.52 us at
-       ff_cold, held to 2 us by the ota_cm_recovery row.
+       corner. With the OTA extracted from its layout, ``ota_recover`` returns in 1.40, 1.40,
+       1.27 and 1.40 us at tt, ss_cold, ss_hot and ff_cold (``signoff sim
+       signoff/trestle.toml startup ota_recover --corner tt,ss_cold,ss_hot,ff_cold``), held to
+       2 us by the ota_cm_recovery row. The first drawn OTA never came back within 10 mV,
+       because its phase lines coupled into the CMFB's floating nodes
+       (``doc/failures/ota-layout-clock-coupling.md``).
    * - R23
      - The startup bench applies its wrong divider state at t = 0 with VDD at 0 V, and checks
        DPHASE once, which a divider that ignores RSTN passes half the time.

@@ -349,9 +349,9 @@ ISLAND = ["cascodes", "output_sinks", "nulling"]
 # band b the one under the island.
 OTA_TRACKS = {
     "n": ["OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "NC", "NB", "S3N", "S3P", "NBX", "VSS", "CMC", "CMG",
-          "VCMI", "VCM", "SOP", "SON", "P2", "P1", "P2N", "SCP", "SCN", "TAIL", "CTAIL", "DP", "DN"],
+          "VCMI", "VCM", "SCP", "SCN", "SOP", "SON", "P2", "P1", "P2N", "TAIL", "CTAIL", "DP", "DN"],
     "p": ["OUTN", "OUTP", "MZN", "MZP", "INP", "INN", "NC", "NB", "VDD", "VSS", "VCMI", "CMC", "CMG",
-          "TAIL", "IBIAS", "NR", "CTAIL", "VCM", "P2N", "P1N", "SOP", "SON", "SCP", "SCN", "DP", "DN"],
+          "TAIL", "IBIAS", "NR", "CTAIL", "P2N", "P1N", "VCM", "SCP", "SCN", "SOP", "SON", "DP", "DN"],
     "m": ["XN", "XP"],
     "b": ["INP", "TAIL", "INN", "VSS", "CTAIL", "VDD", "CMG", "VCMI", "IBIAS"],
 }
@@ -368,6 +368,25 @@ OTA_PAIRS = ["XN", "XP", "S3N", "S3P", "OUTN", "OUTP", "MZN", "MZP", "INP", "INN
 OTA_CAPS = ["XCCP", "XCCN", "XCMP", "XCMN", "XCSP", "XCSN", "XCDP", "XCDN"]
 SPACE = 0.25
 QUIET_SPACE = 1.5
+# The switched-capacitor CMFB holds its charge on nodes that float for part
+# of each clock cycle, and a phase line beside them moves that charge: a
+# jumper on Metal4 0.4 um from a gate riser gave about 1 fF, which left the
+# output common mode about 30 mV high. Their vertical wires and the phase
+# lines' keep CLOCK_SPACE apart wherever a jumper is placed, and their tracks
+# are never neighbours.
+OTA_FLOATING = ["SOP", "SON", "SCP", "SCN", "CMC", "CMG"]
+# Of those, the nets that carry the CMFB's charge from one phase to the next
+OTA_HELD = ["SCP", "SCN", "CMC", "CMG"]
+OTA_CLOCKS = ["P1", "P2", "P1N", "P2N"]
+CLOCK_SPACE = 3.0
+# The NMOS switches of the CMFB take P1, P2 and P2N from buses under the
+# switch row, so that no gate riser of a phase line stands among the CMFB's
+# wires or crosses their tracks. The dummy input switches' gate risers join
+# the buses of P1 and P2 to the channel; P2N's bus rises to its upper-band
+# track east of the CMFB's wires. P1 and P2 run below the dummy switches'
+# gate contacts, and P2N under the substrate ties, where at 0.6 um under the
+# CMFB resistor's lower contact it had taken 0.05 fF more onto CMC.
+GATE_BUS = {"P1": -4.3, "P2": -5.0, "P2N": -6.3}
 CLIMB_SPACE = 3.0
 JUMPER_REACH = 20.0
 # Source and drain strip width; a pair of fingers overlaps by one strip
@@ -478,7 +497,8 @@ def ota_tracks(spans):
     """Track number per (band, net), nearest the band's own row first. Nets
     whose spans are apart share a track, a differential pair never takes
     neighbouring tracks where their spans overlap, a net of OTA_QUIET has
-    no neighbour at all there, and no two nets of OTA_APART are neighbours."""
+    no neighbour at all there, no two nets of OTA_APART are neighbours, and
+    no net of OTA_FLOATING is a neighbour of a phase line."""
     extent = {key: (min(xs) - 1.0, max(xs) + 1.0) for key, xs in spans.items()}
     partner = {}
     for index in range(0, len(OTA_PAIRS), 2):
@@ -503,6 +523,9 @@ def ota_tracks(spans):
                 if any(overlap(key, other) and (key[1] in OTA_QUIET or other[1] in OTA_QUIET) for other in beside):
                     continue
                 if key[1] in OTA_APART and any(overlap(key, other) and other[1] in OTA_APART for other in beside):
+                    continue
+                if any(overlap(key, other) and {key[1], other[1]} & set(OTA_FLOATING) and {key[1], other[1]} & set(OTA_CLOCKS)
+                       for other in beside):
                     continue
                 taken[number].append(key)
                 index[key] = number
@@ -554,7 +577,7 @@ def draw_ota(index):
             return first_stage_y - FIRST_STAGE_PITCH * number
         return bottom_y - OTA_PITCH * number
 
-    spans, columns, upper_columns = {}, {"Metal2": [], "Metal4": []}, []
+    spans, columns, upper_columns, drops, bus_risers = {}, {"Metal2": [], "Metal4": []}, [], {}, []
 
     # Every vertical wire is kept as a box with its via pads, so that a
     # jumper can be checked against it
@@ -563,11 +586,14 @@ def draw_ota(index):
 
     # A jumper of a quiet net keeps clear of every other vertical wire, on
     # any layer, by a wider margin where it can
-    def free(layer, x, y0, y1, wide=False):
+    def free(layer, x, y0, y1, wide=False, net=None):
         x0, x1, y0, y1 = x - 0.2, x + 0.2, min(y0, y1) - 0.2, max(y0, y1) + 0.2
         near = [(b, SPACE) for b in columns[layer]]
         if wide:
             near += [(b, QUIET_SPACE) for boxes in columns.values() for b in boxes]
+        apart = OTA_CLOCKS if net in OTA_FLOATING else OTA_FLOATING if net in OTA_CLOCKS else []
+        # the via pads of the capacitors' Metal5 legs are not counted
+        near += [(b, CLOCK_SPACE) for boxes in columns.values() for b in boxes if b[4] in apart and b[3] - b[1] > 0.5]
         return not any(x0 < b[2] + space and b[0] < x1 + space and y0 < b[3] + space and b[1] < y1 + space
                        for b, space in near)
 
@@ -702,7 +728,12 @@ def draw_ota(index):
                 # Gate: poly out past the far end to a contact
                 contact_y = -w - 0.48 if kind == "nmos" else pmos_y + w + 0.48
                 layer = "Metal2" if island and gate in FIRST_STAGE else "Metal4"
+                on_bus = kind == "nmos" and gate in GATE_BUS
+                if on_bus and {drain, source} & set(OTA_FLOATING):
+                    gate_riser = False
                 gate_x = gate_contact(x + gate_x0, x + gate_x1, contact_y, y0 + w / 2, gate_riser and layer)
+                if on_bus:
+                    drops.setdefault(gate, []).append((gate_x, contact_y, gate_riser))
                 if gate_riser:
                     riser(layer, gate_x, contact_y, gate, "m" if island and gate in FIRST_STAGE else
                           "n" if kind == "nmos" else "p")
@@ -771,6 +802,29 @@ def draw_ota(index):
                 previous_well = well
         ends[row] = x - GAP
     east = max(ends.values())
+
+    # Gate buses: each gate contact drops on Metal1 to its bus on Metal2
+    for net, points in drops.items():
+        bus_y = GATE_BUS[net]
+        xs = [point[0] for point in points]
+        box(cell, "Metal2", min(xs) - 0.2, bus_y - 0.15, max(xs) + 0.2, bus_y + 0.15)
+        for drop_x, contact_y, _ in points:
+            box(cell, "Metal1", drop_x - 0.15, bus_y, drop_x + 0.15, contact_y)
+            via(cell, drop_x, bus_y, "Metal1", "Metal2")
+        if any(rose for _, _, rose in points):
+            continue
+        # No gate of this line rises from the row: the bus runs east to the
+        # first place clear of the CMFB's wires and of every Metal4 riser
+        held = [(b[0] + b[2]) / 2 for boxes in columns.values() for b in boxes if b[4] in OTA_FLOATING]
+        metal4 = [(b[0] + b[2]) / 2 for b in columns["Metal4"]]
+        rise_x = max(xs)
+        while any(abs(rise_x - other) < CLOCK_SPACE + 0.4 for other in held) \
+                or any(abs(rise_x - other) < 0.7 for other in metal4):
+            rise_x = round(rise_x + 0.05, 3)
+        box(cell, "Metal2", max(xs), bus_y - 0.15, rise_x + 0.2, bus_y + 0.15)
+        via(cell, rise_x, bus_y, "Metal2", "Metal4")
+        riser("Metal4", rise_x, bus_y, net, "p")
+        bus_risers.append(rise_x)
     island_west = min(start for (row, name), (start, _) in placed.items() if row == "i" or name in ISLAND)
     island_east = max(end for (row, name), (_, end) in placed.items() if row == "i" or name in ISLAND)
 
@@ -816,7 +870,7 @@ def draw_ota(index):
     # NMOS slots outside the island, or east of the rows, as near as possible
     # to the net's main terminals, if it has any. A climb to the upper band keeps clear of the PMOS gate risers
     # and the MIM legs there.
-    climbs = []
+    climbs = list(bus_risers)
     rank = {net: number for number, net in enumerate(OTA_TRACKS["b"])}
     for net in sorted({net for band, net in spans if band == "b"}, key=lambda net: (rank.get(net, len(rank)), net)):
         options = []
@@ -854,7 +908,31 @@ def draw_ota(index):
                        and west < max(spans[key]) + 1.0 and min(spans[key]) - 1.0 < east_end
                        for key, number in index.items())
 
-    shared = sorted({net for band, net in spans if band == "n"} & {net for band, net in spans if band == "p"})
+    # The jumper of a charge-holding CMFB net is planned as near the middle of
+    # its lower-band terminals as the phase lines' risers allow, and both of
+    # its tracks are reserved out to it before the tracks are packed. Jumpers
+    # placed anywhere clear of the phase lines went west of the switches, and
+    # the tracks that ran out to them crossed up to eight gate risers of P1
+    # and P2, each about 0.05 fF.
+    # The plan looks at the phase lines' columns only, whose places do not
+    # depend on the track numbers, so that both passes plan alike; the jumper
+    # itself is then placed as any other, and the reservation is dropped.
+    clock_xs = [(b[0] + b[2]) / 2 for boxes in columns.values() for b in boxes if b[4] in OTA_CLOCKS]
+    planned = {}
+    for net in OTA_HELD:
+        if ("n", net) not in spans or ("p", net) not in spans:
+            continue
+        west, east_end = min(spans[("n", net)]), max(spans[("n", net)])
+        places = sorted((abs(x - (west + east_end) / 2), x) for x in
+                        (round(west - 20.0 + 0.05 * step, 3) for step in range(int((east_end - west + 40.0) / 0.05))))
+        planned[net] = next(x for _, x in places if all(abs(x - other) >= CLOCK_SPACE + 0.4 for other in clock_xs)
+                            and all(abs(x - other) >= 0.65 for other in planned.values()))
+        x = planned[net]
+        spans[("n", net)].append(x)
+        spans[("p", net)].append(x)
+
+    shared = sorted({net for band, net in spans if band == "n"} & {net for band, net in spans if band == "p"},
+                    key=lambda net: (net not in planned, net))
     for net in shared:
         lower, upper = spans[("n", net)], spans[("p", net)]
         if max(lower) < min(upper) or max(upper) < min(lower):
@@ -868,11 +946,19 @@ def draw_ota(index):
         y0, y1 = track("n", net), track("p", net)
         start, stop = min(lower + upper) - JUMPER_REACH, max(lower + upper) + JUMPER_REACH
         columns_x = [round((start + 0.05 * step) / 0.005) * 0.005 for step in range(int((stop - start) / 0.05) + 1)]
-        options = sorted((not west <= x <= east_end, abs(x - middle), x) for x in columns_x)
+        # A phase line's or a floating net's jumper goes where its two tracks
+        # cross the fewest vertical wires of the other group
+        apart = OTA_CLOCKS if net in OTA_FLOATING else OTA_FLOATING if net in OTA_CLOCKS else []
+        others = [((b[0] + b[2]) / 2, b[1], b[3]) for boxes in columns.values() for b in boxes if b[4] in apart]
+
+        def crossings(x):
+            return sum(1 for y, xs in ((y0, lower), (y1, upper)) for other_x, low, high in others
+                       if min(xs + [x]) - 0.3 < other_x < max(xs + [x]) + 0.3 and low < y < high)
+        options = sorted((crossings(x), not west <= x <= east_end, abs(x - middle), x) for x in columns_x)
         choices = ((wide, layer, x) for wide in sorted({net in OTA_QUIET, False}, reverse=True)
-                   for outside, _, x in options if not outside or (reaches("n", net, x) and reaches("p", net, x))
+                   for _, outside, _, x in options if not outside or (reaches("n", net, x) and reaches("p", net, x))
                    for layer in ("Metal4", "Metal2"))
-        wide, layer, x = next((choice for choice in choices if free(choice[1], choice[2], y0, y1, choice[0])),
+        wide, layer, x = next((choice for choice in choices if free(choice[1], choice[2], y0, y1, choice[0], net)),
                               (None, None, None))
         if layer is None:
             raise ValueError(f"ota: no free column for the {net} jumper")
@@ -883,6 +969,9 @@ def draw_ota(index):
         column(layer, x, y0, y1, net)
         lower.append(x)
         upper.append(x)
+        if net in planned:
+            lower.remove(planned[net])
+            upper.remove(planned[net])
 
     # Tracks, every port labelled at the west end of one of its tracks
     ports = next(line.split()[2:] for line in open(NETLIST) if line.lower().startswith(".subckt ota"))

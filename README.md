@@ -371,7 +371,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 330.1 x 86.2 um | 28441 um2 | no errors | match | 659 fF |
+| ota | 330.1 x 82.6 um | 27253 um2 | no errors | match | 643 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -392,19 +392,19 @@ With the extracted cells the trimbank bench gives steps of 0.416% to 0.431% of C
 
 The OTA figures below come from the extracted OTA, with the drawn capacitor array and trim bank
 as its load, in the ota bench of `signoff run signoff/core.toml -j 2` on this commit. The
-schematic column reruns the decks of that run in ngspice with the schematic OTA put back in
-place of the extracted one, so both columns see the same drawn load. core_ota_phase_margin is
-met at every corner. The layout costs about 2 degrees against the schematic at tt, ss_hot and
-ff_cold and 3.5 degrees at ss_cold, where the common-mode loop in the transfer phase falls from
-78.7 to 70.9 degrees and becomes the lowest loop (`doc/failures/ota-layout-wiring.md` tells how
-the layout got there):
+schematic column reran the decks of the run before the last layout change in ngspice with the
+schematic OTA put back in place of the extracted one; the schematic, the bench and the drawn
+load have not changed since, so both columns see the same load. core_ota_phase_margin is
+met at every corner. The layout costs about 2 degrees against the schematic at every corner;
+at ss_cold the common-mode loop in the transfer phase falls from 78.7 to 72.2 degrees and
+becomes the lowest loop (`doc/failures/ota-layout-wiring.md` tells how the layout got there):
 
 | Corner | Phase margin, extracted | Lowest loop | Schematic OTA | Lost to layout |
 |---|---|---|---|---|
-| tt | 66.3 deg | common mode, sampling | 68.1 deg | 1.9 deg |
-| ss_cold | 70.9 deg | common mode, transfer | 74.4 deg | 3.5 deg |
-| ss_hot | 66.7 deg | common mode, sampling | 68.6 deg | 1.9 deg |
-| ff_cold | 65.7 deg | common mode, sampling | 67.5 deg | 1.8 deg |
+| tt | 66.4 deg | common mode, sampling | 68.1 deg | 1.7 deg |
+| ss_cold | 72.2 deg | common mode, transfer | 74.4 deg | 2.2 deg |
+| ss_hot | 66.8 deg | common mode, sampling | 68.6 deg | 1.8 deg |
+| ff_cold | 65.9 deg | common mode, sampling | 67.5 deg | 1.6 deg |
 
 The extracted wiring capacitance of the nets that set the margin, each the sum of the wiring
 capacitors on that net in the same run:
@@ -412,21 +412,24 @@ capacitors on that net in the same run:
 | Net | Wiring capacitance |
 |---|---|
 | XN / XP | 10.0 / 10.1 fF |
-| OUTP / OUTN | 25.3 / 21.2 fF |
-| INP / INN | 20.0 / 21.9 fF |
+| OUTP / OUTN | 24.8 / 20.8 fF |
+| INP / INN | 20.4 / 22.2 fF |
 | XN to XP (mutual) | 1.6 fF |
-| INP to INN (mutual) | 1.2 fF |
+| INP to INN (mutual) | 1.4 fF |
+| Phase lines P1, P1N, P2, P2N to SCP, SCN, CMC, CMG | 0.35 fF in all, the largest 0.10 fF (P2N to CMC) |
 
 The outputs differ by 4 fF, mostly because OUTN takes the track nearest each row and OUTP the
 one four tracks further out.
 
-With the extracted OTA in place of the schematic, the macro's benches at ss_cold read 65.4 dB of
-gain, 70.9 degrees of phase margin and 39.6 ns of settling (38.3 ns with the schematic OTA), from
-`signoff sim signoff/trestle.toml ota settle --corner ss_cold`. The figures at every corner are
-in "Results". The drawn OTA couples the phase lines into the floating nodes of its
-switched-capacitor CMFB, so in the clocked benches its output common mode sits about 31 mV high
-and the startup and ota_cm_recovery rows fail (`doc/failures/ota-layout-clock-coupling.md`). The
-next layout must keep P1, P2 and P2N away from SCP, SCN, SOP, SON, CMC and CMG.
+The switched-capacitor CMFB keeps its charge on SCP, SCN, CMC and CMG, which float for part of
+every cycle, so a phase line that couples into them moves the output common mode by about 20 mV
+per fF. The CMFB's NMOS switches therefore take P1, P2 and P2N from Metal2 buses under the
+switch row, and no gate riser of a phase line stands among the CMFB's wires; the jumpers of
+those nets keep 3 um from every phase-line wire, and their tracks are never a phase line's
+neighbours. The first drawn OTA had 8.3 fF from the phase lines to these nets and SOP and SON,
+and its common mode sat about 31 mV high in the clocked benches
+(`doc/failures/ota-layout-clock-coupling.md`); the present one has 1.0 fF, 0.35 fF of it to the
+four charge-holding nets.
 
 ## Ports
 
