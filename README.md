@@ -33,46 +33,45 @@ capacitor array and the trim bank of the paths are simulated as extracted from t
 the schematic with junction areas and estimated wire loads. No figure comes from the model of
 errors and noise, which is not built yet. Each figure names the bench that made it.
 
-The rows of the specification and of the project, from `.ci/run` on a clean clone of the commit
-that put the extracted OTA into every bench (`signoff run signoff/trestle.toml`, the CI
-rehearsal). Later commits change documents and `signoff/pending` only:
+The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
+clone of the commit that drew the OTA with its phase lines kept off the CMFB (`signoff run
+signoff/trestle.toml`, the CI rehearsal). Later commits change documents and `signoff/pending`
+only:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 41.03 | 37.11 | 40.13 | 41.94 | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.01 | -5.95 | -6.01 | -6.01 | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.342 | 0.298 | 0.293 | 0.396 | modulator |
-| power: supply, references and IBIAS | at most 150 uW at tt | 133.1 | | |  | modulator |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 39.83 | 35.77 | 42.30 | 40.01 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -5.98 | -5.94 | -6.00 | -5.99 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.367 | 0.324 | 0.322 | 0.416 | modulator |
+| power: supply, references and IBIAS | at most 150 uW at tt | 132.8 | | |  | modulator |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
-| ota_phase_margin: lowest of four loops | at least 60 deg | 66.3 | 70.9 | 66.7 | 65.7 | ota |
-| settling: worst of four transfers to 0.1% | at most 45 ns | 34.3 | 39.6 | 38.0 | 30.0 | settle |
-| startup: output common mode 3 us after the supply ramp | at most 25 mV | **38.2** | **33.3** | **31.4** | **40.0** | startup |
-| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9931 to 0.9970 | 0.9943 | 0.9969 | no run | model |
-| ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | **never** | **never** | **never** | **never** | ota_recover |
+| ota_phase_margin: lowest of four loops | at least 60 deg | 66.4 | 72.2 | 66.8 | 65.9 | ota |
+| settling: worst of four transfers to 0.1% | at most 45 ns | 34.1 | 40.0 | 38.0 | 30.2 | settle |
+| startup: output common mode 3 us after the supply ramp | at most 25 mV | 4.7 | 3.6 | 2.0 | 9.9 | startup |
+| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9931 to 0.9971 | 0.9951 | 0.9947 | 0.9954 | model |
+| ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | 1397 | 1397 | 1272 | 1397 | ota_recover |
 | startup_reset: divider reset from the wrong state, path A first | 1 | 1 | 1 | 1 | 1 | startup |
-| latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.011 | 0.014 | startup |
+| latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.012 | 0.014 | startup |
 | strobe_after_transfer: strobe after the transfer switches are off | at least 0 ps | 93 | 197 | 173 | 52 | clockgen |
-| settle_start_state: path state before the settle kick | at most 50 mV | 4.1 | 4.4 | 4.0 | 4.3 | settle |
-| ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -3.2 to +8.7 | | | ota |
-| settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.6 to 41.9** | | | settle |
+| settle_start_state: path state before the settle kick | at most 50 mV | 1.3 | 1.8 | 1.4 | 0.9 | settle |
+| ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -2.7 to +11.4 | | | ota |
+| settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.9 to 41.1** | | | settle |
 
-That run ended SIGNOFF FAIL, because startup and ota_cm_recovery failed with the OTA extracted
-from its layout. The drawn OTA couples the phase lines into the floating nodes of its
-switched-capacitor CMFB, which leaves the common mode about 31 mV high
-(`doc/failures/ota-layout-clock-coupling.md`). With the schematic OTA both rows were met (10.4
-mV at tt, recovery in 1397 ns), and with the 19 coupling capacitors taken out of the extracted
-OTA the recovery bench came back in 1272 ns. Both rows are now on the pending list until the
-layout is mended, as is settling_mismatch (`doc/failures/settle-mismatch-seed.md`). Every other
-row was met, and the core configuration (`signoff/core.toml`) ended SIGNOFF PASS.
+That run ended SIGNOFF OPEN for `signoff/trestle.toml` and SIGNOFF PASS for `signoff/core.toml`.
+Every row that the transistors decide was met except settling_mismatch, which is on the pending
+list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`). The rows of the
+model and of the control logic were not measured, because neither is built yet. The OTA is
+simulated as extracted from its layout in every bench. The startup and ota_cm_recovery rows
+failed in the rehearsal before, when the first drawn OTA coupled its phase lines into the
+floating nodes of its switched-capacitor CMFB (`doc/failures/ota-layout-clock-coupling.md`).
 
-The model bench stopped at its operating point at ff_cold with the extracted OTA, because it
-started only the path outputs through `.ic`; no row read that run. It now starts every path like
-the other benches (see "Path poles and the trim"). The four modulator records ran with no restart and took 3075, 3046, 3051 and 3507 CPU s
-(tt, ss_cold, ss_hot, ff_cold), and the rehearsal took 5049 s wall. Both are over the 30 CPU
-minutes and 75 minutes aimed at, but for about half of its time the rehearsal shared the 8 cores
-with up to four trial simulations, and the same records took 1856 to 2248 CPU s a seed in `make
-mc`. Power at the other corners, which no row judges, was 110.0 uW at ss_cold and 157.3 uW at
-ff_cold (1.32 V).
+The four modulator records ran with no restart and took 3224, 3114, 3164 and 3508 CPU s (tt,
+ss_cold, ss_hot, ff_cold), and the rehearsal took 4532 s wall. Both are over the 30 CPU minutes
+and 75 minutes aimed at. For part of that time other jobs shared the machine (the crossed-corner
+ota bench over 8 seeds at two corners, then unit tests and logic simulations on one core), and
+the same records took 1856 to 2248 CPU s a seed in `make mc`. Power at the
+other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and 157.0 uW
+at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -90,39 +89,36 @@ this pick. From the CI rehearsal:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
 |---|---|---|---|---|---|---|
-| tt | 0.9978 / 0.9974 | 6 / 6 | 0.9935 / 0.9931 | 0.4826 / 0.4829 | 1.006 | 827 |
-| ss_cold | 0.9986 / 0.9986 | 6 / 6 | 0.9943 / 0.9943 | 0.4850 / 0.4850 | 1.002 | 744 |
-| ss_hot | 0.9927 / 0.9927 | 8 / 8 | 0.9969 / 0.9969 | 0.4829 / 0.4831 | 1.003 | 758 |
-| ff_cold (after the rehearsal, see below) | 1.0017 / 1.0016 | 5 / 5 | 0.9931 / 0.9929 | 0.4845 / 0.4850 | 1.010 | 527 |
-| tt, seed 1 | 0.9966 / 0.9943 | 7 / 7 | 0.9966 / 0.9943 | 0.4827 / 0.4823 | 1.006 | 617 |
-| tt, seed 2 | 0.9992 / 0.9947 | 6 / 7 | 0.9948 / 0.9947 | 0.4837 / 0.4831 | 1.006 | 849 |
-| tt, seed 3 | 0.9965 / 0.9982 | 7 / 6 | 0.9965 / 0.9935 | 0.4838 / 0.4822 | 1.006 | 793 |
-| tt, seed 4 | 0.9983 / 0.9947 | 6 / 7 | 0.9937 / 0.9947 | 0.4835 / 0.4825 | 1.007 | 769 |
-| tt, seed 5 | 0.9946 / 0.9970 | 7 / 7 | 0.9946 / 0.9970 | 0.4825 / 0.4833 | 1.007 | 597 |
-| tt, seed 6 | 0.9983 / 0.9970 | 6 / 7 | 0.9937 / 0.9970 | 0.4831 / 0.4840 | 1.006 | 799 |
-| tt, seed 7 | 1.0005 / 0.9995 | 6 / 6 | 0.9964 / 0.9957 | 0.4832 / 0.4839 | 1.005 | 752 |
-| tt, seed 8 | 0.9984 / 1.0007 | 6 / 6 | 0.9942 / 0.9966 | 0.4834 / 0.4838 | 1.006 | 750 |
+| tt | 1.0001 / 1.0002 | 6 / 6 | 0.9958 / 0.9958 | 0.4844 / 0.4845 | 1.005 | 540 |
+| ss_cold | 0.9995 / 0.9995 | 6 / 6 | 0.9952 / 0.9951 | 0.4854 / 0.4854 | 1.001 | 688 |
+| ss_hot | 0.9948 / 0.9947 | 7 / 7 | 0.9948 / 0.9947 | 0.4836 / 0.4836 | 1.002 | 518 |
+| ff_cold | 1.0044 / 1.0042 | 5 / 5 | 0.9957 / 0.9954 | 0.4861 / 0.4861 | 1.008 | 534 |
+| tt, seed 1 | 0.9993 / 0.9970 | 6 / 7 | 0.9948 / 0.9970 | 0.4848 / 0.4838 | 1.005 | 702 |
+| tt, seed 2 | 1.0016 / 0.9977 | 5 / 6 | 0.9931 / 0.9931 | 0.4851 / 0.4848 | 1.005 | 704 |
+| tt, seed 3 | 0.9986 / 1.0004 | 6 / 6 | 0.9943 / 0.9959 | 0.4848 / 0.4836 | 1.005 | 698 |
+| tt, seed 4 | 1.0005 / 0.9971 | 6 / 7 | 0.9960 / 0.9971 | 0.4849 / 0.4837 | 1.006 | 725 |
+| tt, seed 5 | 0.9971 / 1.0001 | 7 / 6 | 0.9971 / 0.9958 | 0.4848 / 0.4851 | 1.006 | 719 |
+| tt, seed 6 | 1.0001 / 0.9993 | 6 / 6 | 0.9956 / 0.9950 | 0.4844 / 0.4852 | 1.004 | 760 |
+| tt, seed 7 | 1.0029 / 1.0026 | 5 / 5 | 0.9942 / 0.9939 | 0.4848 / 0.4856 | 1.004 | 584 |
+| tt, seed 8 | 1.0006 / 1.0032 | 6 / 5 | 0.9963 / 0.9945 | 0.4846 / 0.4852 | 1.004 | 567 |
 
-This is from the CI rehearsal, with the OTA extracted. pole_low and pole_high are met over the
-8 seeds at tt, which the rows judge: the trimmed poles lie between 0.9935 and 0.9970. The gain
-ratio of the two paths stays within 0.9966 to 1.0018 over the seeds. The untrimmed pole at code
-7 spans 0.9927 (ss_hot) to 1.0007 (seed 8), about 0.002 higher than with the schematic OTA. At
-ff_cold the bench stopped at its operating point in the rehearsal, because it started only the
-path outputs through `.ic`. It now starts the virtual grounds and CMFB nodes as well
-(`restart.path_start`), and `signoff sim signoff/trestle.toml model --corner ff_cold,tt` then
-gave the ff_cold row above and, at tt, 0.9937 / 0.9936 at code 6 (0.9935 / 0.9931 in the
-rehearsal). The seeds were not rerun with that start.
+This is from the CI rehearsal, with the OTA extracted and every path started through
+`restart.path_start`. pole_low and pole_high are met over the 8 seeds at tt, which the rows
+judge: the trimmed poles lie between 0.9931 and 0.9971. The gain ratio of the two paths stays
+within 0.9975 to 1.0016 over the seeds. The untrimmed pole at code 7 spans 0.9947 (ss_hot) to
+1.0044 (ff_cold). That is about 0.0023 higher at every corner than in the rehearsal before, whose
+drawn OTA coupled its phase lines into the CMFB and ran its output common mode about 30 mV high
+in the clocked benches. We have not checked that this is what moved the pole.
 
 The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
-the 8 seeds at tt (CI rehearsal, OTA extracted), the pole at code 7 has a standard deviation of
-0.0021, so 3 sigma is 0.0062. One code moves the pole by 0.40 to 0.44% (path_step, codes 0 and
-15, every corner). The lowest untrimmed pole at a locked corner, 0.9926 at ss_hot, less 3 sigma
-is 0.9864, which code 9 brings into the window. At the crossed corner ff_hot_low (0.9738 on the
-schematic OTA before the resize) less 3 sigma it is 0.9676, which needs code 13. The highest,
-1.0018 at ff_cold, plus 3 sigma is 1.0080, which code 5 brings back. So codes 0 to 4, 14 and 15
-are spare.
+the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0020, so 3 sigma is 0.0061.
+One code moves the pole by 0.426 to 0.446% (lsb_pct of the same runs). The lowest untrimmed pole
+at a locked corner, 0.9947 at ss_hot, less 3 sigma is 0.9886, which code 8 brings into the
+window. The highest, 1.0044 at ff_cold, plus 3 sigma is 1.0105, which code 4 brings back. At the
+crossed corner ff_hot_low the pole at code 7 was 0.9738 on the schematic OTA before the resize
+(not rerun since), and less 3 sigma it would need code 13. So codes 0 to 3, 14 and 15 are spare.
 
-The DAC gain sits 0.2 to 0.7% above g, the bit-locked charge that the step fit now separates
+The DAC gain sits 0.1 to 0.8% above g, the bit-locked charge that the step fit now separates
 from g.
 
 Block figures that no row judges, from `signoff sim signoff/trestle.toml BENCH --corner CORNER`
@@ -137,22 +133,24 @@ where a column says otherwise:
 | Ideal-OTA pole at code 7 | 1.0009 | 1.0007 | 1.0007 | 1.0010 | trimbank |
 | Clock non-overlap gap / sampling-edge skew / power | 2.20 ns / 15.1 ps / 10.9 uW | 2.82 ns / 29.2 ps / 8.7 uW | 3.74 ns / 26.1 ps / 8.7 uW | 1.38 ns / 10.2 ps / 13.5 uW | clockgen (CI rehearsal) |
 | Comparator decision delay at 1 to 2 mV | 0.73 ns | 1.26 ns | 1.19 ns | 0.47 ns | comparator |
-| Path pole at codes 0 / 7 / 15 (OTA extracted) | 0.968 / 0.9979 / 1.032 | 0.968 / 0.9985 / 1.033 | 0.963 / 0.9926 / 1.027 | 0.971 / 1.0018 / 1.037 | path_step |
+| Path pole at codes 0 / 7 / 15 (first drawn OTA, extracted) | 0.968 / 0.9979 / 1.032 | 0.968 / 0.9985 / 1.033 | 0.963 / 0.9926 / 1.027 | 0.971 / 1.0018 / 1.037 | path_step |
 | Code whose pole lies nearest 0.995, and the pole there | 6, 0.9936 | 6, 0.9942 | 8, 0.9969 | 5, 0.9930 | path_step |
 | Path g / DAC gain at code 7 | 0.4834 / 0.4857 | 0.4845 / 0.4852 | 0.4826 / 0.4836 | 0.4849 / 0.4895 | path_step |
 | OTA supply current | 49.7 uA | 46.0 uA | 47.1 uA | 52.9 uA | ota (CI rehearsal) |
-| Settling, swap case / DAC case | 24.3 / 29.4 ns | 29.9 / 39.4 ns | 35.0 / 37.4 ns | 25.9 / 23.0 ns | settle (CI rehearsal) |
+| Settling, swap case / DAC case | 34.1 / 28.9 ns | 37.8 / 40.0 ns | 30.5 / 38.0 ns | 30.2 / 17.8 ns | settle (CI rehearsal) |
 | Narrowest phase pulse after a release 0.2 ns before a CLK edge | 59.2 ns | 58.4 ns | 57.2 ns | 60.5 ns | startup (CI rehearsal) |
 
 The comparator figures are from the schematic with the comparator latches reset by RSTN. The
 step bench (`path_step`) figures are from `signoff sim signoff/trestle.toml path_step --corner
-tt,ss_cold,ss_hot,ff_cold` on the resized OTA extracted from its layout, with every path's
+tt,ss_cold,ss_hot,ff_cold` on the resized OTA extracted from its first layout, before the
+phase lines were taken off the CMFB, with every path's
 outputs, virtual grounds and CMFB node given a defined start (see "Starting the
 switched-capacitor loops" below). It steps path A alone, with an idle path B on the other
 phases, and reads the code off the fitted pole against code. The resized and drawn OTA
 raised the untrimmed pole by 0.0015 to 0.0047 against the schematic OTA before the resize
 (0.9874 to 0.9971 at code 7 in the same bench), and at ff_cold it now lies just above 1.0, so
-codes 5 to 8 are picked.
+codes 5 to 8 are picked. The step bench was not rerun on the present layout; the model bench of
+the CI rehearsal above has the present figures, about 0.0023 higher at code 7.
 
 The settle bench starts the path from a zero state and checks it
 (settle_start_state), and takes the worst of two cases: the state swapped between +0.48 and
@@ -185,13 +183,13 @@ The blocks that mismatch moves most were run over the same 8 seeds at ss_cold:
 |---|---|---|
 | Output common mode after start-up (startup row, at most 25 mV) | 6.1 to 19.8 mV | `startup`, OTA before the resize |
 | OTA output common-mode error (row ota_cm_mismatch, within 25 mV) | -5.5 to +11.2 mV | `ota`, resized schematic OTA |
-| The same | -3.2 to +8.7 mV | `ota`, resized OTA extracted |
+| The same | -2.7 to +11.4 mV | `ota`, resized OTA extracted (CI rehearsal; -3.2 to +8.7 mV on the first layout) |
 | Settling (row settling_mismatch, at most 40.5 ns) | 37.9 to 40.7 ns | `settle`, resized schematic OTA |
-| The same | 39.6 to 41.9 ns | `settle`, resized OTA extracted |
+| The same | 39.9 to 41.1 ns | `settle`, resized OTA extracted |
 
 The project holds the transfer at ss_cold to 40.5 ns over the seeds, 10% inside the 45 ns row.
-On the schematic one seed misses that by 0.2 ns, and with the extracted OTA four seeds miss it by
-up to 1.4 ns (`doc/failures/settle-mismatch-seed.md`). The row is on the pending list.
+On the schematic one seed misses that by 0.2 ns, and with the extracted OTA three seeds miss it
+by up to 0.6 ns (`doc/failures/settle-mismatch-seed.md`). The row is on the pending list.
 
 ### Starting the switched-capacitor loops
 
@@ -242,7 +240,7 @@ resized OTA (`doc/failures/ota-margin-resize.md`) reads, in `signoff sim benches
 | Corner | Phase margin, schematic | Phase margin, extracted | Lowest loop, extracted |
 |---|---|---|---|
 | ff_hot_low | 61.3 deg | 58.2 deg | differential, sampling |
-| ss_hot_fast_rc | 64.4 deg | 62.2 deg | common mode, sampling |
+| ss_hot_fast_rc | 64.4 deg | 62.4 deg | common mode, sampling |
 
 So ss_hot_fast_rc is mended, while the drawn OTA still misses at ff_hot_low by 1.8 degrees. That
 case is listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`. In the
@@ -491,8 +489,9 @@ A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first cloc
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
 record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. With the repaired OTA
-and comparator it takes 2000 to 2700 CPU s a corner on a loaded machine, more than the 30 CPU
-minutes aimed at (see the CI rehearsal above). The modulator bench
+and comparator it takes 1856 to 2248 CPU s a seed in `make mc` and 3114 to 3508 CPU s a corner
+in the CI rehearsal, where four records and the model bench share the 8 cores, more than the 30
+CPU minutes aimed at. The modulator bench
 prints its own CPU time as cpu_s, and the bench allows 90 minutes.
 
 ngspice can lose a long record to a NaN solution, which it then reuses at every smaller step
