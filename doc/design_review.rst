@@ -266,12 +266,13 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
      - The untrimmed pole is known only at tt.
      - medium
      - ``path_step`` runs at every corner and the ``model`` bench steps both paths at every
-       corner and over 8 seeds at tt. With the resized OTA extracted, ``path_step`` reads 0.9926
-       (ss_hot) to 1.0018 (ff_cold) at code 7 and picks codes 5 to 8; on the schematic OTA
-       before the resize the crossed corners read 0.9738 (ff_hot_low) to 0.9969. The pole's
-       sigma over the 16 paths of the model bench's seeds is 0.21% and one code moves it by
-       0.40% to 0.44%, so the lowest locked corner less 3 sigma needs code 9 (code 13 at
-       ff_hot_low) and the highest plus 3 sigma code 5. Codes 0 to 4, 14 and 15 are spare.
+       corner and over 8 seeds at tt. In the CI rehearsal with the present OTA layout
+       extracted, the ``model`` bench reads 0.9947 (ss_hot) to 1.0044 (ff_cold) at code 7 and
+       picks codes 5 to 7; on the schematic OTA before the resize the crossed corners read
+       0.9738 (ff_hot_low) to 0.9969 in ``path_step``. The pole's sigma over the 16 paths of the
+       seeds is 0.20% and one code moves it by 0.43% to 0.45%, so the lowest locked corner less
+       3 sigma needs code 8 (code 13 at ff_hot_low) and the highest plus 3 sigma code 4. Codes 0
+       to 3, 14 and 15 are spare.
      - ``trimbank`` at every corner; ``model`` at every corner and over 8 seeds at tt.
    * - R27
      - The 512-sample SNDR reading is biased: shaped noise reads about 8 dB high, white noise
