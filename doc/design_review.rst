@@ -195,7 +195,9 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        21 mV of saturation margin at ss_cold, and the common-mode pair has equal widths with
        no skew. A DC run of 30 OTAs at ss_cold gives 5.2 to 5.5 mV sigma (19.7 mV before).
      - ``startup`` over 8 fixed seeds at ss_cold, with the OTA sized before the phase-margin
-       resize (``doc/failures/ota-margin-resize.md``): all 8 ran, cm_error_mv 6.1 to 19.8 mV.
+       resize (``doc/failures/ota-margin-resize.md``): all 8 ran, cm_error_mv 6.1 to 19.8 mV;
+       with the present OTA layout extracted, 2.4 to 19.9 mV (``signoff sim
+       signoff/trestle.toml startup --corner ss_cold --samples 8``).
        Row ota_cm_mismatch: the ``ota`` bench over 8 fixed seeds at ss_cold, -5.5 to +11.2 mV
        on the resized OTA (``signoff sim signoff/trestle.toml ota --corner ss_cold --samples 8``).
    * - R20

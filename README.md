@@ -182,6 +182,7 @@ The blocks that mismatch moves most were run over the same 8 seeds at ss_cold:
 | Figure | Range over 8 seeds | Run |
 |---|---|---|
 | Output common mode after start-up (startup row, at most 25 mV) | 6.1 to 19.8 mV | `startup`, OTA before the resize |
+| The same | 2.4 to 19.9 mV | `startup`, present OTA layout extracted |
 | OTA output common-mode error (row ota_cm_mismatch, within 25 mV) | -5.5 to +11.2 mV | `ota`, resized schematic OTA |
 | The same | -2.7 to +11.4 mV | `ota`, resized OTA extracted (CI rehearsal; -3.2 to +8.7 mV on the first layout) |
 | Settling (row settling_mismatch, at most 40.5 ns) | 37.9 to 40.7 ns | `settle`, resized schematic OTA |
