@@ -164,18 +164,19 @@ with a loop near 50 dB, and the 45 dB row belongs to the model on long records.
 
 ### Mismatch
 
-`make mc CORNER=ss_cold MC_JOBS=3` ran the whole modulator over 8 fixed mismatch seeds at
-ss_cold (`benches/mc.toml`, rows main_mismatch and path_swing_mismatch, outside CI). It ran on
-the schematic OTA as sized before the phase-margin resize (`doc/failures/ota-margin-resize.md`),
-with every path started through `.ic`, and took 1856 to 2248 CPU s a seed with no restart:
+`make mc CORNER=ss_cold` ran the whole modulator over 8 fixed mismatch seeds at ss_cold
+(`benches/mc.toml`, rows main_mismatch and path_swing_mismatch, outside CI) on the present OTA,
+extracted from its layout like every other drawn cell. It took 2843 to 3222 CPU s a run with
+9 runs sharing the 8 cores, and 1 of the 9 runs restarted once from a checkpoint:
 
 | Seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| SNDR, dB (at least 30) | 38.31 | 37.84 | 35.90 | 37.87 | 36.32 | 39.29 | 37.42 | 38.63 | 38.69 |
-| Headroom, V (at least 0.15) | 0.316 | 0.324 | 0.311 | 0.307 | 0.310 | 0.307 | 0.311 | 0.321 | 0.308 |
+| SNDR, dB (at least 30) | 35.77 | 38.03 | 37.51 | 35.54 | 37.04 | 37.47 | 38.43 | 36.63 | 37.11 |
+| Headroom, V (at least 0.15) | 0.324 | 0.323 | 0.328 | 0.327 | 0.322 | 0.318 | 0.315 | 0.315 | 0.330 |
 
-Both rows are met, with the worst seed at 35.9 dB and 0.307 V. The spread of 3.4 dB is within
-the scatter of a 512-sample reading (see above), and the headroom moves by 17 mV.
+Both rows are met, with the worst seed at 35.5 dB and 0.315 V. The spread of 2.9 dB over the seeds
+is within the scatter of a 512-sample reading (see above). The same run on the schematic OTA
+before the phase-margin resize gave 35.90 to 39.29 dB and 0.307 to 0.324 V.
 
 The blocks that mismatch moves most were run over the same 8 seeds at ss_cold:
 
