@@ -68,8 +68,8 @@ floating nodes of its switched-capacitor CMFB (`doc/failures/ota-layout-clock-co
 The four modulator records ran with no restart and took 3224, 3114, 3164 and 3508 CPU s (tt,
 ss_cold, ss_hot, ff_cold), and the rehearsal took 4532 s wall. Both are over the 30 CPU minutes
 and 75 minutes aimed at. For part of that time other jobs shared the machine (the crossed-corner
-ota bench over 8 seeds at two corners, then unit tests and logic simulations on one core), and
-the same records took 1856 to 2248 CPU s a seed in `make mc`. Power at the
+ota bench over 8 seeds at two corners, then unit tests and logic simulations on one core). The
+same record took 2843 to 3222 CPU s a seed in `make mc` with 9 runs on the 8 cores. Power at the
 other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and 157.0 uW
 at ff_cold (1.32 V).
 
@@ -491,7 +491,7 @@ A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first cloc
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
 record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. With the repaired OTA
-and comparator it takes 1856 to 2248 CPU s a seed in `make mc` and 3114 to 3508 CPU s a corner
+and comparator it takes 2843 to 3222 CPU s a seed in `make mc` and 3114 to 3508 CPU s a corner
 in the CI rehearsal, where four records and the model bench share the 8 cores, more than the 30
 CPU minutes aimed at. The modulator bench
 prints its own CPU time as cpu_s, and the bench allows 90 minutes.
