@@ -815,10 +815,10 @@ def draw_ota(index):
             continue
         # No gate of this line rises from the row: the bus runs east to the
         # first place clear of the CMFB's wires and of every Metal4 riser
-        held = [(b[0] + b[2]) / 2 for boxes in columns.values() for b in boxes if b[4] in OTA_FLOATING]
+        floating = [(b[0] + b[2]) / 2 for boxes in columns.values() for b in boxes if b[4] in OTA_FLOATING]
         metal4 = [(b[0] + b[2]) / 2 for b in columns["Metal4"]]
         rise_x = max(xs)
-        while any(abs(rise_x - other) < CLOCK_SPACE + 0.4 for other in held) \
+        while any(abs(rise_x - other) < CLOCK_SPACE + 0.4 for other in floating) \
                 or any(abs(rise_x - other) < 0.7 for other in metal4):
             rise_x = round(rise_x + 0.05, 3)
         box(cell, "Metal2", max(xs), bus_y - 0.15, rise_x + 0.2, bus_y + 0.15)
