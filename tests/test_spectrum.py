@@ -130,3 +130,23 @@ def test_ideal_loop_turns_the_tone_by_half_a_turn():
         amplitude, _, _ = spectrum.fit_tone(bits, F_TONE, FS)
         assert abs(amplitude) == pytest.approx(0.5, rel=0.01)
         assert abs(np.degrees(np.angle(amplitude * np.exp(-1j * phase)))) == pytest.approx(180, abs=2)
+
+
+def test_fit_tones_separates_a_tone_and_its_image():
+    n = 8192
+    image = 2 * 4e6 - F_TONE
+    record = loop.tone(n, 0.5, F_TONE, 0.4) + loop.tone(n, 0.002, image, -1.1) + 0.01
+    (tone, mirror), dc, residual = spectrum.fit_tones(record, (F_TONE, image), FS)
+    assert tone == pytest.approx(0.5 * np.exp(0.4j), abs=1e-9)
+    assert mirror == pytest.approx(0.002 * np.exp(-1.1j), abs=1e-9)
+    assert dc == pytest.approx(0.01, abs=1e-9)
+    assert np.max(np.abs(residual)) < 1e-9
+    (alone,), _, _ = spectrum.fit_tones(record, [F_TONE], FS)
+    fitted, _, _ = spectrum.fit_tone(record, F_TONE, FS)
+    assert alone == pytest.approx(fitted)
+
+
+@pytest.mark.parametrize("frequencies", [[], [F_TONE, F_TONE], [F_TONE, 9e6], [np.nan]])
+def test_fit_tones_garbled_frequencies_fail(frequencies):
+    with pytest.raises(ValueError):
+        spectrum.fit_tones(loop.tone(512, 0.5, F_TONE), frequencies, FS)

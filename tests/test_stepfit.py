@@ -217,3 +217,13 @@ def test_pick_code_out_of_reach():
     assert stepfit.pick_code({7: 0.93, 15: 0.965}) == (15, True)
     assert stepfit.pick_code({0: 1.03, 7: 1.06}) == (0, True)
     assert stepfit.pick_code({7: 0.93, 11: 0.95}) == (15, False)
+
+
+def test_pick_code_trim_that_does_not_act():
+    # a trim bank on the wrong plate leaves the pole where code 0 has it
+    flat = {7: 0.9681, 11: 0.9679, 13: 0.9683}
+    assert stepfit.pick_code(flat) == (13, True)
+    assert stepfit.pick_code({7: 0.9681, 11: 0.9690, 13: 0.9684}) == (11, True)
+    falling = {3: 1.02, 7: 1.004, 11: 0.9925}
+    assert stepfit.pick_code(falling) == (11, True)
+    assert stepfit.pick_code({3: 0.9925, 7: 1.004, 11: 0.9891}) == (3, True)

@@ -73,3 +73,28 @@ def sndr(record, frequency, fs=16e6, centre=4e6, bandwidth=100e3):
         "tone_phase_deg": float(np.degrees(np.angle(amplitude))),
         "noise_dbfs": 10 * np.log10(noise_power / 0.5),
     }
+
+
+def fit_tones(record, frequencies, fs):
+    """Joint least-squares fit of several tones at known frequencies and a dc term.
+
+    Returns (complex amplitudes in the order given, dc, residual), each tone
+    written as Re(A exp(j w n)) as in fit_tone.
+    """
+    y = _checked(record)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.ndim != 1 or len(frequencies) == 0:
+        raise ValueError("at least one frequency is needed")
+    if not np.all((frequencies > 0) & (frequencies < fs / 2)):
+        raise ValueError(f"tones at {frequencies} Hz are not all inside (0, fs/2)")
+    if len(np.unique(frequencies)) != len(frequencies):
+        raise ValueError("a frequency is given twice")
+    n = np.arange(len(y))
+    omega = 2 * np.pi * frequencies / fs
+    phase = np.outer(n, omega)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(len(y))])
+    solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ solution
+    count = len(frequencies)
+    amplitudes = solution[:count] - 1j * solution[count:2 * count]
+    return amplitudes, float(solution[-1]), residual

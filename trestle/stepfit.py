@@ -171,12 +171,19 @@ def pick_code(poles, confirmed=None, low=0.99, high=1.0):
     The code is the one whose interpolated pole lies nearest the window's
     middle. A code stepped as an earlier pick is kept if it came out inside the
     window. Where no code reaches the window, the end code nearest it is
-    returned.
+    returned, and where the poles do not rise with the code, the stepped code
+    nearest the middle.
     """
     if confirmed is not None and low <= poles[confirmed] <= high:
         return confirmed, True
     codes = sorted(poles)
     values = [poles[code] for code in codes]
+    middle = (low + high) / 2
+    # A trim that does not raise the pole code by code can't be interpolated.
+    # The stepped code nearest the middle is returned, so that the pole it
+    # leaves is reported and judged rather than lost to a stop.
+    if len(codes) > 1 and np.any(np.diff(values) <= 0):
+        return min(codes, key=lambda code: abs(poles[code] - middle)), True
     code = window_code(codes, values, low, high)
     if code is None:
         code = 15 if pole_at_codes(codes, values)[15] < low else 0
