@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model trim core datasheet
+.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model drift trim core datasheet
 
 all: check
 
@@ -28,7 +28,7 @@ typ: core
 TT_HEADER := $(CURDIR)/$(call SIM_DIR,modulator,tt)/header.spice
 TT_RUN = SIGNOFF_HEADER=$(TT_HEADER) \
   SIGNOFF_NETLIST=$(CURDIR)/$(call SIM_DIR,modulator,tt)/cells.spice \
-  SIGNOFF_VDD=1.2 SIGNOFF_VCM=0.6 SIGNOFF_VREFP=0.85 SIGNOFF_VREFN=0.35 \
+  SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_VCM=0.6 SIGNOFF_VREFP=0.85 SIGNOFF_VREFN=0.35 \
   SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/trestle.sim.modulator/spice \
   SIGNOFF_DIR=$$PWD $(PYTHON) $(CURDIR)/benches/modulator.py
 
@@ -82,6 +82,25 @@ mc: core
 	mkdir -p build
 	$(SIGNOFF) sim benches/mc.toml modulator --corner $(CORNER) --samples 8 -j $(MC_JOBS) --out build/signoff/mc | tee build/mc.txt
 
-model trim datasheet:
+# The model of errors and noise at one corner (make model CORNER=ss_cold). The
+# bench's own log holds the parameters and says which figures are the model's.
+MODEL_LOG = build/signoff/model-$(CORNER)/spec/model/$(CORNER)/command.log
+model: core
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model-$(CORNER)
+	@cat $(MODEL_LOG)
+
+# The codes picked at tt, stepped and modelled at every locked and crossed
+# corner, outside CI (a code trimmed at 27 C drifts over supply and temperature)
+DRIFT_CORNERS := tt,ss_cold,ss_hot,ff_cold,$(CROSSED_CORNERS)
+drift: core
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/drift-tt | tee build/drift-tt.txt
+	codes=$$(sed -n 's/.*code_a=\([0-9]*\).*code_b=\([0-9]*\).*/\1,\2/p' build/drift-tt.txt); \
+	test -n "$$codes" || { echo "make drift: no codes in build/drift-tt.txt" >&2; exit 1; }; \
+	echo "codes picked at tt: $$codes"; \
+	MODEL_CODES=$$codes $(SIGNOFF) sim benches/crossed.toml model --corner $(DRIFT_CORNERS) --samples 0 -j 4 \
+	  --out build/signoff/drift | tee build/drift.txt
+
+trim datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""Path poles at the trimmed code, from transistor steps of both paths at one corner and seed."""
+"""Model of errors and noise at one corner and seed, every parameter from this bench's own transistor runs."""
 
 import argparse
 import os
-import queue
-import re
-import resource
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,374 +11,188 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import restart, stepfit, waves  # noqa: E402
+from trestle import model, noise, parameters, pathstep, stepfit, tracking  # noqa: E402
+from trestle.bench import corner_value, report_cpu  # noqa: E402
+from trestle.pathstep import UNTRIMMED, NOMINAL_STEP  # noqa: E402
 
-WINDOW = (0.99, 1.0)
-UNTRIMMED = 7
-# Pole per trim code from the trimbank bench (0.44% of C3 a code at every
-# corner); only used to guess which codes bracket the window before they are stepped.
-NOMINAL_STEP = 0.0044
-CLOCK_PERIOD = 62.5e-9
-PATH_PERIOD = 2 * CLOCK_PERIOD
-FIRST_EDGE = 20e-9
-RESET_RELEASE = 180e-9
-# The record starts at path A's first sampling edge after 300 ns (334 ns at tt),
-# path B's one CLK later. Its first transfer settles the start and is not
-# fitted; then come four stretches of three transfers.
-RECORD_START = 300e-9
-LEAD_IN = 1
-STRETCH = 3
-TRANSFERS = LEAD_IN + 4 * STRETCH
-# input x (V, differential) and bit v of each stretch; D = 1 makes d = -v (VREFP - VREFN)
-SCHEDULE = [(-0.2, 1), (-0.5, 1), (0.2, -1), (0.5, -1)]
-START_STATE = -0.2
-STOP = 2.03e-6
-# A 5 ns limit saved a fifth of the time but moved p by +0.0005 at tt
-MAX_STEP = 1e-9
-SAVED = ["v(outpa)", "v(outna)", "v(inpa)", "v(inna)", "v(da)", "v(pa1)", "v(pa2)",
-         "v(outpb)", "v(outnb)", "v(inpb)", "v(innb)", "v(db)", "v(pb1)", "v(pb2)"]
-LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)? aborted|"
-                        r"no such vector|doanalyses")
-STEP_TIMEOUT = 1200
-# The path step at ss_hot stopped once with "timestep too small" on a NaN
-# solution (design review R18). Such a step is run again from the start with a
-# tighter tolerance, which moves or removes the stop and moves p by about 0.0005.
-NAN_STOP = re.compile(r"(?i)timestep too small")
-RETRY_OPTIONS = ["reltol=2.5e-4", "reltol=1e-4"]
+TONE = 4.0113e6
+CENTRE = 4e6
+# level sweep of the peak row, 2^16 samples a record
+LEVELS = np.arange(-40.0, 0.5, 1.0)
+RECORD = 2 ** 16
+IMAGE_LEVEL = -6.0
+# dead zone of a leaky path: tones at these offsets from the centre, down to -60 dBFS
+OFFSETS = (5e3, 20e3, 45e3)
+LOW_LEVELS = np.arange(-60.0, 0.5, 5.0)
+NOISE_SEED = 20261219
+SOURCES = [
+    "# where each figure comes from",
+    "#   model (behavioural, parameters from the runs above): sndr_peak_db, sndr_peak_level_dbfs, "
+    "sndr_6dbfs_db, image_rejection_db, image_rejection_untrimmed_db, dead_zone_*",
+    "#   transistor step of both paths: code_*, pole_*, gain_a, gain_b, dac_*, offset_mv_*, lsb_pct_*, "
+    "gain_ratio, dac_gain_ratio",
+    "#   transistor tracking run of the input networks: input_*, skew_ps, a3_*, hd3_dbc_0dbfs, "
+    "network_image_rejection_db",
+    "#   estimate from .noise and kT/C: noise_*, switch_check_*, noise_gain_sampling, sigma_uv, "
+    "state_noise_ref, gain; DC sweep of the OTA: clip_*; .noise of lone resistors: resistor_noise_ratio_*",
+]
 
 
-class SimulationStop(RuntimeError):
-    def __init__(self, message, retry):
-        super().__init__(message)
-        self.retry = retry
+def fixed_codes():
+    """Codes given by MODEL_CODES=A,B (make drift), or None for the bench's own pick."""
+    text = os.environ.get("MODEL_CODES")
+    if not text:
+        return None
+    try:
+        code_a, code_b = (int(code) for code in text.split(","))
+    except ValueError:
+        sys.exit(f"model: MODEL_CODES={text!r} is not two codes A,B")
+    if not (0 <= code_a <= 15 and 0 <= code_b <= 15):
+        sys.exit(f"model: MODEL_CODES={text!r} lies outside 0 to 15")
+    return {"a": code_a, "b": code_b}
 
 
-def corner_value(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        sys.exit(f"model: SIGNOFF_{name.upper()} is not set")
-    return float(value)
+def step_and_pick(stepper, fixed):
+    """Step the untrimmed code, then the codes around the window, and pick each path's code."""
+    stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
+    if fixed is not None:
+        if fixed != {"a": UNTRIMMED, "b": UNTRIMMED}:
+            stepper.run(fixed)
+        return fixed
+    stepper.run_lists({path: stepfit.bracket_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
+                       for path in "ab"})
 
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def held(levels, offset, edge):
-    """PWL that holds levels[j] from the change in the j-th stretch's first sampling phase."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        change = offset + (LEAD_IN + index * STRETCH) * PATH_PERIOD
-        points += [(change, levels[index - 1]), (change + edge, levels[index])]
-    return pwl(points)
-
-
-def path_sources(name, offset, vdd, vcm):
-    # inputs and bit change 20 ns into the sampling phase of each stretch's first
-    # transfer (path A's sampling phases start on CLK edges at 270 ns + 125 ns k)
-    change = FIRST_EDGE + 4 * CLOCK_PERIOD + 20e-9 + offset
-    inputs = [x for x, _ in SCHEDULE]
-    bits = [vdd if bit > 0 else 0.0 for _, bit in SCHEDULE]
-    return f"""vinp{name} inp{name}_src 0 {held([vcm + x / 2 for x in inputs], change, 1e-9)}
-rinp{name} inp{name}_src inp{name} 200
-vinn{name} inn{name}_src 0 {held([vcm - x / 2 for x in inputs], change, 1e-9)}
-rinn{name} inn{name}_src inn{name} 200
-cwire_inp{name} inp{name} 0 15f
-cwire_inn{name} inn{name} 0 15f
-vd{name} d{name}_src 0 {held(bits, change, 0.2e-9)}
-rd{name} d{name}_src d{name} 1k
-vdb{name} db{name}_src 0 {held([vdd - level for level in bits], change, 0.2e-9)}
-rdb{name} db{name}_src db{name} 1k
-vt{name}3 t{name}3 0 {{floor(code{name}/8) * vdd}}
-vt{name}2 t{name}2 0 {{(floor(code{name}/4) - 2*floor(code{name}/8)) * vdd}}
-vt{name}1 t{name}1 0 {{(floor(code{name}/2) - 2*floor(code{name}/4)) * vdd}}
-vt{name}0 t{name}0 0 {{(code{name} - 2*floor(code{name}/2)) * vdd}}
-"""
-
-
-def deck(corner):
-    vdd, vcm, vrefp, vrefn = corner
-    return f"""* trestle-if model bench: both paths stepped in one transient, each at its own trim code
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/circuit/path.spice
-.option method=gear
-.param codea={UNTRIMMED} codeb={UNTRIMMED}
-
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
-iibias 0 ibias 1u
-
-vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD})
-rclk clk_src clk 100
-vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.2e-9:.6g} {vdd})
-rrstn rstn_src rstn 1k
-
-* Each path has its own input, bit and trim sources, so that both can follow the
-* same schedule on their own phases: x = {', '.join(f'{x:+.1f}' for x, _ in SCHEDULE)} V differential
-* with v = {', '.join(f'{bit:+d}' for _, bit in SCHEDULE)}, {STRETCH} transfers each after a lead-in transfer that is not
-* fitted, DAC step {vrefp - vrefn:.2f} V.
-* The outputs start at {START_STATE} V differential. Path B holds that through reset and
-* swings between about -0.33 and +0.34 V at tt; path A samples through reset, starts
-* elsewhere and swings between about -0.23 and +0.24 V. The gain pull on the pole
-* grows with swing, by about 0.0002 between those two.
-{path_sources("a", 0.0, vdd, vcm)}
-{path_sources("b", CLOCK_PERIOD, vdd, vcm)}
-* The clock generator drives the phases. Phases from bench sources with 0.2 ns edges
-* took 36% less time at tt and gave the same g and p, but lost the bit-locked DAC
-* charge (DAC gain 1% low), so the generator stays.
-xclk clk rstn pa1 pa1n pa1e pa2 pa2n stra pb1 pb1n pb1e pb2 pb2n strb dph vdd 0 clockgen
-xbias ibias iba ibb vdd 0 bias
-xpatha inpa inna outpa outna da dba vcm vrefn vrefp vrefn iba pa1 pa1n pa1e pa2 pa2n ta3 ta2 ta1 ta0 vdd 0 path
-xpathb inpb innb outpb outnb db dbb vcm vrefn vrefp vrefn ibb pb1 pb1n pb1e pb2 pb2n tb3 tb2 tb1 tb0 vdd 0 path
-xcmpa outpa outna stra rstn qa qba vdd 0 comparator
-xcmpb outpb outnb strb rstn qb qbb vdd 0 comparator
-xdph dph dphase vdd 0 outbuf
-cdphase dphase 0 50f
-cwire_pa1 pa1 0 20f
-cwire_pa1n pa1n 0 20f
-cwire_pa1e pa1e 0 20f
-cwire_pa2 pa2 0 20f
-cwire_pa2n pa2n 0 20f
-cwire_pb1 pb1 0 20f
-cwire_pb1n pb1n 0 20f
-cwire_pb1e pb1e 0 20f
-cwire_pb2 pb2 0 20f
-cwire_pb2n pb2n 0 20f
-
-* Outputs, virtual grounds and CMFB nodes start where the loops settle; with the
-* outputs alone the operating point failed at ff_cold with the extracted OTA.
-.ic {" ".join(restart.path_start("xpatha.", "outpa", "outna", vcm, vrefn, START_STATE) + restart.path_start("xpathb.", "outpb", "outnb", vcm, vrefn, START_STATE))}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-.endc
-.end
-"""
-
-
-class Session:
-    """One ngspice process in pipe mode: each step alters the codes, resets and runs the transient.
-
-    One session keeps the sample's mismatch draw for every code it steps.
-    """
-
-    def __init__(self, folder, name, max_step):
-        self.folder = folder
-        self.max_step = max_step
-        self.log = open(folder / name.replace(".sp", ".log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", name], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                        bufsize=1)
-        self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
-        self.steps = 0
-        self.command(["echo session open"])
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def command(self, lines):
-        marker = f"step_done_{self.steps}_{len(lines)}"
-        self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            try:
-                line = self.lines.get(timeout=STEP_TIMEOUT)
-            except queue.Empty:
-                raise RuntimeError(f"ngspice gave no answer in {STEP_TIMEOUT} s") from None
-            if line is None:
-                raise RuntimeError("ngspice ended during a step")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            output.append(line)
-        self.log.flush()
-        return "".join(output)
-
-    def step(self, code_a, code_b, options):
-        name = f"step_{self.steps}_a{code_a:02d}_b{code_b:02d}.txt"
-        path = self.folder / name
-        if path.exists():
-            path.unlink()
-        output = self.command([f"alterparam codea = {code_a}", f"alterparam codeb = {code_b}", "reset",
-                               f"option {options}", f"tran 1n {STOP:.6g} 0 {self.max_step:.6g}",
-                               f"wrdata {name} {' '.join(SAVED)}", "destroy all"])
-        self.steps += 1
-        found = LOG_ERRORS.search(output)
-        if found:
-            raise SimulationStop(f"ngspice: {found.group(0).strip()} at codes {code_a} and {code_b}",
-                                 bool(NAN_STOP.search(output)))
-        data = waves.read_wrdata(path, SAVED)
-        if abs(data["time"][-1] - STOP) > 1e-12:
-            raise SimulationStop(f"ngspice stopped at {data['time'][-1]:.4g} s at codes {code_a} and {code_b}",
-                                 False)
-        return data
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        code = self.process.wait(timeout=60)
-        self.log.close()
-        return code
-
-
-def fit_both(data, vdd, reference, codes):
-    fits = {}
-    for path, after in (("a", RECORD_START), ("b", RECORD_START + CLOCK_PERIOD)):
-        states, inputs, bits = stepfit.sample_transfers(
-            data["time"], data[f"v(outp{path})"] - data[f"v(outn{path})"],
-            data[f"v(inp{path})"] - data[f"v(inn{path})"], data[f"v(d{path})"],
-            data[f"v(p{path}1)"], data[f"v(p{path}2)"], vdd, after, TRANSFERS)
-        fit = stepfit.fit_path(states[LEAD_IN:], inputs[LEAD_IN:], bits[LEAD_IN:], reference)
-        fits[path] = stepfit.require_circuit_signs(fit, f"path {path.upper()} at code {codes[path]}")
-    return fits
-
-
-class Stepper:
-    def __init__(self, session, vdd, reference, options):
-        self.session = session
-        self.options = options
-        self.retries = []
-        self.vdd = vdd
-        self.reference = reference
-        self.fits = {"a": {}, "b": {}}
-        self.pairs = set()
-
-    def run(self, codes):
-        """Step path A at codes['a'] and path B at codes['b'] in one transient."""
-        for options in [self.options] + RETRY_OPTIONS:
-            try:
-                data = self.session.step(codes["a"], codes["b"], options)
-                break
-            except SimulationStop as stop:
-                if not stop.retry or options == RETRY_OPTIONS[-1]:
-                    raise
-                self.retries.append(f"{stop}; run again with the next tolerance")
-                print(f"# {stop}; run again with the next tolerance")
-        pair = (codes["a"], codes["b"])
-        fits = fit_both(data, self.vdd, self.reference, codes)
-        for path, fit in fits.items():
-            before = self.fits[path].get(codes[path])
-            if before is None:
-                self.fits[path][codes[path]] = fit
-            # The same pair of codes again must give the same poles, or the
-            # sample's mismatch draw did not hold across the reset. Beside
-            # another code on the other path the pole moves by about 1e-4,
-            # through the shared references and supply; the first fit is kept.
-            elif pair in self.pairs and abs(before.pole - fit.pole) > 1e-5:
-                raise RuntimeError(f"path {path.upper()} at codes {pair} gave p = {before.pole:.6f} and then "
-                                   f"{fit.pole:.6f}: the mismatch draw changed between steps")
-            again = "" if before is None else f" again, {fit.pole - before.pole:+.6f} from the first"
-            print(f"# path {path.upper()} code {codes[path]:2d}{again}: p = {fit.pole:.5f}, g = {fit.gain:.5f}, "
-                  f"DAC gain = {fit.dac_gain:.5f}, fit rms {fit.rms * 1e3:.3f} mV")
-        self.pairs.add(pair)
-
-    def run_lists(self, wanted):
-        """Step every new code in wanted['a'] and wanted['b'], both paths in each transient."""
-        todo = {path: [code for code in wanted[path] if code not in self.fits[path]] for path in "ab"}
-        while todo["a"] or todo["b"]:
-            # a path with nothing new steps its untrimmed code again
-            self.run({path: todo[path].pop(0) if todo[path] else UNTRIMMED for path in "ab"})
-
-    def pole_by_code(self, path):
-        return {code: fit.pole for code, fit in self.fits[path].items()}
+    # This pick stands in for the production trim from captured bitstreams,
+    # which will replace it. It takes the code whose interpolated pole lies
+    # nearest the window's middle and confirms it by its own step.
+    stepped = {"a": None, "b": None}
+    picked = {}
+    for _ in range(4):
+        picks = {path: stepfit.pick_code(stepper.pole_by_code(path), stepped[path]) for path in "ab"}
+        picked = {path: code for path, (code, _) in picks.items()}
+        if all(done for _, done in picks.values()):
+            break
+        stepper.run_lists({path: [] if done else [code] for path, (code, done) in picks.items()})
+        stepped = {path: code if code in stepper.fits[path] else None for path, code in picked.items()}
+    if not all(picked[path] in stepper.fits[path] for path in "ab"):
+        raise RuntimeError("the picked codes were not confirmed by their own steps")
+    return picked
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--options", default="reltol=5e-4",
                         help="ngspice options of every step (the option command, after each reset)")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--max-step", type=float, default=pathstep.MAX_STEP)
     parser.add_argument("--codes", nargs="*", default=None,
                         help="step only these A,B code pairs (for example 7,7 8,8 7,7) and print the fits")
     args = parser.parse_args()
 
     vdd, vcm = corner_value("vdd"), corner_value("vcm")
     vrefp, vrefn = corner_value("vrefp"), corner_value("vrefn")
+    temp = corner_value("temp")
+    reference = vrefp - vrefn
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    (folder / "model.sp").write_text(deck((vdd, vcm, vrefp, vrefn)))
+    fixed = fixed_codes()
 
-    session = Session(folder, "model.sp", args.max_step)
-    stepper = Stepper(session, vdd, vrefp - vrefn, args.options)
-    picked = {}
+    # transistor runs: steps, input networks, noise
+    (folder / "model.sp").write_text(pathstep.deck((vdd, vcm, vrefp, vrefn)))
+    session = pathstep.Session(folder, "model.sp", args.max_step)
+    stepper = pathstep.Stepper(session, vdd, reference, args.options)
     try:
         if args.codes is not None:
             for pair in args.codes:
                 code_a, code_b = (int(code) for code in pair.split(","))
                 stepper.run({"a": code_a, "b": code_b})
         else:
-            stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
-            stepper.run_lists({path: stepfit.bracket_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
-                               for path in "ab"})
-
-            # This pick stands in for the production trim from captured bitstreams,
-            # which will replace it. It takes the code whose interpolated pole lies
-            # nearest the window's middle, as the production procedure lands between
-            # about 0.993 and 0.998, and confirms it by its own step.
-            stepped = {"a": None, "b": None}
-            for _ in range(4):
-                picks = {path: stepfit.pick_code(stepper.pole_by_code(path), stepped[path]) for path in "ab"}
-                picked = {path: code for path, (code, _) in picks.items()}
-                if all(done for _, done in picks.values()):
-                    break
-                stepper.run_lists({path: [] if done else [code] for path, (code, done) in picks.items()})
-                stepped = {path: code if code in stepper.fits[path] else None for path, code in picked.items()}
+            picked = step_and_pick(stepper, fixed)
     except (RuntimeError, ValueError, OSError) as error:
         session.close()
         report_cpu()
         sys.exit(f"model: {error}")
     status = session.close()
-    report_cpu()
     if status != 0:
+        report_cpu()
         sys.exit(f"model: ngspice exited with {status}")
     print(f"steps = {session.steps}")
     print(f"retries = {len(stepper.retries)}")
     if args.codes is not None:
+        report_cpu()
         return
-    if not all(picked[path] in stepper.fits[path] for path in "ab"):
-        sys.exit("model: the picked codes were not confirmed by their own steps")
 
-    trimmed = {path: stepper.fits[path][picked[path]] for path in "ab"}
+    try:
+        inputs, estimate = parameters.input_and_noise(folder, (vdd, vcm, vrefp, vrefn), temp, picked["a"], TONE)
+    except (RuntimeError, ValueError, OSError) as error:
+        report_cpu()
+        sys.exit(f"model: {error}")
+
+    # figures of the transistor steps
+    trimmed_fits = {path: stepper.fits[path][picked[path]] for path in "ab"}
+    untrimmed_fits = {path: stepper.fits[path][UNTRIMMED] for path in "ab"}
+    if fixed is None:
+        print("# trimmed codes: stand-in pick, the stepped code whose pole lies nearest 0.995 "
+              "(the production trim from captured bitstreams is not built yet)")
+    else:
+        print(f"# trimmed codes: fixed by MODEL_CODES = {fixed['a']},{fixed['b']}")
     for path in "ab":
         codes = sorted(stepper.fits[path])
         poles = [stepper.fits[path][code].pole for code in codes]
-        untrimmed = stepper.fits[path][UNTRIMMED]
         slope = np.polyfit(codes, poles, 1)[0] if len(codes) > 1 else float("nan")
         print(f"code_{path} = {picked[path]}")
-        print(f"pole_{path} = {trimmed[path].pole:.5f}")
-        print(f"pole_untrimmed_{path} = {untrimmed.pole:.5f}")
-        print(f"gain_{path} = {trimmed[path].gain:.5f}")
-        print(f"dac_gain_{path} = {trimmed[path].dac_gain:.5f}")
-        print(f"dac_ratio_{path} = {trimmed[path].dac_ratio:.5f}")
-        print(f"lsb_pct_{path} = {slope * 100:.3f}")
+        print(f"pole_{path} = {trimmed_fits[path].pole:.5f}")
+        print(f"pole_untrimmed_{path} = {untrimmed_fits[path].pole:.5f}")
+        print(f"gain_{path} = {trimmed_fits[path].gain:.5f}")
+        print(f"dac_gain_{path} = {trimmed_fits[path].dac_gain:.5f}")
+        print(f"dac_ratio_{path} = {trimmed_fits[path].dac_ratio:.5f}")
+        print(f"offset_mv_{path} = {trimmed_fits[path].offset * 1e3:.3f}")
+        if len(codes) > 1:
+            print(f"lsb_pct_{path} = {slope * 100:.3f}")
         print(f"# path {path.upper()} stepped at codes {codes}: poles {' '.join(f'{p:.5f}' for p in poles)}")
-    print(f"pole_min = {min(fit.pole for fit in trimmed.values()):.5f}")
-    print(f"pole_max = {max(fit.pole for fit in trimmed.values()):.5f}")
-    print(f"gain_ratio = {trimmed['b'].gain / trimmed['a'].gain:.5f}")
-    print(f"dac_gain_ratio = {trimmed['b'].dac_gain / trimmed['a'].dac_gain:.5f}")
+    print(f"pole_min = {min(fit.pole for fit in trimmed_fits.values()):.5f}")
+    print(f"pole_max = {max(fit.pole for fit in trimmed_fits.values()):.5f}")
+    print(f"gain_ratio = {trimmed_fits['b'].gain / trimmed_fits['a'].gain:.5f}")
+    print(f"dac_gain_ratio = {trimmed_fits['b'].dac_gain / trimmed_fits['a'].dac_gain:.5f}")
 
+    # figures of the input networks and the noise estimate
+    for line in tracking.report(inputs):
+        print(line)
+    for line in noise.report(estimate, reference, picked["a"]):
+        print(line)
 
-def report_cpu():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    # the model
+    try:
+        trimmed = parameters.build_paths(trimmed_fits, reference, inputs, estimate)
+        untrimmed = parameters.build_paths(untrimmed_fits, reference, inputs, estimate)
+        print("# the figures below come from the model, with the parameters above")
+        for line in parameters.describe("model", picked, trimmed):
+            print(line)
+        sweep = model.sndr_sweep(trimmed, LEVELS, TONE, samples=RECORD, seed=NOISE_SEED)
+        best = int(np.argmax(sweep))
+        print(f"sndr_peak_db = {sweep[best]:.2f}")
+        print(f"sndr_peak_level_dbfs = {LEVELS[best]:.1f}")
+        print("# model SNDR against level at 4.0113 MHz: "
+              + " ".join(f"{level:.0f}:{value:.1f}" for level, value in zip(LEVELS, sweep)))
+        print(f"sndr_6dbfs_db = {sweep[int(np.argmin(np.abs(LEVELS - IMAGE_LEVEL)))]:.2f}")
+        print(f"image_rejection_db = {model.image_rejection_db(trimmed, TONE, IMAGE_LEVEL, samples=RECORD, seed=NOISE_SEED):.2f}")
+        print(f"image_rejection_untrimmed_db = "
+              f"{model.image_rejection_db(untrimmed, TONE, IMAGE_LEVEL, samples=RECORD, seed=NOISE_SEED):.2f}")
+        # A trimmed path leaks, and a small tone near the centre dies in it
+        # (its state locks to a fixed point), so the tone is printed too.
+        for offset in OFFSETS:
+            low, tone = model.level_sweep(trimmed, LOW_LEVELS, CENTRE + offset, samples=RECORD, seed=NOISE_SEED)
+            print(f"# model at {offset / 1e3:.0f} kHz above the centre, level: SNDR dB / tone dBFS: "
+                  + " ".join(f"{level:.0f}:{value:.1f}/{read:.1f}" for level, value, read in zip(LOW_LEVELS, low, tone)))
+            lost = [level for level, read in zip(LOW_LEVELS, tone) if read < level - 6]
+            if lost:
+                print(f"dead_zone_{offset / 1e3:.0f}khz_dbfs = {max(lost):.0f}")
+            else:
+                print(f"# no level down to {LOW_LEVELS[0]:.0f} dBFS reads 6 dB under its own at {offset / 1e3:.0f} kHz")
+    except ValueError as error:
+        report_cpu()
+        sys.exit(f"model: {error}")
+    for line in SOURCES:
+        print(line)
+    report_cpu()
 
 
 if __name__ == "__main__":

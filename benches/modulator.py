@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import restart, spectrum, waves  # noqa: E402
+from trestle import agreement, model, parameters, restart, spectrum, waves  # noqa: E402
+from trestle.bench import corner_value, cpu_seconds, report_cpu  # noqa: E402
 
 CLOCK_PERIOD = 62.5e-9
 EDGE = 0.2e-9
@@ -38,13 +38,10 @@ ABORTED = re.compile(r"(?i)simulation\(s\)? aborted")
 # with a tighter tolerance, and the record goes on with the usual one.
 RETRY_OPTIONS = ["reltol=2.5e-4", "reltol=1e-4"]
 MAX_RESTARTS = 8
-
-
-def corner_value(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        sys.exit(f"modulator: SIGNOFF_{name.upper()} is not set")
-    return float(value)
+# Path A's first sampling edge after the reset release: it ends the sampling
+# phase that path A holds through reset (CLK edge 3, 207.5 ns).
+FIRST_SAMPLE_EDGE = 3
+SAMPLE_RATE = 1 / CLOCK_PERIOD
 
 
 def trim_bits(code):
@@ -240,11 +237,26 @@ def main():
 
     vdd, vcm = corner_value("vdd"), corner_value("vcm")
     corner = (vdd, vcm, corner_value("vrefp"), corner_value("vrefn"))
+    reference = corner[2] - corner[3]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     first_record_edge = int(np.ceil((args.startup - FIRST_EDGE) / CLOCK_PERIOD))
     edges = FIRST_EDGE + CLOCK_PERIOD * (first_record_edge + np.arange(args.samples))
     record_start = edges[0]
     stop = args.stop or edges[-1] + BIT_DELAY + 5e-9
+
+    # The model of the agreement row, from this bench's own short transistor
+    # runs at the record's codes, never from the record itself
+    codes = {"a": args.code_a, "b": args.code_b}
+    model_cpu = 0.0
+    if not args.stop:
+        try:
+            runs = parameters.transistor_runs(folder / "model", corner, corner_value("temp"), codes,
+                                              args.frequency)
+        except (RuntimeError, ValueError, OSError) as error:
+            report_cpu()
+            sys.exit(f"modulator: model runs: {error}")
+        model_cpu = cpu_seconds()
+        print(f"model_cpu_s = {model_cpu:.1f}")
 
     checkpoints = []
     if args.checkpoint_every:
@@ -253,13 +265,13 @@ def main():
     try:
         record.run(args, corner)
     finally:
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        print(f"record_cpu_s = {cpu_seconds() - model_cpu:.1f}")
     print(f"runs = {record.runs}")
     print(f"restarts = {len(record.restarts)}")
     for failed_at, resumed_at, options in record.restarts:
         print(f"# stopped at {failed_at * 1e6:.4f} us, continued from {resumed_at * 1e6:.4f} us with {options}")
     if args.stop:
+        report_cpu()
         return
 
     data = restart.stitch(record.pieces)
@@ -267,7 +279,8 @@ def main():
                                             data["v(dphase)"], edges, vdd, BIT_DELAY)
     np.save(folder / "bits.npy", bits)
     # path outputs 1 ns before each sampling edge, for comparing records
-    np.save(folder / "outputs.npy", np.array([np.interp(edges - 1e-9, data["time"], data[name]) for name in OUTPUTS]))
+    states = np.array([np.interp(edges - 1e-9, data["time"], data[name]) for name in OUTPUTS])
+    np.save(folder / "outputs.npy", states)
     reading = spectrum.sndr(bits, args.frequency)
     room, closest = waves.headroom(data["time"], {name: data[name] for name in OUTPUTS}, vdd, record_start, stop)
 
@@ -283,8 +296,67 @@ def main():
     for name, watts in pin_power.items():
         print(f"power_{name}_uw = {watts * 1e6:.3f}")
     print(f"bit_density = {np.mean(bits > 0):.3f}")
+    print(f"bit_density_a = {np.mean(bits[newest_a == 1] > 0):.3f}")
+    print(f"bit_density_b = {np.mean(bits[newest_a == 0] > 0):.3f}")
     print(f"first_slot_a = {int(newest_a[0])}")
     print(f"# closest output to a rail: {closest}")
+
+    for line in agreement_figures(args, reference, runs, bits, newest_a, states, edges, first_record_edge):
+        print(line)
+    report_cpu()
+
+
+def agreement_figures(args, reference, runs, bits, newest_a, states, edges, first_record_edge):
+    """tone_error_db and the checks beside it: the model built from this bench's own short runs
+    against the record, and g, p and d fitted from the record itself."""
+    paths = parameters.build_paths(runs.fits, reference, runs.inputs, runs.estimate, noisy=False)
+    lines = parameters.describe("model", runs.codes, paths)
+
+    # the model over the same input, codes, length and start, without noise
+    amplitude = 0.5 * 10 ** (args.dbfs / 20) / reference
+    tone = [(amplitude, args.frequency, np.radians(args.phase) - np.pi / 2)]
+    ahead = first_record_edge + 1 - FIRST_SAMPLE_EDGE
+    model_bits = model.simulate(paths, tone, ahead + args.samples + agreement.ALIGNMENT_SPAN + 1,
+                                t0=FIRST_EDGE + FIRST_SAMPLE_EDGE * CLOCK_PERIOD)
+    best, shares = agreement.match_shift(bits, model_bits, ahead)
+    window = model_bits[ahead:ahead + args.samples]
+    error = agreement.tone_error_db(bits, window, args.frequency)
+    lines.append("# tone_error_db: the model (noiseless, parameters from this bench's own step and tracking "
+                 "runs) against the transistor record")
+    lines.append(f"tone_error_db = {abs(error):.3f}")
+    lines.append(f"tone_error_signed_db = {error:+.3f}")
+    lines.append(f"model_tone_dbfs = {model.tone_dbfs(window, args.frequency):.3f}")
+    lines.append(f"model_sndr_db = {spectrum.sndr(window, args.frequency)['sndr_db']:.2f}")
+    lines.append(f"model_bits_equal = {shares[ahead]:.3f}")
+    lines.append(f"# first {agreement.ALIGNMENT_BITS} bits equal to the model's at shifts "
+                 + " ".join(f"{shift - ahead:+d}:{share:.2f}" for shift, share in sorted(shares.items())))
+    lines.append(f"model_best_shift = {best - ahead:d}")
+    first_a = 0 if ahead % 2 == 0 else 1
+    lines.append(f"model_density_a = {np.mean(window[first_a::2] > 0):.3f}")
+    lines.append(f"model_density_b = {np.mean(window[1 - first_a::2] > 0):.3f}")
+
+    # The tone's third harmonic aliases 34 kHz under the centre, into the band;
+    # at 512 samples it lies under the noise of one bin unless it is large.
+    harmonic = (3 * args.frequency) % SAMPLE_RATE
+    harmonic = SAMPLE_RATE - harmonic if harmonic > SAMPLE_RATE / 2 else harmonic
+    for name, record in (("record", bits), ("model", window)):
+        (fundamental, third), _, _ = spectrum.fit_tones(record, (args.frequency, harmonic), SAMPLE_RATE)
+        lines.append(f"{name}_hd3_dbc = {20 * np.log10(abs(third) / abs(fundamental)):.1f}")
+
+    # g, p and the DAC levels fitted from the record itself, as a check of the step fit
+    inputs = amplitude * reference * np.sin(2 * np.pi * args.frequency * edges + np.radians(args.phase))
+    fits = agreement.record_fits({"a": states[0] - states[1], "b": states[2] - states[3]}, inputs, bits,
+                                 newest_a, reference)
+    for path in "ab":
+        step = runs.fits[path]
+        fit = fits[path]
+        lines.append(f"record_gain_{path} = {fit.gain:.5f}")
+        lines.append(f"record_pole_{path} = {fit.pole:.5f}")
+        lines.append(f"record_dac_gain_{path} = {fit.dac_gain:.5f}")
+        lines.append(f"# path {path.upper()}: step g = {step.gain:.5f}, p = {step.pole:.5f}, DAC gain = {step.dac_gain:.5f}, "
+              f"offset = {step.offset * 1e3:.3f} mV; record g = {fit.gain:.5f}, p = {fit.pole:.5f}, "
+              f"DAC gain = {fit.dac_gain:.5f}, offset = {fit.offset * 1e3:.3f} mV, fit rms {fit.rms * 1e3:.3f} mV")
+    return lines
 
 
 if __name__ == "__main__":

@@ -8,19 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trestle import stepfit, waves  # noqa: E402
+from trestle.bench import corner_value  # noqa: E402
 
 CODES = (0, 7, 15)
 RECORD_START = 300e-9
 LEAD_IN = 1
 TRANSFERS = 13
 NAMES = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(d)", "v(pa1)", "v(pa2)"]
-
-
-def corner_value(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        sys.exit(f"path_step: SIGNOFF_{name.upper()} is not set")
-    return float(value)
 
 
 def main():

@@ -63,8 +63,9 @@ specification, with no simulation.
      - The noise estimate counted C1 alone; C2 and the OTA noise sampled on C2 raise it to
        about -65 dBFS.
      - low
-     - The model prints each contribution.
-     - Not built yet: noise_estimate_dbfs comes with the model.
+     - The model prints each contribution. With the dummy input capacitors counted (R34) the
+       estimate is -58.5 dBFS at tt.
+     - ``noise`` and ``model`` print noise_estimate_dbfs with each part at every corner.
    * - R7
      - Two minimum MIMs in series give 0.71% of C3, above the 0.5% LSB.
      - low
@@ -99,8 +100,11 @@ specification, with no simulation.
      - medium-high
      - The switch budget of R2 and R8; the model takes each path's input-network gain and
        phase.
-     - ``switches`` deck at every corner. Not built yet: the per-path tracking bench and the
-       recorded mismatch run at ss_cold.
+     - ``switches`` deck at every corner; ``tracking`` (and the same run inside ``model`` and
+       ``modulator``) drives both paths' input networks at 4.0113 MHz and prints each path's
+       gain, phase, skew and third-order term: 14 ps of skew and 74.9 dB of image rejection
+       from the networks alone at tt, 30.8 ps and 68.1 dB at ss_cold. ``make mc
+       CORNER=ss_cold`` is recorded in the README.
    * - R12
      - A strobe at the start of sampling catches C2's charge-sharing dip; the usual DAC wiring
        locks the loop into an fs/4 square wave.
@@ -118,8 +122,9 @@ specification, with no simulation.
      - medium
      - Tone at 4.0113 MHz; the settle deck swaps s for -s; pm_deg is the lowest of four
        loops; g and p are fitted from the transistor run.
-     - ``modulator``, ``settle`` and ``ota`` benches. Not built yet: the fitted-against-stepped
-       comparison of g and p comes with the model.
+     - ``modulator``, ``settle`` and ``ota`` benches. The ``modulator`` bench prints g, p and
+       the DAC gain fitted from the record at its sampling instants beside its own step's
+       (``tests/test_agreement.py`` fits them back from a model record).
    * - R14
      - The whole circuit is far slower than scaled from small probes.
      - blocker
@@ -143,7 +148,11 @@ specification, with no simulation.
      - The model must take the path's static and sampling nonlinearity against amplitude,
        measured at each corner by a short transistor bench, before sndr_peak_db is computed,
        and its test must recover a known third harmonic.
-     - Not built yet: the model and its nonlinearity bench are pending.
+     - ``tracking`` fits each path's third-order term from three amplitudes, and the model
+       applies it as x + a3 x^3 before the loop (``tests/test_model.py`` recovers a known third
+       harmonic 34 kHz under the centre). At ss_cold a3 is about 0.011, -51 dBc of HD3 at 0
+       dBFS, mostly in quadrature; the model takes its magnitude with the sign of its in-phase
+       part.
    * - R17
      - Near the notch, thermal noise (about -75 dBFS within 5 kHz) sits above quantization
        noise (about -87 dBFS at p = 1), so one LSB of pole error moves the reading by only about
@@ -262,8 +271,8 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        on C3; the documents and ``trestle/loop.py`` carry the opposite input sign and g = 0.5.
      - low
      - Repaired: ``trestle/loop.py`` and the README use the circuit's sign and g = 0.486.
-     - ``tests/test_spectrum.py``: the ideal loop turns a tone by 180 degrees. The model's
-       known-answer test against the step bench comes with the model.
+     - ``tests/test_spectrum.py``: the ideal loop turns a tone by 180 degrees;
+       ``tests/test_model.py`` fits g and p back from a model run with the step fit.
    * - R26
      - The untrimmed pole is known only at tt.
      - medium
@@ -314,3 +323,123 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        and prints the narrowest phase pulse after it. The synchroniser of the control logic is
        not built yet.
      - The startup case (near_edge_min_phase_ns); the logic's reset test is still to come.
+
+Review of the drawn core and of the trim rule
+---------------------------------------------
+
+The design with its OTA drawn and extracted was read again, with single benches at the crossed
+corners and seed 7 of the settle bench, and the trim rule was studied on the behavioural loop
+with seeded thermal noise. The changed plan was then read once more with short numpy runs of the
+capture sequence and of the agreement fit. Rows marked "not repaired yet" belong to the trim
+procedure, the control logic or the datasheet, which are still pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R32
+     - The noise near the notch is flat within its scatter from p = 0.985 to 1.01 once thermal
+       noise is in, so a fit of it against the code trims low.
+     - high
+     - The production trim picks the highest code at which a small tone near the centre dies
+       after an overload burst. Not repaired yet: the procedure is pending, and the ``model``
+       bench picks the stepped code nearest 0.995 in its place and says so.
+     - Pending: the trim tests on model captures and the pole rows at the picked codes.
+   * - R33
+     - A trimmed path has a dead zone: a small tone near the centre locks the leaky path to its
+       fixed point and gives no output.
+     - medium
+     - None within the specification. The ``model`` bench prints the SNDR and the demodulated
+       tone against level at 5, 20 and 45 kHz above the centre down to -60 dBFS, at the trimmed
+       codes, and the highest level that reads more than 6 dB under its own. At tt (pole
+       0.9958) those are -55, -45 and -40 dBFS.
+     - ``model`` at every corner and seed (dead_zone_5khz_dbfs and its neighbours). The
+       datasheet's curve is pending.
+   * - R34
+     - The noise estimate left out the dummy input capacitors, whose reset lands on C3 every
+       cycle and which raise the gain of the OTA noise frozen at the end of sampling.
+     - medium-high
+     - ``trestle/noise.py`` measures every capacitor of the extracted cells, adds kT/C of each
+       one sampled or reset in a cycle, the dummies included, and takes the OTA noise from
+       ``.noise`` of the path held in each phase configuration. At tt the estimate is -58.5
+       dBFS in band. The OTA noise frozen at the end of sampling (-60.3 dBFS) dominates,
+       with a noise gain of 9.5 rather than the 8 reckoned by hand, and the dummies' reset
+       adds -68.5 dBFS. The kit's rppd and rhigh resistors make 1.00 times 4kTR in ``.noise``.
+     - ``noise`` and ``model`` at every corner print noise_estimate_dbfs with each part;
+       ``tests/test_noise.py``.
+   * - R35
+     - The trim span at fast, hot, low supply is nearly used up, and a code trimmed at 27 C does
+       not follow the pole over supply and temperature.
+     - high for the product, none for a locked row
+     - ``make drift`` picks both codes at tt and steps them at every locked and crossed corner,
+       printing the pole and the model's SNDR there. The tt codes (6 and 6) leave the pole at
+       0.959 at ff_hot_low, 0.987 at ss_hot_fast_rc, 0.990 at ss_hot and 1.0001 at ff_cold,
+       with the model's peak SNDR at 50.5 dB or more everywhere. The untrimmed pole at
+       ff_hot_low is 0.9636 on the present OTA layout. The README's trim-span paragraph is still
+       from the first layout and is corrected with the datasheet.
+     - ``make drift``, recorded in the README.
+   * - R36
+     - ff at 85 C and 1.32 V with fast passives gives 56.6 degrees of phase margin.
+     - medium
+     - Not repaired yet: ff_hot_high is to be added to ``benches/crossed.toml``.
+     - Pending.
+   * - R37
+     - The settling_mismatch note was diagnosed on the schematic OTA.
+     - medium
+     - Not repaired yet: the note is to be redone on the extracted OTA.
+     - Pending.
+   * - R38
+     - ota_cm_mismatch cannot see clocked common-mode errors.
+     - medium
+     - Not repaired yet: a project row on startup.cm_error_mv over 8 seeds at ss_cold.
+     - Pending.
+   * - R39
+     - The model rows ran before the whole-modulator records, so the records set the critical
+       path late.
+     - medium
+     - The locked file lists the modulator rows first, and the project's rows follow them.
+     - ``.ci/run`` prints its wall time: 5582 s in the CI rehearsal with the model built, of
+       which 5004 s for the rows and 469 s for the two faults, while nine runs of another model
+       bench shared the machine for 40 minutes.
+   * - R40
+     - A model without a clip does not come back from an overload burst at p above 1.
+     - high
+     - The model clips each path's state at the OTA's differential output range, taken from a
+       DC sweep of the OTA in the transfer configuration in the same bench (0.900 V, 1.80
+       reference units at tt: the output where the incremental gain has fallen to half).
+     - ``tests/test_model.py``: a path at p = 1.04 after a +1 dB burst on each path's axis
+       stays within the clip and comes back, and runs away without it. The 500-part trim run is
+       pending.
+   * - R41
+     - A model fitted to the record agrees with the record whatever its bench parameters.
+     - high
+     - The ``modulator`` bench builds the model from its own step of both paths at the
+       record's codes, its own tracking run and the clip of its own noise run, never from the
+       record.
+       g, p and the DAC gain fitted from the record at its sampling instants are printed only
+       beside the step's.
+     - tone_error_db at every corner (row model_agreement): 0.036, 0.083, 0.047 and 0.036 dB at
+       tt, ss_cold, ss_hot and ff_cold in the CI rehearsal; ``tests/test_agreement.py``: a model
+       whose DAC gain is 6% off in either direction reads more than 0.5 dB off, and the record
+       fit gives back each path's g, p and DAC levels.
+   * - R42
+     - The co-simulated logic loses its state at a restart.
+     - high
+     - Not repaired yet: the control logic is pending.
+     - Pending.
+   * - R43
+     - Any XSPICE device makes ngspice reduce trtol for the whole circuit.
+     - high
+     - Not repaired yet: the control logic is pending.
+     - Pending.
+   * - R44
+     - The pick has little margin under 1, and the tt code cannot be stepped at other corners.
+     - medium
+     - The drift table is ``make drift``. Not repaired yet: the trim's share and highest pick
+       come with the trim procedure.
+     - ``make drift``; the 500-part run is pending.

@@ -27,28 +27,38 @@ the comments of their SPICE files under `circuit/`.
 
 ## Results
 
-Every figure below is from transistor-level SPICE on this machine with ngspice 45. The OTA, the
-capacitor array and the trim bank of the paths are simulated as extracted from their layouts
-(capacitance only) in every bench, except where a figure says "schematic". Every other cell is
-the schematic with junction areas and estimated wire loads. No figure comes from the model of
-errors and noise, which is not built yet. Each figure names the bench that made it.
+Every figure below is from transistor-level SPICE on this machine with ngspice 45, or from the
+model of errors and noise where a figure says "model". The OTA, the capacitor array and the trim
+bank of the paths are simulated as extracted from their layouts (capacitance only) in every
+bench, except where a figure says "schematic". Every other cell is the schematic with junction
+areas and estimated wire loads. Each figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
-clone of the commit that drew the OTA with its phase lines kept off the CMFB (`signoff run
-signoff/trestle.toml`, the CI rehearsal). Later commits change documents and `signoff/pending`
-only:
+clone of the commit that added the model's section to this README (`signoff run
+signoff/trestle.toml`, the CI rehearsal). Later commits change documents, comment lines of the
+model bench's output and of `signoff/trestle.toml`, the `make model` target and
+`signoff/pending`, move the benches' corner and CPU readers into `trestle/bench.py` and
+take the tracking deck's phase-line load from the OTA's netlist. The tracking deck is the same
+text as before. After the move the noise, tracking and model benches at tt gave the same
+figures as before, the path_step bench and a 0.3 us modulator run went through, and the
+agreement figures recomputed from the tt record gave the same tone_error_db (0.036 dB):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
+| model_agreement: demodulated -6 dBFS tone, transistors against the model | at most 0.5 dB | 0.036 | 0.083 | 0.047 | 0.036 | modulator |
 | main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 39.83 | 35.77 | 42.30 | 40.01 | modulator |
 | Demodulated tone (tone_dbfs) | -6 dBFS applied | -5.98 | -5.94 | -6.00 | -5.99 | modulator |
 | path_swing: least distance of a path output from a rail | at least 0.15 V | 0.367 | 0.324 | 0.322 | 0.416 | modulator |
 | power: supply, references and IBIAS | at most 150 uW at tt | 132.8 | | |  | modulator |
+| sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.21 | 51.63 | 54.81 | 55.47 | model |
+| image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 55.00 to 73.80 | | | | model |
+| image_rejection_untrimmed: the same at code 7, printed (model) | none | 53.96 to 67.94 | | | | model |
+| pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.9931 to 0.9971 | | | | model |
+| trimmed_pole_low, trimmed_pole_high: the same without mismatch | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9951 to 0.9952 | 0.9947 to 0.9948 | 0.9954 to 0.9957 | model |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
 | ota_phase_margin: lowest of four loops | at least 60 deg | 66.4 | 72.2 | 66.8 | 65.9 | ota |
 | settling: worst of four transfers to 0.1% | at most 45 ns | 34.1 | 40.0 | 38.0 | 30.2 | settle |
 | startup: output common mode 3 us after the supply ramp | at most 25 mV | 4.7 | 3.6 | 2.0 | 9.9 | startup |
-| pole_low, pole_high: trimmed pole, both paths (8 seeds at tt) | 0.99 to 1.0 | 0.9931 to 0.9971 | 0.9951 | 0.9947 | 0.9954 | model |
 | ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | 1397 | 1397 | 1272 | 1397 | ota_recover |
 | startup_reset: divider reset from the wrong state, path A first | 1 | 1 | 1 | 1 | 1 | startup |
 | latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.012 | 0.014 | startup |
@@ -57,26 +67,189 @@ only:
 | ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -2.7 to +11.4 | | | ota |
 | settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.9 to 41.1** | | | settle |
 
-That run ended SIGNOFF OPEN for `signoff/trestle.toml` and SIGNOFF PASS for `signoff/core.toml`.
-Every row that the transistors decide was met except settling_mismatch, which is on the pending
+That run ended SIGNOFF OPEN for `signoff/trestle.toml` and SIGNOFF PASS for `signoff/core.toml`,
+with exit 0. Every row that it measured was met except settling_mismatch, which is on the pending
 list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`). The rows of the
-model and of the control logic were not measured, because neither is built yet. The OTA is
-simulated as extracted from its layout in every bench. The startup and ota_cm_recovery rows
-failed in the rehearsal before, when the first drawn OTA coupled its phase lines into the
-floating nodes of its switched-capacitor CMFB (`doc/failures/ota-layout-clock-coupling.md`).
+control logic were not measured, because the logic is not built yet. The pole, image and SNDR
+rows of the model are judged at a stand-in for the production trim (see below). Both planted
+faults of `signoff/trestle.toml` were caught: the early strobe by strobe_after_transfer, and the
+trim bank on the wrong top plate by trimmed_pole_low, with the pole at 0.933 to 0.941 over the
+four corners (and sndr_peak at 45.9 to 48.3 dB, still met).
 
-The four modulator records ran with no restart and took 3224, 3114, 3164 and 3508 CPU s (tt,
-ss_cold, ss_hot, ff_cold), and the rehearsal took 4532 s wall. Both are over the 30 CPU minutes
-and 75 minutes aimed at. For part of that time other jobs shared the machine (the crossed-corner
-ota bench over 8 seeds at two corners, then unit tests and logic simulations on one core). The
-same record took 2843 to 3222 CPU s a seed in `make mc` with 9 runs on the 8 cores. Power at the
-other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and 157.0 uW
-at ff_cold (1.32 V).
+The four modulator records ran with no restart and took 3139, 3132, 3132 and 3502 CPU s (tt,
+ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 265 to 285 CPU s more.
+The rehearsal took 5582 s wall: 109 s for the installs, the unit tests and `signoff/core.toml`,
+5004 s for the rows and 469 s for the faults. For 40 minutes of it, nine model bench runs of
+`make model CORNER=ss_cold` shared the 8 cores (about 6700 CPU s), which slowed the four
+records. Power at the other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at
+ss_hot and 157.0 uW at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
 The spectrum above is a 512-sample record of an earlier CI rehearsal at tt, before the repairs of this
 section, drawn by `scripts/plot_spectrum.py` from the bits that the modulator bench saved.
+
+### Model of errors and noise (model bench)
+
+The specification's 45 dB row and its image-rejection row are judged on the model, because a
+transistor record long enough for them would take hours a corner. The model is the loop of each
+path as the circuit builds it,
+
+    s[m+1] = -p s[m] + g (x_net[m] + a3 x_net[m]^3) + g d(v[m]) v[m] + n[m],   v[m] = sign(s[m])
+
+in units of the reference VREFP - VREFN, with path A on the even output samples and path B on the
+odd ones (`trestle/model.py`). Every parameter comes from transistor runs that the `model` bench
+makes itself at its own corner and seed:
+
+| Parameter | Run | Note |
+|---|---|---|
+| g, p at each stepped code, d(+1), d(-1) | path step of both paths (`trestle/pathstep.py`) | d for each bit keeps the bit-locked DAC charge apart from g |
+| H, the complex gain of each path's input network at the tone | tracking run (`trestle/tracking.py`) | its phase holds the sampling skew between the paths |
+| a3 | tracking run at -12, -6 and 0 dBFS | the magnitude of the fitted third-order term, with the sign of its in-phase part |
+| clip | DC sweep of the OTA in the transfer configuration (`trestle/noise.py`) | differential output where the incremental gain has halved |
+| n, the state noise of one transfer | noise estimate (`trestle/noise.py`) | seeded, from the estimated input-referred noise |
+
+The trimmed codes are still a stand-in for the production trim, which is not built yet: the bench
+steps the codes around the window and picks, for each path, the stepped code whose pole lies
+nearest 0.995. It then prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a
+sweep from -40 to 0 dBFS in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over
+its mirror image at -6 dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
+
+From `signoff sim signoff/trestle.toml model --corner tt` (nominal and 8 seeds) and `--corner
+ss_cold,ss_hot,ff_cold --samples 0` on the commit that built the model bench; the CI rehearsal
+gave the same figures. Every figure in this table except the codes and poles comes from the
+model:
+
+| Run | Codes A / B | Pole min / max | sndr_peak_db (level) | SNDR at -6 dBFS | image_rejection_db | untrimmed | Noise estimate | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6 / 6 | 0.9958 / 0.9958 | 55.21 (-1 dBFS) | 49.59 | 79.62 | 71.70 | -58.52 dBFS | 702 |
+| ss_cold | 6 / 6 | 0.9951 / 0.9952 | 51.63 (-3 dBFS) | 48.28 | 69.73 | 67.91 | -59.76 dBFS | 779 |
+| ss_hot | 7 / 7 | 0.9947 / 0.9948 | 54.81 (-1 dBFS) | 48.73 | 69.27 | 69.27 | -58.33 dBFS | 645 |
+| ff_cold | 5 / 5 | 0.9954 / 0.9957 | 55.47 (-1 dBFS) | 49.77 | 75.64 | 79.77 | -58.96 dBFS | 648 |
+| tt, seed 1 | 6 / 7 | 0.9948 / 0.9970 | 53.40 | 49.30 | 57.53 | 61.96 | -58.53 dBFS | 912 |
+| tt, seed 2 | 5 / 6 | 0.9931 / 0.9931 | 55.30 | 48.23 | 72.47 | 55.98 | -58.57 dBFS | 920 |
+| tt, seed 3 | 6 / 6 | 0.9943 / 0.9959 | 53.64 | 48.75 | 58.41 | 57.03 | -58.55 dBFS | 899 |
+| tt, seed 4 | 6 / 7 | 0.9960 / 0.9971 | 52.22 | 48.09 | **55.00** | 65.98 | -58.50 dBFS | 901 |
+| tt, seed 5 | 7 / 6 | 0.9958 / 0.9971 | 54.73 | 50.12 | 73.80 | **53.96** | -58.54 dBFS | 883 |
+| tt, seed 6 | 6 / 6 | 0.9950 / 0.9956 | 54.41 | 49.89 | 66.27 | 67.94 | -58.48 dBFS | 916 |
+| tt, seed 7 | 5 / 5 | 0.9939 / 0.9942 | 53.66 | 49.37 | 60.16 | 60.52 | -58.51 dBFS | 704 |
+| tt, seed 8 | 6 / 5 | 0.9945 / 0.9963 | 54.72 | 49.28 | 67.95 | 53.99 | -58.55 dBFS | 678 |
+
+sndr_peak (at least 45 dB at every corner) is met with 6.6 dB to spare at ss_cold, the worst
+corner, and the stretch row's 50 dB is met too. image_rejection (at least 40 dB at the worst of
+8 seeds) reads 55.0 dB, over the stretch row's 50 dB, and untrimmed 54.0 dB at its worst. The
+worst seeds have the widest gain ratio between the paths (0.9976 for seeds 3 and 4, which alone
+would allow about 58 dB), and the gain ratio spans 0.9975 to 1.0016 over the seeds. Over seeds 1 to 7 at ss_cold, from a run of `make model CORNER=ss_cold` while that target
+still took the seeds (seed 8 was stopped), sndr_peak_db read 51.14 to 52.01 dB and
+image_rejection_db 58.10 to 65.01 dB (untrimmed 56.33 to 64.33 dB), with -29 to +78 ps of
+skew between the paths. ss_cold has the lowest peak because its input networks have ten times the
+third-order term of tt (a3 about 0.011, -51 dBc of HD3 at 0 dBFS), which the tone's third
+harmonic folds 34 kHz under the centre. The CPU times were taken with up to ten runs on the 8
+cores.
+
+The noise estimate (R34) sums kT/C of every capacitor sampled or reset each cycle and the OTA
+noise from `.noise` of the path held in its sampling and transfer configurations. It is an
+estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+At tt, in dBFS in the 100 kHz band (from the same run):
+
+| Part | dBFS | Part | dBFS |
+|---|---|---|---|
+| OTA, frozen at the end of sampling | -60.28 | C2 in sampling / transfer | -73.12 / -73.12 |
+| OTA, frozen at the end of transfer | -67.92 | C1 in sampling / transfer | -79.21 / -79.21 |
+| Dummy input capacitors, reset | -68.47 | Trim capacitance | -81.83 |
+| Dummy input switches, release | -74.48 | CMFB switches | -93.06 |
+| **Sum** | **-58.52** | | |
+
+The OTA noise sampled at the end of the sampling phase dominates: the dummy input capacitors hold
+the feedback factor low there, and the noise gain comes out at 9.5 (by hand about 8). The
+kit's rppd and rhigh resistors make 1.000 and 1.002 times 4kTR in `.noise`, which the bench
+checks on every run. The clip is 0.900 V differential at tt (1.80 reference units), 0.831 V at
+ss_cold and 1.048 V at ff_cold.
+
+The two input networks at tt (`tracking`, from the same run) have |H| within 1e-5 of 1, phases
+of +0.061 and +0.081 degrees at 4.0113 MHz (14 ps of skew between the paths), and a3 of 0.0017
+and 0.0011, -67.5 dBc of HD3 at 0 dBFS. Their phase and gain alone would allow 74.9 dB of image
+rejection. At ss_cold the skew is 30.8 ps and the networks alone allow 68.1 dB.
+
+A trimmed path has a dead zone (R33). At tt, with the pole at 0.9958 and the estimated noise, a
+tone 5, 20 or 45 kHz above the centre reads more than 6 dB under its own level at -55, -45 and
+-40 dBFS and below: the leaky path locks to its fixed point and its bits stop carrying the tone.
+The bench prints the SNDR and the demodulated tone against level down to -60 dBFS at those three
+offsets at every corner.
+
+### Agreement of the transistors with the model (modulator bench)
+
+model_agreement compares the demodulated -6 dBFS tone of the whole-modulator record with the
+model at the same corner, codes (7 and 7), input, record length and start. Before the record the
+bench makes its own short transistor runs: one step of both paths at the record's codes, the
+tracking run of the input networks and the noise run for the clip. It builds the model from them
+as the model bench does, runs it without noise from the reset (path A's first sample is CLK edge
+3, 207.5 ns) over the same tone, and reads the same 512 samples the same way. The record never
+sets a parameter of the model (R41). g, p and the DAC gain fitted from the record at its sampling
+instants are printed beside the step's only as a check.
+
+From the CI rehearsal (`signoff run signoff/trestle.toml` on a clean clone of the commit that
+added the model's README section), codes 7 and 7:
+
+| Corner | tone_error_db (at most 0.5) | Tone, record / model | First 64 bits equal | g, step / record (A) | p, step / record (A) | DAC gain, step / record (A) | Model runs / record, CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.036 | -5.98 / -5.95 dBFS | 97% | 0.4845 / 0.4843 | 1.0001 / 1.0005 | 0.4868 / 0.4874 | 284 / 3139 |
+| ss_cold | 0.083 | -5.94 / -5.86 dBFS | 81% | 0.4854 / 0.4836 | 0.9995 / 0.9991 | 0.4859 / 0.4855 | 282 / 3132 |
+| ss_hot | 0.047 | -6.00 / -5.96 dBFS | 97% | 0.4836 / 0.4824 | 0.9948 / 0.9946 | 0.4847 / 0.4843 | 265 / 3132 |
+| ff_cold | 0.036 | -5.99 / -5.95 dBFS | 97% | 0.4861 / 0.4856 | 1.0044 / 1.0046 | 0.4901 / 0.4907 | 285 / 3502 |
+
+model_agreement is met at every corner with 0.4 dB to spare, and the model's tone lies 0.04 to
+0.08 dB above the record's at every corner. On both paths the fit from the record lies within 0.4% of the
+step's in g, 0.0005 in p and 0.15% in the DAC gain. The first 64 bits of the record equal the
+model's noiseless bits at 81 to 97% with the model started from the reset at path A's first
+sample, and every other alignment within four samples matches fewer, which checks the start. The model runs cost 265 to 285 CPU s
+a corner on top of the record.
+
+A 512-sample record reads a tone to about 0.05 dB: the model itself read 0.48 to 0.59 dB for a
+DAC gain 6% off over 8 start phases, against 0.51 dB on long records. The demodulated tone
+depends on the ratio of the input gain to the DAC gain and hardly on g or p, which is why the
+record fit is printed beside the step fit.
+
+The bit density of the record is not a sign of an offset. The first records read 0.455 at tt and
+0.463 at ff_cold, and the present circuit reads 0.504 to 0.539 (0.492 to 0.555 a path) at the four corners. The bandpass loop shapes no noise at
+DC, where its noise transfer is (1 + p)/(1 + p - g), about 1.32, so the mean of a 512-sample
+record is the slow part of the quantization pattern. The ideal model with no offset at all reads
+0.404 to 0.596 over 20 start phases of the same tone, and with the DAC levels of the tt step
+(a bit-independent charge of -3.5 mV a transfer) 0.443 to 0.557. The bench prints the model's
+density beside the record's, at the same start.
+
+The tone's third harmonic folds 34 kHz under the centre. In 512 samples it cannot be told from
+the noise of its bin: the record and the model both read about -40 dBc there at tt, while the
+tracking run puts it at about -80 dBc at -6 dBFS.
+
+### Drift of the trimmed code over supply and temperature
+
+A code trimmed at 27 C does not follow the pole over supply and temperature (R35). `make drift`
+picks both codes at tt with the model bench (6 and 6), then steps those codes and runs the model
+at every locked and crossed corner (`MODEL_CODES=6,6 signoff sim benches/crossed.toml model
+--samples 0`). Pole from the transistor step, SNDR and image rejection from the model:
+
+| Corner | Pole at code 6, A / B | Pole at code 7, A | sndr_peak_db | image_rejection_db | Noise estimate |
+|---|---|---|---|---|---|
+| tt | 0.9958 / 0.9958 | 1.0001 | 55.21 | 79.62 | -58.52 dBFS |
+| ss_cold | 0.9952 / 0.9951 | 0.9995 | 51.63 | 69.73 | -59.76 dBFS |
+| ss_hot | 0.9904 / 0.9903 | 0.9948 | 54.30 | 71.42 | -58.36 dBFS |
+| ff_cold | **1.0001** / 0.9999 | 1.0044 | 55.19 | 78.06 | -58.93 dBFS |
+| ss_cold_high | 0.9981 / 0.9981 | 1.0024 | 55.50 | 70.75 | -59.49 dBFS |
+| ff_hot_low | **0.9589 / 0.9588** | 0.9636 | 50.54 | 68.14 | -57.74 dBFS |
+| ff_cold_slow_rc | 0.9984 / 0.9982 | 1.0027 | 55.99 | 77.66 | -59.31 dBFS |
+| ss_hot_fast_rc | **0.9866 / 0.9865** | 0.9913 | 53.41 | 70.21 | -57.54 dBFS |
+
+The tt code leaves the window at three of the eight corners: at ff_cold the pole of path A sits
+0.0001 above 1, and hot with fast passives or a fast process it falls to 0.987 and 0.959. The
+untrimmed pole spans 0.964 (ff_hot_low) to 1.004 (ff_cold), 0.040 or about nine codes, because
+the dummy input capacitors multiply the pull of the OTA's finite gain, which is lowest hot and
+fast. The model's peak SNDR stays at or above 50.5 dB at every corner, because a leaky pole
+raises the noise floor near the notch only a little. The dead zone grows with the leak: at
+ff_hot_low a tone 5, 20 or 45 kHz above the centre is lost at -35 dBFS and below (at tt, -55,
+-45 and -40 dBFS), while at ff_cold, where path A's pole lies above 1, no level down to -60 dBFS
+is lost. No locked row judges the drift: the pole rows trim at their own corner. The corners ran
+four at a time, 378 to 433 CPU s each.
 
 ### Path poles and the trim (model bench)
 
@@ -85,7 +258,9 @@ capacitor array and trim bank, switches, DAC and comparator) in one transient, a
 amplitudes for each bit level, and fits s[m+1] = -p s[m] + g x[m] + c(v[m]) for each path. It
 steps the codes around the window [0.99, 1.0], picks the code whose pole lies nearest 0.995 and
 confirms that code with its own step. The production trim from captured bitstreams will replace
-this pick. From the CI rehearsal:
+this pick. From the CI rehearsal before the model was built. The rehearsal above gave the same
+codes, poles and gains, and its model bench runs took 618 to 898 CPU s each, with the tracking,
+noise and model runs added and eight runs sharing the machine:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
 |---|---|---|---|---|---|---|
@@ -102,7 +277,7 @@ this pick. From the CI rehearsal:
 | tt, seed 7 | 1.0029 / 1.0026 | 5 / 5 | 0.9942 / 0.9939 | 0.4848 / 0.4856 | 1.004 | 584 |
 | tt, seed 8 | 1.0006 / 1.0032 | 6 / 5 | 0.9963 / 0.9945 | 0.4846 / 0.4852 | 1.004 | 567 |
 
-This is from the CI rehearsal, with the OTA extracted and every path started through
+This is from that rehearsal, with the OTA extracted and every path started through
 `restart.path_start`. pole_low and pole_high are met over the 8 seeds at tt, which the rows
 judge: the trimmed poles lie between 0.9931 and 0.9971. The gain ratio of the two paths stays
 within 0.9975 to 1.0016 over the seeds. The untrimmed pole at code 7 spans 0.9947 (ss_hot) to
@@ -467,7 +642,9 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make segment-check` | After `make typ`: the 512-sample tt record once in one piece and once restarted at every checkpoint, compared bit by bit |
 | `make mc CORNER=ss_cold` | The whole modulator over 8 fixed mismatch seeds at one corner (`benches/mc.toml`, about 3.5 CPU hours in all, run on 8 cores) |
 | `make crossed` | Each block's short bench once at four crossed corners (`benches/crossed.toml`), outside CI |
-| `make model`, `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
+| `make model CORNER=ss_cold` | The model bench at one corner without mismatch seeds: the path steps, the tracking and noise runs, then the model's figures, with its log |
+| `make drift` | The codes picked at tt, stepped and modelled at every locked and crossed corner, outside CI |
+| `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
 
@@ -484,6 +661,20 @@ headroom and the power, in which a pin that takes power back counts as zero. `lo
 two-path loop in the circuit's sign (s[m+1] = -p s[m] + g x[m] + g v[m]).
 `restart` places the checkpoints of the whole-modulator record, reads the node voltages written
 there, shifts the sources of a restarted run and joins the pieces of the record.
+
+`model` is the behavioural model of the two paths, each s[m+1] = -p s[m] + g (x + a3 x^3) +
+g d(v) v + n with v = sign(s), a DAC level d for each bit, the input network's complex gain H at
+the tone, a clip at the OTA's output range and a seeded noise record; it runs many records at
+once and reads the SNDR sweep and the image rejection. `pathstep` steps both paths in one
+transient (the model and modulator benches share it), `tracking` measures both input networks,
+`noise` makes the noise estimate and the OTA's output range, and `parameters` turns those runs
+into the model's parameters. `agreement` reads the whole-modulator record against the model and
+fits g, p and the DAC levels from the record at its sampling instants. `bench` reads a command
+bench's corner and its CPU time. `tests/test_model.py`
+holds the model's known answers: the ideal loop's SQNR, image rejection against 20 log10(2/e)
+for a gain or phase mismatch e in both orders of the paths, a leaky pole raising the notch
+floor, g and p fitted back, a known third harmonic, a DAC gain 6% off, the clip after an
+overload burst, and garbled parameter sets.
 
 ## Simulation time
 
@@ -508,3 +699,9 @@ record restarted at all 33 checkpoints (1633 CPU s), with the path outputs at mo
 
 The 4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt and has not been
 run yet; it stands in `signoff/pending`.
+
+The model bench steps both paths three or four times, runs the tracking and noise decks (about
+55 and 20 CPU s at tt) and the model (a few seconds for 41 levels of 2^16 samples, run side by
+side), 618 to 898 CPU s a run in the CI rehearsal with the machine full, and about 370 to 460 CPU
+s for the two steps of `make drift` and of the planted trim fault. The modulator bench adds one
+step of both paths, the tracking run and the noise run before its record, 265 to 285 CPU s.
