@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model drift trim core datasheet
+.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model drift trim trim-study core datasheet
 
 all: check
 
@@ -101,6 +101,17 @@ drift: core
 	MODEL_CODES=$$codes $(SIGNOFF) sim benches/crossed.toml model --corner $(DRIFT_CORNERS) --samples 0 -j 4 \
 	  --out build/signoff/drift | tee build/drift.txt
 
-trim datasheet:
+# The production trim on a capture of both paths at all 16 codes (make trim
+# CAPTURE=part.npz); without CAPTURE, on the committed model part
+CAPTURE ?= tests/cases/trim_part.npz
+trim:
+	$(PYTHON) -m trestle.trim $(CAPTURE)
+
+# The trim procedure on 500 model parts at each of three noise levels, outside CI
+trim-study:
+	mkdir -p build
+	$(PYTHON) scripts/trim_study.py | tee build/trim-study.txt
+
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
