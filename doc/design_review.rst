@@ -24,8 +24,9 @@ specification, with no simulation.
      - high
      - The procedure reads noise within 5 kHz of the notch, steps one code down from its
        minimum and checks overload recovery.
-     - Known-answer tests of the trim procedure and the pole_low and pole_high rows. Not built
-       yet: the trim procedure and the model are pending.
+     - Known-answer tests of the trim procedure in ``tests/test_trim.py`` (the rule of R32),
+       with the known code near both ends of the span in both orders of the paths. The pole_low
+       and pole_high rows are still judged at the ``model`` bench's stand-in pick.
    * - R2
      - Two 5 ns switches in series with C1 and a 5 ns OTA need about 70 ns to reach 0.1%,
        against 45 ns.
@@ -93,7 +94,10 @@ specification, with no simulation.
      - medium
      - The procedure checks length, tone level, bit density, DPHASE alternation and the
        overload segment.
-     - Not built yet: trim tests with garbled captures come with the trim procedure.
+     - ``tests/test_trim.py``: a truncated capture, one that starts on a B slot, DPHASE
+       missing or repeating, a missing code, a missing overload segment, no tone, a wrong
+       level, a stuck path, biased bits, a pole outside the span and a garbled file are each
+       refused with a message that names the check.
    * - R11
      - Input-network bandwidth mismatch between the paths makes an image at ss_cold (36 dB
        worst of 8 seeds with 5 ns switches).
@@ -346,10 +350,13 @@ procedure, the control logic or the datasheet, which are still pending.
      - The noise near the notch is flat within its scatter from p = 0.985 to 1.01 once thermal
        noise is in, so a fit of it against the code trims low.
      - high
-     - The production trim picks the highest code at which a small tone near the centre dies
-       after an overload burst. Not repaired yet: the procedure is pending, and the ``model``
-       bench picks the stepped code nearest 0.995 in its place and says so.
-     - Pending: the trim tests on model captures and the pole rows at the picked codes.
+     - The production trim (``make trim``) picks the highest code at which a small tone near
+       the centre dies after an overload burst. Not repaired yet in the ``model`` bench, which
+       still picks the stepped code nearest 0.995 in its place and says so.
+     - ``tests/test_trim.py``: known codes and a 24-part study at -65 dBFS. ``make
+       trim-study``: of 1000 picks on 500 model parts, 99.6%, 100% and 100% lie in
+       [0.99, 1.0] at -70, -65 and -58 dBFS, picked poles 0.99463 to 1.00005. Pending: the
+       pole rows at the picked codes.
    * - R33
      - A trimmed path has a dead zone: a small tone near the centre locks the leaky path to its
        fixed point and gives no output.
@@ -413,8 +420,10 @@ procedure, the control logic or the datasheet, which are still pending.
        DC sweep of the OTA in the transfer configuration in the same bench (0.900 V, 1.80
        reference units at tt: the output where the incremental gain has fallen to half).
      - ``tests/test_model.py``: a path at p = 1.04 after a +1 dB burst on each path's axis
-       stays within the clip and comes back, and runs away without it. The 500-part trim run is
-       pending.
+       stays within the clip and comes back, and runs away without it. ``tests/test_trim.py``:
+       a part with p(15) = 1.04 gives its known code after a burst at either path's worst phase
+       with a clip of 1.5, and is refused without the clip. ``make trim-study`` draws the clip
+       from 1.5 to 2.1.
    * - R41
      - A model fitted to the record agrees with the record whatever its bench parameters.
      - high
@@ -440,6 +449,7 @@ procedure, the control logic or the datasheet, which are still pending.
    * - R44
      - The pick has little margin under 1, and the tt code cannot be stepped at other corners.
      - medium
-     - The drift table is ``make drift``. Not repaired yet: the trim's share and highest pick
-       come with the trim procedure.
-     - ``make drift``; the 500-part run is pending.
+     - The drift table is ``make drift``. ``make trim-study`` prints the share in the window
+       and the highest pick at each noise level.
+     - ``make drift``; ``make trim-study``: highest picks 1.00005, 0.99990 and 0.99984 at -70,
+       -65 and -58 dBFS, with 4 of 1000 picks above 1 at -70 dBFS.
