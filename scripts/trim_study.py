@@ -22,7 +22,7 @@ def main():
     print(f"# {args.parts} model parts a noise level: untrimmed pole at code 7 from 0.985 to 1.015, "
           f"LSB 0.43% to 0.45%, DAC levels 1.000 to 1.008, clip 1.5 to 2.1, random start states;")
     print("# burst at a random phase on one part in three and at path A's or path B's worst phase on the others")
-    print(f"# noise in dBFS: white input-referred noise in the 100 kHz band against a full-scale sine")
+    print("# noise in dBFS: white input-referred noise in the 100 kHz band against a full-scale sine")
     started = time.process_time()
     for index, noise_dbfs in enumerate(args.noise):
         before = time.process_time()

@@ -239,6 +239,12 @@ def test_garbled_files(case, tmp_path):
     path.write_bytes(CASE.read_bytes()[:20000])
     with pytest.raises(trim.CaptureRefused, match="^file:"):
         trim.load(path)
+    flipped = bytearray(CASE.read_bytes())
+    flipped[2000:40000:7] = bytes(value ^ 0x55 for value in flipped[2000:40000:7])
+    path = tmp_path / "flipped.npz"
+    path.write_bytes(bytes(flipped))
+    with pytest.raises(trim.CaptureRefused, match="^file:"):
+        trim.load(path)
     for name, value in (("bits", np.full((16, 8), 0.5)), ("segments", None), ("clock_hz", "16 MHz")):
         capture = copy(case)
         if value is None:

@@ -1,8 +1,10 @@
 """Production trim of each path's pole from bitstreams captured at all 16 codes, and model captures to prove it on."""
 
 import math
+import os
 import sys
 import zipfile
+import zlib
 from dataclasses import dataclass
 
 import numpy as np
@@ -160,10 +162,12 @@ def save(path, capture):
 
 def load(path):
     """Read a capture; a missing, garbled or short field is refused."""
+    _refuse_unless(os.path.isfile(path), "file", f"{path} does not exist")
+    _refuse_unless(zipfile.is_zipfile(path), "file", f"{path} is not an .npz archive")
     try:
         with np.load(path, allow_pickle=False) as data:
             stored = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError, zlib.error) as error:
         raise CaptureRefused("file", f"{path} is not a readable capture ({error})") from None
     if "packed_length" in stored:
         length = stored.pop("packed_length")
