@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import model, noise, parameters, pathstep, stepfit, tracking  # noqa: E402
+from trestle import model, noise, parameters, pathstep, stepfit, tracking, trim  # noqa: E402
 from trestle.bench import corner_value, report_cpu  # noqa: E402
 from trestle.pathstep import UNTRIMMED, NOMINAL_STEP  # noqa: E402
 
@@ -25,11 +25,13 @@ IMAGE_LEVEL = -6.0
 OFFSETS = (5e3, 20e3, 45e3)
 LOW_LEVELS = np.arange(-60.0, 0.5, 5.0)
 NOISE_SEED = 20261219
+TRIM_SEED = 20261221
 SOURCES = [
     "# where each figure comes from",
     "#   model (behavioural, parameters from the runs above): sndr_peak_db, sndr_peak_level_dbfs, "
     "sndr_6dbfs_db, image_rejection_db, image_rejection_untrimmed_db, dead_zone_*",
-    "#   transistor step of both paths: code_*, pole_*, gain_a, gain_b, dac_*, offset_mv_*, lsb_pct_*, "
+    "#   production trim on model captures of both paths at all 16 codes: code_a, code_b, trim_refused",
+    "#   transistor step of both paths: pole_*, gain_a, gain_b, dac_*, offset_mv_*, lsb_pct_*, "
     "gain_ratio, dac_gain_ratio",
     "#   transistor tracking run of the input networks: input_*, skew_ps, a3_*, hd3_dbc_0dbfs, "
     "network_image_rejection_db",
@@ -52,31 +54,75 @@ def fixed_codes():
     return {"a": code_a, "b": code_b}
 
 
-def step_and_pick(stepper, fixed):
-    """Step the untrimmed code, then the codes around the window, and pick each path's code."""
+def step_bracket(stepper):
+    """Step the untrimmed code, then the codes guessed to lie just below and above the window."""
     stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
-    if fixed is not None:
-        if fixed != {"a": UNTRIMMED, "b": UNTRIMMED}:
-            stepper.run(fixed)
-        return fixed
     stepper.run_lists({path: stepfit.bracket_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
                        for path in "ab"})
 
-    # This pick stands in for the production trim from captured bitstreams,
-    # which will replace it. It takes the code whose interpolated pole lies
-    # nearest the window's middle and confirms it by its own step.
-    stepped = {"a": None, "b": None}
-    picked = {}
+
+def noise_code(stepper):
+    """Path A's code whose interpolated pole lies nearest 0.995, where the noise is estimated."""
+    codes = sorted(stepper.fits["a"])
+    poles = stepfit.pole_at_codes(codes, [stepper.fits["a"][code].pole for code in codes], rising=False)
+    return int(np.argmin(np.abs(poles - 0.995)))
+
+
+def span_end(part, path):
+    """The code that a part refused for its trim span is left at: the model's highest code under 1,
+    or the end code nearest 1 where the span holds none."""
+    poles = [params.pole for params in part[path]]
+    if all(pole < 1 for pole in poles):
+        return 15
+    if all(pole > 1 for pole in poles):
+        return 0
+    return max(code for code, pole in enumerate(poles) if pole < 1)
+
+
+def production_trim(stepper, reference, inputs, estimate):
+    """Both codes by the production trim on model captures, each pick confirmed by its own step.
+
+    A pick that lands on a code not yet stepped is stepped, and the part's p
+    against code is redrawn through it before the captures are run again.
+    Returns the codes, the procedure's result (or its refusal) and the part.
+    """
     for _ in range(4):
-        picks = {path: stepfit.pick_code(stepper.pole_by_code(path), stepped[path]) for path in "ab"}
-        picked = {path: code for path, (code, _) in picks.items()}
-        if all(done for _, done in picks.values()):
-            break
-        stepper.run_lists({path: [] if done else [code] for path, (code, done) in picks.items()})
-        stepped = {path: code if code in stepper.fits[path] else None for path, code in picked.items()}
-    if not all(picked[path] in stepper.fits[path] for path in "ab"):
-        raise RuntimeError("the picked codes were not confirmed by their own steps")
-    return picked
+        part = parameters.paths_by_code(stepper.fits, reference, inputs, estimate)
+        capture = trim.model_capture(part["a"], part["b"], seed=TRIM_SEED)
+        try:
+            result = trim.pick(capture)
+            picked = {"a": result.code_a, "b": result.code_b}
+        except trim.CaptureRefused as refusal:
+            # A part whose pole lies outside the trim span fails at test. We go
+            # on at the codes of span_end, so the pole rows judge the pole that
+            # such a part is left with rather than stop without a figure.
+            if refusal.check != "trim span":
+                raise
+            result = refusal
+            picked = {path: span_end(part, path) for path in "ab"}
+        new = {path: [] if picked[path] in stepper.fits[path] else [picked[path]] for path in "ab"}
+        if not (new["a"] or new["b"]):
+            return picked, result, part
+        stepper.run_lists(new)
+    raise RuntimeError("the trim's pick moved after each of four confirming steps")
+
+
+def trim_report(result, part):
+    """Lines on the production trim's captures and pick."""
+    lines = [f"# trimmed codes: the production trim on model captures of this part at all 16 codes "
+             f"(p by code through the stepped codes, the noise estimate below, seed {TRIM_SEED})"]
+    if isinstance(result, trim.CaptureRefused):
+        lines.append(f"# trim refused the part ({result}); the bench goes on with each path at its highest "
+                     f"code whose model pole lies under 1, or at the end code nearest 1")
+        lines.append("trim_refused = 1")
+        return lines
+    lines.append("trim_refused = 0")
+    for index, path in enumerate("ab"):
+        poles = " ".join(f"{params.pole:.4f}" for params in part[path])
+        small = " ".join(trim.shown(level, 1) for level in result.small_dbfs[index])
+        lines.append(f"# path {path.upper()} model pole by code: {poles}")
+        lines.append(f"# path {path.upper()} small tone dBFS by code: {small}")
+    return lines
 
 
 def main():
@@ -95,7 +141,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     fixed = fixed_codes()
 
-    # transistor runs: steps, input networks, noise
+    # transistor runs: steps, input networks, noise, and the trim on model captures
     (folder / "model.sp").write_text(pathstep.deck((vdd, vcm, vrefp, vrefn)))
     session = pathstep.Session(folder, "model.sp", args.max_step)
     stepper = pathstep.Stepper(session, vdd, reference, args.options)
@@ -104,9 +150,19 @@ def main():
             for pair in args.codes:
                 code_a, code_b = (int(code) for code in pair.split(","))
                 stepper.run({"a": code_a, "b": code_b})
+        elif fixed is not None:
+            stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
+            stepper.run_lists({path: [fixed[path]] for path in "ab"})
+            picked = fixed
+            estimated_at = fixed["a"]
         else:
-            picked = step_and_pick(stepper, fixed)
-    except (RuntimeError, ValueError, OSError) as error:
+            step_bracket(stepper)
+            estimated_at = noise_code(stepper)
+        if args.codes is None:
+            inputs, estimate = parameters.input_and_noise(folder, (vdd, vcm, vrefp, vrefn), temp, estimated_at, TONE)
+        if args.codes is None and fixed is None:
+            picked, trimmed_by, part = production_trim(stepper, reference, inputs, estimate)
+    except (RuntimeError, ValueError, OSError, trim.CaptureRefused) as error:
         session.close()
         report_cpu()
         sys.exit(f"model: {error}")
@@ -120,18 +176,12 @@ def main():
         report_cpu()
         return
 
-    try:
-        inputs, estimate = parameters.input_and_noise(folder, (vdd, vcm, vrefp, vrefn), temp, picked["a"], TONE)
-    except (RuntimeError, ValueError, OSError) as error:
-        report_cpu()
-        sys.exit(f"model: {error}")
-
     # figures of the transistor steps
     trimmed_fits = {path: stepper.fits[path][picked[path]] for path in "ab"}
     untrimmed_fits = {path: stepper.fits[path][UNTRIMMED] for path in "ab"}
     if fixed is None:
-        print("# trimmed codes: stand-in pick, the stepped code whose pole lies nearest 0.995 "
-              "(the production trim from captured bitstreams is not built yet)")
+        for line in trim_report(trimmed_by, part):
+            print(line)
     else:
         print(f"# trimmed codes: fixed by MODEL_CODES = {fixed['a']},{fixed['b']}")
     for path in "ab":
@@ -156,7 +206,7 @@ def main():
     # figures of the input networks and the noise estimate
     for line in tracking.report(inputs):
         print(line)
-    for line in noise.report(estimate, reference, picked["a"]):
+    for line in noise.report(estimate, reference, estimated_at):
         print(line)
 
     # the model

@@ -25,8 +25,8 @@ specification, with no simulation.
      - The procedure reads noise within 5 kHz of the notch, steps one code down from its
        minimum and checks overload recovery.
      - Known-answer tests of the trim procedure in ``tests/test_trim.py`` (the rule of R32),
-       with the known code near both ends of the span in both orders of the paths. The pole_low
-       and pole_high rows are still judged at the ``model`` bench's stand-in pick.
+       with the known code near both ends of the span in both orders of the paths; the pole_low
+       and pole_high rows at the codes that the procedure picks in the ``model`` bench.
    * - R2
      - Two 5 ns switches in series with C1 and a 5 ns OTA need about 70 ns to reach 0.1%,
        against 45 ns.
@@ -165,8 +165,9 @@ specification, with no simulation.
      - high (pole_low, pole_high)
      - The procedure must fit notch noise against trim capacitance over all 16 codes with a
        free noise floor and take the code from the fitted minimum, proven on many model
-       captures that carry the estimated thermal noise.
-     - Not built yet: the trim procedure is pending.
+       captures that carry the estimated thermal noise. Built once, this fit put only 23 of 96
+       picks in the window with thermal noise in, and it was replaced by the rule of R32.
+     - Superseded by R32.
 
 Review of the first circuit
 ---------------------------
@@ -334,8 +335,9 @@ Review of the drawn core and of the trim rule
 The design with its OTA drawn and extracted was read again, with single benches at the crossed
 corners and seed 7 of the settle bench, and the trim rule was studied on the behavioural loop
 with seeded thermal noise. The changed plan was then read once more with short numpy runs of the
-capture sequence and of the agreement fit. Rows marked "not repaired yet" belong to the trim
-procedure, the control logic or the datasheet, which are still pending.
+capture sequence and of the agreement fit. Rows marked "not repaired yet" are still open and
+stand in ``signoff/pending``: R36 to R38 on the crossed corners and the extracted OTA, and R42
+and R43 with the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -351,12 +353,20 @@ procedure, the control logic or the datasheet, which are still pending.
        noise is in, so a fit of it against the code trims low.
      - high
      - The production trim (``make trim``) picks the highest code at which a small tone near
-       the centre dies after an overload burst. Not repaired yet in the ``model`` bench, which
-       still picks the stepped code nearest 0.995 in its place and says so.
+       the centre dies after an overload burst. The ``model`` bench runs it on model captures
+       of its own part at all 16 codes and steps the picked codes on the transistors.
+       The specification asks for the code with the lowest in-band noise that still recovers
+       from overload. We keep that sense: of the codes that recover into the locked state,
+       the highest has the least noise at the notch, while the notch noise itself is too flat
+       to choose among them. In the study of this review (500 model parts a noise level, not
+       run again here) the literal reading, the lowest noise over the whole band, put 35 to
+       42% of picks in the window, and the notch rule of R1 66% at -65 dBFS and 29% at -58
+       dBFS.
      - ``tests/test_trim.py``: known codes and a 24-part study at -65 dBFS. ``make
        trim-study``: of 1000 picks on 500 model parts, 99.6%, 100% and 100% lie in
-       [0.99, 1.0] at -70, -65 and -58 dBFS, picked poles 0.99463 to 1.00005. Pending: the
-       pole rows at the picked codes.
+       [0.99, 1.0] at -70, -65 and -58 dBFS, picked poles 0.99463 to 1.00005. pole_low and
+       pole_high over 8 seeds at tt and trimmed_pole_low and trimmed_pole_high at every
+       corner, at the codes that the procedure picks in the ``model`` bench.
    * - R33
      - A trimmed path has a dead zone: a small tone near the centre locks the leaky path to its
        fixed point and gives no output.

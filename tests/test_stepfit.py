@@ -121,6 +121,17 @@ def test_pole_at_codes_interpolates_and_extends():
     assert below == pytest.approx([0.955, 0.995])
 
 
+def test_pole_at_codes_trim_that_does_not_act():
+    # a trim bank on the wrong plate leaves the pole where code 0 has it
+    codes, poles = [7, 11, 13], [0.9681, 0.9679, 0.9683]
+    with pytest.raises(ValueError, match="does not rise"):
+        stepfit.pole_at_codes(codes, poles)
+    estimate = stepfit.pole_at_codes(codes, poles, [7, 9, 15], rising=False)
+    assert estimate == pytest.approx([0.9681, 0.9680, 0.9687])
+    falling = stepfit.pole_at_codes([3, 7, 11], [1.02, 1.004, 0.9925], [0, 15], rising=False)
+    assert falling == pytest.approx([1.032, 0.981])
+
+
 @pytest.mark.parametrize("codes,poles,expected", [
     ([0, 7, 15], [0.96, 0.995, 1.035], 7),
     ([15, 7, 0], [1.035, 0.995, 0.96], 7),
@@ -202,28 +213,3 @@ def test_bracket_codes(untrimmed, expected):
 def test_bracket_codes_garbled(value):
     with pytest.raises(ValueError):
         stepfit.bracket_codes(0.99, value)
-
-
-def test_pick_code_steps_the_code_nearest_the_middle():
-    poles = {6: 0.98806, 7: 0.99231, 9: 1.0011}
-    assert stepfit.pick_code(poles) == (8, False)
-    assert stepfit.pick_code(dict(reversed(list(poles.items())))) == (8, False)
-    assert stepfit.pick_code({**poles, 8: 0.9967}, confirmed=8) == (8, True)
-    # a confirming step outside the window sends the pick back to a stepped code
-    assert stepfit.pick_code({**poles, 8: 1.0003}, confirmed=8) == (7, True)
-
-
-def test_pick_code_out_of_reach():
-    assert stepfit.pick_code({7: 0.93, 15: 0.965}) == (15, True)
-    assert stepfit.pick_code({0: 1.03, 7: 1.06}) == (0, True)
-    assert stepfit.pick_code({7: 0.93, 11: 0.95}) == (15, False)
-
-
-def test_pick_code_trim_that_does_not_act():
-    # a trim bank on the wrong plate leaves the pole where code 0 has it
-    flat = {7: 0.9681, 11: 0.9679, 13: 0.9683}
-    assert stepfit.pick_code(flat) == (13, True)
-    assert stepfit.pick_code({7: 0.9681, 11: 0.9690, 13: 0.9684}) == (11, True)
-    falling = {3: 1.02, 7: 1.004, 11: 0.9925}
-    assert stepfit.pick_code(falling) == (11, True)
-    assert stepfit.pick_code({3: 0.9925, 7: 1.004, 11: 0.9891}) == (3, True)

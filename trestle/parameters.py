@@ -1,10 +1,10 @@
 """Model parameters of both paths from a bench's own transistor runs at its corner and seed."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from trestle import model, noise, pathstep, tracking
+from trestle import model, noise, pathstep, stepfit, tracking
 
 
 @dataclass
@@ -74,3 +74,25 @@ def describe(label, codes, paths):
                      f"|H| = {abs(params.input_gain):.5f}, arg H = {np.degrees(np.angle(params.input_gain)):+.3f} deg, "
                      f"a3 = {params.a3:+.3e}, clip = {params.clip:.3f}, noise = {params.noise_rms:.3e}")
     return lines
+
+
+def paths_by_code(fits, reference, inputs, estimate, noisy=True):
+    """Each path's PathParams at codes 0 to 15, from the step fits at the stepped codes.
+
+    fits holds {path: {code: fit}}. p runs piecewise linear through the
+    stepped codes and straight beyond them, even where it does not rise with
+    the code (a trim that does not act); g and d come from the nearest stepped
+    code, the lower one on a tie.
+    """
+    rows = {}
+    for path in "ab":
+        stepped = sorted(fits[path])
+        poles = stepfit.pole_at_codes(stepped, [fits[path][code].pole for code in stepped], rising=False)
+        nearest = [min(stepped, key=lambda known: (abs(known - code), known)) for code in range(16)]
+        rows[path] = [(fits[path][known], float(pole)) for known, pole in zip(nearest, poles)]
+    part = {"a": [], "b": []}
+    for code in range(16):
+        pair = {path: rows[path][code][0] for path in "ab"}
+        for path, params in zip("ab", build_paths(pair, reference, inputs, estimate, noisy)):
+            part[path].append(replace(params, pole=rows[path][code][1]))
+    return part

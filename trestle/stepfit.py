@@ -117,8 +117,13 @@ def sample_transfers(time, state, inputs, bit, sample_phase, transfer_phase, vdd
             np.where(levels > vdd / 2, 1, -1))
 
 
-def pole_at_codes(codes, poles, wanted=range(16)):
-    """Pole at each wanted code, piecewise linear through the stepped codes and straight beyond them."""
+def pole_at_codes(codes, poles, wanted=range(16), rising=True):
+    """Pole at each wanted code, piecewise linear through the stepped codes and straight beyond them.
+
+    With rising=False a pole that does not rise with the code (a trim that
+    does not act) is interpolated too, so that the part it describes can be
+    trimmed in the model and refused there.
+    """
     codes = np.asarray(codes, dtype=float)
     poles = np.asarray(poles, dtype=float)
     if codes.ndim != 1 or codes.shape != poles.shape or len(codes) < 2:
@@ -129,7 +134,7 @@ def pole_at_codes(codes, poles, wanted=range(16)):
     codes, poles = codes[order], poles[order]
     if np.any(np.diff(codes) == 0):
         raise ValueError("a code was stepped twice")
-    if np.any(np.diff(poles) <= 0):
+    if rising and np.any(np.diff(poles) <= 0):
         raise ValueError("the pole does not rise with the trim code")
     wanted = np.asarray(list(wanted), dtype=float)
     inside = np.interp(wanted, codes, poles)
@@ -163,28 +168,3 @@ def bracket_codes(untrimmed_pole, step, untrimmed=7, low=0.99, high=1.0):
     above = np.nonzero(guess > high)[0]
     codes = {int(below[-1]) if len(below) else 0, int(above[0]) if len(above) else 15}
     return sorted(codes - {untrimmed})
-
-
-def pick_code(poles, confirmed=None, low=0.99, high=1.0):
-    """The code to trim to from the poles stepped so far (code: pole), and whether it was stepped.
-
-    The code is the one whose interpolated pole lies nearest the window's
-    middle. A code stepped as an earlier pick is kept if it came out inside the
-    window. Where no code reaches the window, the end code nearest it is
-    returned, and where the poles do not rise with the code, the stepped code
-    nearest the middle.
-    """
-    if confirmed is not None and low <= poles[confirmed] <= high:
-        return confirmed, True
-    codes = sorted(poles)
-    values = [poles[code] for code in codes]
-    middle = (low + high) / 2
-    # A trim that does not raise the pole code by code can't be interpolated.
-    # The stepped code nearest the middle is returned, so that the pole it
-    # leaves is reported and judged rather than lost to a stop.
-    if len(codes) > 1 and np.any(np.diff(values) <= 0):
-        return min(codes, key=lambda code: abs(poles[code] - middle)), True
-    code = window_code(codes, values, low, high)
-    if code is None:
-        code = 15 if pole_at_codes(codes, values)[15] < low else 0
-    return code, code in poles

@@ -424,9 +424,10 @@ def capture(bits, note=None):
 def model_capture(paths_a, paths_b, seed, burst_phase=None, start=0.0, tone_phases=(0.0, 0.0)):
     """A model capture of one part.
 
-    paths_a and paths_b hold each path's model.PathParams at codes 0 to 15, the
-    pole rising with the code; the model bench passes the parameters and noise of
-    its own runs with the pole of each code. burst_phase defaults to path A's
+    paths_a and paths_b hold each path's model.PathParams at codes 0 to 15. The
+    pole need not rise with the code, so that a trim that does not act can be
+    captured and refused. The model bench passes the parameters and noise of its
+    own runs with the pole of each code. burst_phase defaults to path A's
     worst (worst_burst_phase("B") gives path B's), start is the path state before
     the burst (a scalar, or an array of shape (2, 16)), and seed fixes the noise.
     Then pick(model_capture(paths_a, paths_b, seed)) gives the codes.
@@ -436,9 +437,6 @@ def model_capture(paths_a, paths_b, seed, burst_phase=None, start=0.0, tone_phas
         paths = list(paths)
         if len(paths) != CODES or not all(isinstance(path, model.PathParams) for path in paths):
             raise ValueError(f"path {name} needs a model.PathParams at each of the {CODES} codes")
-        poles = [path.pole for path in paths]
-        if not all(later > earlier for earlier, later in zip(poles, poles[1:])):
-            raise ValueError(f"path {name}: the pole must rise with the code, got {poles}")
         rows.append(paths)
 
     def table(name):

@@ -251,6 +251,79 @@ ff_hot_low a tone 5, 20 or 45 kHz above the centre is lost at -35 dBFS and below
 is lost. No locked row judges the drift: the pole rows trim at their own corner. The corners ran
 four at a time, 378 to 433 CPU s each.
 
+### Production trim (`make trim`)
+
+Each path's pole is trimmed at production test from bitstreams captured at all 16 codes. At each
+code the tester sets both paths to that code, applies a +1 dBFS burst 1 kHz above the centre for
+256 path samples, lets 256 path samples pass, and then captures 2^16 path samples of a -48 dBFS
+tone 44.92 kHz above the centre and 2^12 path samples of a -6 dBFS tone 20 kHz above it, with
+DOUT and DPHASE on every CLK edge. That is 8.8 ms a code and 141 ms a part.
+
+Demodulated, a path whose pole lies under 1 is a leaky integrator with a stable fixed point. Once
+it has recovered from the burst it locks there, and its bits stop carrying the small tone. Above
+1 the path is chaotic and the small tone comes through. For each path the procedure fits both
+tones at that path's own sampling instants, calls a code dead when its small tone lies more than
+10 dB under its level, and picks the highest dead code, the code whose pole lies nearest under 1.
+The specification asks for the code with the lowest in-band noise that still recovers from
+overload. Of the codes that recover into the locked state the highest has the least noise at the
+notch, while the notch noise itself is too flat to choose among them once thermal noise is in
+(R32 in `doc/design_review.rst`).
+
+A capture is refused with a message that names the check:
+
+| Check | Refused when |
+|---|---|
+| file | a field is missing, unreadable or of the wrong type |
+| length | a code's row does not hold 140288 bits |
+| segments, tones, clock | the sequence is not the one above, a missing overload segment among them |
+| DPHASE | DPHASE is missing, held or does not alternate |
+| B slot | the first bit is path B's |
+| codes | a code is missing or captured twice |
+| large tone | a path reads the -6 dBFS tone more than 1 dB off at any code (no tone, a wrong level, a stuck path) |
+| bit density | a path's bit mean over the large tone of all codes exceeds 0.1, or fewer than 5% of its bits change at a code |
+| trim span | code 0 is already alive or code 15 still dead, so the pole lies outside the span |
+| alive under pick | more than one alive code lies under the pick |
+
+The bit mean is taken over all codes together, because over 4096 samples a single code of a path
+above 1 can hold a bias of 0.2 (`doc/failures/trim-bit-mean.md`).
+
+The capture is an `.npz` file:
+
+| Field | Type and shape | Contents |
+|---|---|---|
+| codes | int, (16,) | The code of each row, 0 to 15, each once |
+| bits | uint8 0/1, (16, 140288) | DOUT on every CLK edge from the first burst sample, one row a code |
+| dphase | uint8 0/1, (16, 140288) | DPHASE on the same edges, high on path A's bits; it must start high and alternate |
+| segments | int, (4,) | 256, 256, 65536 and 4096 path samples: burst, settle, small tone, large tone |
+| tone_offsets_hz | float, (3,) | 1000, 44920 and 20000 Hz above 4 MHz: burst, small, large |
+| tone_levels_dbfs | float, (3,) | +1, -48 and -6 dBFS |
+| clock_hz | float | 16e6 |
+| packed_length | int, optional | When present, bits and dphase are stored with `np.packbits` along each row, and this is their length |
+| note | string, optional | What made the file |
+
+`make trim CAPTURE=part.npz` prints code_a and code_b and every code's small and large tone on
+each path. Without CAPTURE it runs on `tests/cases/trim_part.npz`, a model part written by
+`scripts/make_trim_case.py` whose poles cross 1 between codes 6 and 7 on path A and between 8 and
+9 on path B, with -59 dBFS of noise, and it picks 6 and 8.
+
+`make trim-study` runs the procedure on 500 model parts at each of three noise levels. The parts
+draw the untrimmed pole at code 7 from 0.985 to 1.015, the LSB from 0.43 to 0.45%, both DAC levels
+from 1.000 to 1.008, the clip from 1.5 to 2.1, the start states at random, and the burst at a
+random phase on one part in three and at path A's or path B's worst phase on the others. From
+`make trim-study` on the commit that added the procedure (model, one process, while a CI
+rehearsal shared the machine):
+
+| Noise in band | Picks | In [0.99, 1.0] | Picked poles | At the highest code under 1 | Paths more than 0.005 apart | Refused | CPU s |
+|---|---|---|---|---|---|---|---|
+| -70 dBFS | 1000 | 99.6% | 0.99529 to 1.00005 | 98.8% | 0% | 0 | 108.5 |
+| -65 dBFS | 1000 | 100% | 0.99524 to 0.99990 | 96.5% | 0% | 0 | 109.5 |
+| -58 dBFS | 1000 | 100% | 0.99463 to 0.99984 | 86.2% | 0% | 0 | 104.7 |
+
+The four picks above 1 at -70 dBFS, up to 1.00005, are paths just above 1 that stayed trapped
+near their repelling fixed point for the whole capture (R44). With more noise the lock breaks
+more often at the code just under 1, so more picks land one code lower. The unit tests run a
+24-part version of the study at -65 dBFS, which must put at least 95% of its picks in the window.
+
 ### Path poles and the trim (model bench)
 
 The `model` bench steps both paths of the whole path circuit (clock generator, OTA, extracted
@@ -644,7 +717,9 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make crossed` | Each block's short bench once at four crossed corners (`benches/crossed.toml`), outside CI |
 | `make model CORNER=ss_cold` | The model bench at one corner without mismatch seeds: the path steps, the tracking and noise runs, then the model's figures, with its log |
 | `make drift` | The codes picked at tt, stepped and modelled at every locked and crossed corner, outside CI |
-| `make trim`, `make datasheet` | Not built yet; each stops with a message and is listed in `signoff/pending` |
+| `make trim CAPTURE=part.npz` | The production trim on a capture of both paths at all 16 codes: both codes and every code's tone levels, or the check that refused the capture (without CAPTURE, on the committed model part `tests/cases/trim_part.npz`) |
+| `make trim-study` | The production trim on 500 model parts at each of -70, -65 and -58 dBFS of noise, outside CI (about 330 CPU s) |
+| `make datasheet` | Not built yet; it stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
 
@@ -655,8 +730,8 @@ tone at its known frequency and reads the in-band noise from a 4-term Blackman-H
 of the residual. A 100 kHz band over 512 samples holds only a few bins, so a reading on such a
 record scatters by several dB: the test over 20 start phases of the ideal loop prints the spread.
 `stepfit.fit_path` fits g, p and a level for each bit (the DAC gain) to the states read just
-before successive sampling edges, in the circuit's own signs, and `stepfit` also holds the code
-picks of the model bench. `waves` reads ngspice output, the interleaved bits in DPHASE order, the
+before successive sampling edges, in the circuit's own signs, and `stepfit` also draws the pole
+against code through the stepped codes. `waves` reads ngspice output, the interleaved bits in DPHASE order, the
 headroom and the power, in which a pin that takes power back counts as zero. `loop` is the ideal
 two-path loop in the circuit's sign (s[m+1] = -p s[m] + g x[m] + g v[m]).
 `restart` places the checkpoints of the whole-modulator record, reads the node voltages written
@@ -670,7 +745,10 @@ transient (the model and modulator benches share it), `tracking` measures both i
 `noise` makes the noise estimate and the OTA's output range, and `parameters` turns those runs
 into the model's parameters. `agreement` reads the whole-modulator record against the model and
 fits g, p and the DAC levels from the record at its sampling instants. `bench` reads a command
-bench's corner and its CPU time. `tests/test_model.py`
+bench's corner and its CPU time. `trim` is the production trim: it reads and checks a capture,
+fits the small and large tones at each path's own sampling instants and picks the codes, and it
+makes model captures, one part at a time for the model bench or many parts side by side for the
+study. `tests/test_model.py`
 holds the model's known answers: the ideal loop's SQNR, image rejection against 20 log10(2/e)
 for a gain or phase mismatch e in both orders of the paths, a leaky pole raising the notch
 floor, g and p fitted back, a known third harmonic, a DAC gain 6% off, the clip after an
