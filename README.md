@@ -109,11 +109,11 @@ makes itself at its own corner and seed:
 | clip | DC sweep of the OTA in the transfer configuration (`trestle/noise.py`) | differential output where the incremental gain has halved |
 | n, the state noise of one transfer | noise estimate (`trestle/noise.py`) | seeded, from the estimated input-referred noise |
 
-The trimmed codes are still a stand-in for the production trim, which is not built yet: the bench
-steps the codes around the window and picks, for each path, the stepped code whose pole lies
-nearest 0.995. It then prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a
-sweep from -40 to 0 dBFS in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over
-its mirror image at -6 dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
+The trimmed codes come from the production trim (below), run on model captures of the bench's
+own part at all 16 codes and confirmed by transistor steps at the picked codes. The bench then
+prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a sweep from -40 to 0 dBFS
+in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over its mirror image at -6
+dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
 
 From `signoff sim signoff/trestle.toml model --corner tt` (nominal and 8 seeds) and `--corner
 ss_cold,ss_hot,ff_cold --samples 0` on the commit that built the model bench; the CI rehearsal
@@ -310,14 +310,14 @@ each path. Without CAPTURE it runs on `tests/cases/trim_part.npz`, a model part 
 draw the untrimmed pole at code 7 from 0.985 to 1.015, the LSB from 0.43 to 0.45%, both DAC levels
 from 1.000 to 1.008, the clip from 1.5 to 2.1, the start states at random, and the burst at a
 random phase on one part in three and at path A's or path B's worst phase on the others. From
-`make trim-study` on the commit that added the procedure (model, one process, while a CI
-rehearsal shared the machine):
+`make trim-study` on the commit that wired the procedure into the model bench (model, one
+process, while model bench runs shared the machine):
 
 | Noise in band | Picks | In [0.99, 1.0] | Picked poles | At the highest code under 1 | Paths more than 0.005 apart | Refused | CPU s |
 |---|---|---|---|---|---|---|---|
-| -70 dBFS | 1000 | 99.6% | 0.99529 to 1.00005 | 98.8% | 0% | 0 | 108.5 |
-| -65 dBFS | 1000 | 100% | 0.99524 to 0.99990 | 96.5% | 0% | 0 | 109.5 |
-| -58 dBFS | 1000 | 100% | 0.99463 to 0.99984 | 86.2% | 0% | 0 | 104.7 |
+| -70 dBFS | 1000 | 99.6% | 0.99529 to 1.00005 | 98.8% | 0% | 0 | 109.6 |
+| -65 dBFS | 1000 | 100% | 0.99524 to 0.99990 | 96.5% | 0% | 0 | 103.2 |
+| -58 dBFS | 1000 | 100% | 0.99463 to 0.99984 | 86.2% | 0% | 0 | 110.3 |
 
 The four picks above 1 at -70 dBFS, up to 1.00005, are paths just above 1 that stayed trapped
 near their repelling fixed point for the whole capture (R44). With more noise the lock breaks
@@ -329,11 +329,16 @@ more often at the code just under 1, so more picks land one code lower. The unit
 The `model` bench steps both paths of the whole path circuit (clock generator, OTA, extracted
 capacitor array and trim bank, switches, DAC and comparator) in one transient, at two input
 amplitudes for each bit level, and fits s[m+1] = -p s[m] + g x[m] + c(v[m]) for each path. It
-steps the codes around the window [0.99, 1.0], picks the code whose pole lies nearest 0.995 and
-confirms that code with its own step. The production trim from captured bitstreams will replace
-this pick. From the CI rehearsal before the model was built. The rehearsal above gave the same
-codes, poles and gains, and its model bench runs took 618 to 898 CPU s each, with the tracking,
-noise and model runs added and eight runs sharing the machine:
+steps code 7 and the codes guessed to lie just under and just over the window [0.99, 1.0], and
+draws each path's pole against code through them (`parameters.paths_by_code`). With the g, DAC
+levels, input networks, clip and noise estimate of the same bench, that makes a model part with
+a known pole at every code. The bench captures it at all 16 codes as a tester would, runs the
+production trim on the capture, and steps the picked codes on the transistors. A pick on a code
+not yet stepped is stepped, and the captures run again with that pole in the part, until the
+pick lands on a stepped code. pole_min and pole_max are the stepped poles at the picked codes. A
+part that the trim refuses because its pole lies outside the span would fail at test. The bench
+then goes on at the code whose model pole lies highest under 1, or at the end code nearest 1, so
+that the pole rows judge the pole that such a part is left with, and prints trim_refused = 1.
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
 |---|---|---|---|---|---|---|
