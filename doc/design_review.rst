@@ -420,9 +420,8 @@ and R43 with the control logic.
        path late.
      - medium
      - The locked file lists the modulator rows first, and the project's rows follow them.
-     - ``.ci/run`` prints its wall time: 5582 s in the CI rehearsal with the model built, of
-       which 5004 s for the rows and 469 s for the two faults, while nine runs of another model
-       bench shared the machine for 40 minutes.
+     - ``.ci/run`` prints its wall time: 4601 s in the CI rehearsal with the model and the
+       production trim built, of which 4011 s for the rows and 455 s for the two faults.
    * - R40
      - A model without a clip does not come back from an overload burst at p above 1.
      - high

@@ -34,14 +34,9 @@ bench, except where a figure says "schematic". Every other cell is the schematic
 areas and estimated wire loads. Each figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
-clone of the commit that added the model's section to this README (`signoff run
-signoff/trestle.toml`, the CI rehearsal). Later commits change documents, comment lines of the
-model bench's output and of `signoff/trestle.toml`, the `make model` target and
-`signoff/pending`, move the benches' corner and CPU readers into `trestle/bench.py` and
-take the tracking deck's phase-line load from the OTA's netlist. The tracking deck is the same
-text as before. After the move the noise, tracking and model benches at tt gave the same
-figures as before, the path_step bench and a 0.3 us modulator run went through, and the
-agreement figures recomputed from the tt record gave the same tone_error_db (0.036 dB):
+clone of the commit that put the production trim into the model bench and its section into this
+README (`signoff run signoff/trestle.toml`, the CI rehearsal). Later commits change only this
+README and the design review's figures:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -50,11 +45,11 @@ agreement figures recomputed from the tt record gave the same tone_error_db (0.0
 | Demodulated tone (tone_dbfs) | -6 dBFS applied | -5.98 | -5.94 | -6.00 | -5.99 | modulator |
 | path_swing: least distance of a path output from a rail | at least 0.15 V | 0.367 | 0.324 | 0.322 | 0.416 | modulator |
 | power: supply, references and IBIAS | at most 150 uW at tt | 132.8 | | |  | modulator |
-| sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.21 | 51.63 | 54.81 | 55.47 | model |
-| image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 55.00 to 73.80 | | | | model |
+| sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.21 | 52.65 | 54.74 | 55.47 | model |
+| image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 53.63 to 73.80 | | | | model |
 | image_rejection_untrimmed: the same at code 7, printed (model) | none | 53.96 to 67.94 | | | | model |
-| pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.9931 to 0.9971 | | | | model |
-| trimmed_pole_low, trimmed_pole_high: the same without mismatch | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9951 to 0.9952 | 0.9947 to 0.9948 | 0.9954 to 0.9957 | model |
+| pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.9956 to 0.9993 | | | | model |
+| trimmed_pole_low, trimmed_pole_high: the same without mismatch | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9995 to 0.9995 | 0.9989 to 0.9990 | 0.9954 to 0.9957 | model |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
 | ota_phase_margin: lowest of four loops | at least 60 deg | 66.4 | 72.2 | 66.8 | 65.9 | ota |
 | settling: worst of four transfers to 0.1% | at most 45 ns | 34.1 | 40.0 | 38.0 | 30.2 | settle |
@@ -71,18 +66,17 @@ That run ended SIGNOFF OPEN for `signoff/trestle.toml` and SIGNOFF PASS for `sig
 with exit 0. Every row that it measured was met except settling_mismatch, which is on the pending
 list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`). The rows of the
 control logic were not measured, because the logic is not built yet. The pole, image and SNDR
-rows of the model are judged at a stand-in for the production trim (see below). Both planted
-faults of `signoff/trestle.toml` were caught: the early strobe by strobe_after_transfer, and the
-trim bank on the wrong top plate by trimmed_pole_low, with the pole at 0.933 to 0.941 over the
-four corners (and sndr_peak at 45.9 to 48.3 dB, still met).
+rows of the model are judged at the codes that the production trim picks
+(see below). Both planted faults of `signoff/trestle.toml` were caught: the early strobe by
+strobe_after_transfer, and the trim bank on the wrong top plate by trimmed_pole_low. With that
+fault the trim refuses every part (code 15 still dead), and the pole left at code 15 reads 0.933
+to 0.941 over the four corners, while sndr_peak reads 46.5 to 48.3 dB and is still met.
 
-The four modulator records ran with no restart and took 3139, 3132, 3132 and 3502 CPU s (tt,
-ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 265 to 285 CPU s more.
-The rehearsal took 5582 s wall: 109 s for the installs, the unit tests and `signoff/core.toml`,
-5004 s for the rows and 469 s for the faults. For 40 minutes of it, nine model bench runs of
-`make model CORNER=ss_cold` shared the 8 cores (about 6700 CPU s), which slowed the four
-records. Power at the other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at
-ss_hot and 157.0 uW at ff_cold (1.32 V).
+The four modulator records ran with no restart and took 3138, 3092, 2989 and 3467 CPU s (tt,
+ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 289 to 305 CPU s more. The
+model bench took 611 to 837 CPU s a run. The rehearsal took 4601 s wall: the rows took 4011 s
+and the faults 455 s. Power at the other corners, which no row judges, was 109.8 uW at ss_cold,
+112.3 uW at ss_hot and 157.0 uW at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -115,37 +109,41 @@ prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a sweep fro
 in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over its mirror image at -6
 dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
 
-From `signoff sim signoff/trestle.toml model --corner tt` (nominal and 8 seeds) and `--corner
-ss_cold,ss_hot,ff_cold --samples 0` on the commit that built the model bench; the CI rehearsal
-gave the same figures. Every figure in this table except the codes and poles comes from the
-model:
+From the CI rehearsal above (nominal runs at the four corners and 8 seeds at tt). Every figure in
+this table except the codes and poles comes from the model. The codes come from the production
+trim on model captures, and the poles from transistor steps at those codes:
 
 | Run | Codes A / B | Pole min / max | sndr_peak_db (level) | SNDR at -6 dBFS | image_rejection_db | untrimmed | Noise estimate | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6 / 6 | 0.9958 / 0.9958 | 55.21 (-1 dBFS) | 49.59 | 79.62 | 71.70 | -58.52 dBFS | 702 |
-| ss_cold | 6 / 6 | 0.9951 / 0.9952 | 51.63 (-3 dBFS) | 48.28 | 69.73 | 67.91 | -59.76 dBFS | 779 |
-| ss_hot | 7 / 7 | 0.9947 / 0.9948 | 54.81 (-1 dBFS) | 48.73 | 69.27 | 69.27 | -58.33 dBFS | 645 |
-| ff_cold | 5 / 5 | 0.9954 / 0.9957 | 55.47 (-1 dBFS) | 49.77 | 75.64 | 79.77 | -58.96 dBFS | 648 |
-| tt, seed 1 | 6 / 7 | 0.9948 / 0.9970 | 53.40 | 49.30 | 57.53 | 61.96 | -58.53 dBFS | 912 |
-| tt, seed 2 | 5 / 6 | 0.9931 / 0.9931 | 55.30 | 48.23 | 72.47 | 55.98 | -58.57 dBFS | 920 |
-| tt, seed 3 | 6 / 6 | 0.9943 / 0.9959 | 53.64 | 48.75 | 58.41 | 57.03 | -58.55 dBFS | 899 |
-| tt, seed 4 | 6 / 7 | 0.9960 / 0.9971 | 52.22 | 48.09 | **55.00** | 65.98 | -58.50 dBFS | 901 |
-| tt, seed 5 | 7 / 6 | 0.9958 / 0.9971 | 54.73 | 50.12 | 73.80 | **53.96** | -58.54 dBFS | 883 |
-| tt, seed 6 | 6 / 6 | 0.9950 / 0.9956 | 54.41 | 49.89 | 66.27 | 67.94 | -58.48 dBFS | 916 |
-| tt, seed 7 | 5 / 5 | 0.9939 / 0.9942 | 53.66 | 49.37 | 60.16 | 60.52 | -58.51 dBFS | 704 |
-| tt, seed 8 | 6 / 5 | 0.9945 / 0.9963 | 54.72 | 49.28 | 67.95 | 53.99 | -58.55 dBFS | 678 |
+| tt | 6 / 6 | 0.9958 / 0.9958 | 55.21 (-1 dBFS) | 49.59 | 79.62 | 71.70 | -58.52 dBFS | 671 |
+| ss_cold | 7 / 7 | 0.9995 / 0.9995 | 52.65 (-3 dBFS) | 47.93 | 67.91 | 67.91 | -59.76 dBFS | 628 |
+| ss_hot | 8 / 8 | 0.9989 / 0.9990 | 54.74 (-1 dBFS) | 48.35 | 69.08 | 69.27 | -58.33 dBFS | 827 |
+| ff_cold | 5 / 5 | 0.9954 / 0.9957 | 55.47 (-1 dBFS) | 49.77 | 75.64 | 81.27 | -58.96 dBFS | 666 |
+| tt, seed 1 | 7 / 7 | 0.9970 / 0.9993 | 54.74 | 49.10 | 61.96 | 61.96 | -58.53 dBFS | 661 |
+| tt, seed 2 | 6 / 7 | 0.9971 / 0.9977 | 54.83 | 49.04 | 64.45 | 55.99 | -58.57 dBFS | 817 |
+| tt, seed 3 | 7 / 6 | 0.9959 / 0.9986 | 54.78 | 48.75 | 61.02 | 57.03 | -58.55 dBFS | 792 |
+| tt, seed 4 | 6 / 7 | 0.9960 / 0.9971 | 52.22 | 48.09 | 55.00 | 65.98 | -58.50 dBFS | 788 |
+| tt, seed 5 | 7 / 6 | 0.9958 / 0.9971 | 54.73 | 50.12 | 73.80 | **53.96** | -58.54 dBFS | 743 |
+| tt, seed 6 | 6 / 7 | 0.9956 / 0.9993 | 51.24 | 47.87 | **53.63** | 67.94 | -58.48 dBFS | 837 |
+| tt, seed 7 | 6 / 6 | 0.9982 / 0.9987 | 53.87 | 48.60 | 58.73 | 60.62 | -58.51 dBFS | 672 |
+| tt, seed 8 | 6 / 6 | 0.9962 / 0.9989 | 52.50 | 47.58 | 54.84 | 54.05 | -58.55 dBFS | 611 |
 
-sndr_peak (at least 45 dB at every corner) is met with 6.6 dB to spare at ss_cold, the worst
+sndr_peak (at least 45 dB at every corner) is met with 7.6 dB to spare at ss_cold, the worst
 corner, and the stretch row's 50 dB is met too. image_rejection (at least 40 dB at the worst of
-8 seeds) reads 55.0 dB, over the stretch row's 50 dB, and untrimmed 54.0 dB at its worst. The
-worst seeds have the widest gain ratio between the paths (0.9976 for seeds 3 and 4, which alone
-would allow about 58 dB), and the gain ratio spans 0.9975 to 1.0016 over the seeds. Over seeds 1 to 7 at ss_cold, from a run of `make model CORNER=ss_cold` while that target
-still took the seeds (seed 8 was stopped), sndr_peak_db read 51.14 to 52.01 dB and
-image_rejection_db 58.10 to 65.01 dB (untrimmed 56.33 to 64.33 dB), with -29 to +78 ps of
-skew between the paths. ss_cold has the lowest peak because its input networks have ten times the
-third-order term of tt (a3 about 0.011, -51 dBc of HD3 at 0 dBFS), which the tone's third
-harmonic folds 34 kHz under the centre. The CPU times were taken with up to ten runs on the 8
-cores.
+8 seeds) reads 53.6 dB, over the stretch row's 50 dB, and untrimmed 54.0 dB at its worst. The
+worst seed, 6, has the widest gain ratio between the paths (1.0017, which alone would allow
+about 62 dB), and its two paths are trimmed one code apart (poles 0.9956 and 0.9993). In the
+rehearsal before the production trim the same seed had both paths at code 6 (poles 0.9950 and
+0.9956) and read 66.3 dB, so a pole difference between the paths costs image rejection as a gain
+difference does. The gain ratio spans 0.9974 to 1.0017 over the seeds. Over seeds 1 to 7 at
+ss_cold, from a run of `make model CORNER=ss_cold` before the production trim (the stepped code
+nearest 0.995 on each path, while that target still took the seeds; seed 8 was stopped),
+sndr_peak_db read 51.14 to 52.01 dB and image_rejection_db 58.10 to 65.01 dB (untrimmed 56.33
+to 64.33 dB), with -29 to +78 ps of skew between the paths. ss_cold has the lowest peak because
+its input networks have ten times the third-order term of tt (a3 about 0.011, -51 dBc of HD3 at
+0 dBFS), which the tone's third harmonic folds 34 kHz under the centre. The CPU times are from
+the CI rehearsal, where the model runs shared the 8 cores with the four records and the short
+benches.
 
 The noise estimate (R34) sums kT/C of every capacitor sampled or reset each cycle and the OTA
 noise from `.noise` of the path held in its sampling and transfer configurations. It is an
@@ -188,21 +186,20 @@ as the model bench does, runs it without noise from the reset (path A's first sa
 sets a parameter of the model (R41). g, p and the DAC gain fitted from the record at its sampling
 instants are printed beside the step's only as a check.
 
-From the CI rehearsal (`signoff run signoff/trestle.toml` on a clean clone of the commit that
-added the model's README section), codes 7 and 7:
+From the CI rehearsal above, codes 7 and 7:
 
 | Corner | tone_error_db (at most 0.5) | Tone, record / model | First 64 bits equal | g, step / record (A) | p, step / record (A) | DAC gain, step / record (A) | Model runs / record, CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 0.036 | -5.98 / -5.95 dBFS | 97% | 0.4845 / 0.4843 | 1.0001 / 1.0005 | 0.4868 / 0.4874 | 284 / 3139 |
-| ss_cold | 0.083 | -5.94 / -5.86 dBFS | 81% | 0.4854 / 0.4836 | 0.9995 / 0.9991 | 0.4859 / 0.4855 | 282 / 3132 |
-| ss_hot | 0.047 | -6.00 / -5.96 dBFS | 97% | 0.4836 / 0.4824 | 0.9948 / 0.9946 | 0.4847 / 0.4843 | 265 / 3132 |
-| ff_cold | 0.036 | -5.99 / -5.95 dBFS | 97% | 0.4861 / 0.4856 | 1.0044 / 1.0046 | 0.4901 / 0.4907 | 285 / 3502 |
+| tt | 0.036 | -5.98 / -5.95 dBFS | 97% | 0.4845 / 0.4843 | 1.0001 / 1.0005 | 0.4868 / 0.4874 | 296 / 3138 |
+| ss_cold | 0.083 | -5.94 / -5.86 dBFS | 81% | 0.4854 / 0.4836 | 0.9995 / 0.9991 | 0.4859 / 0.4855 | 289 / 3092 |
+| ss_hot | 0.047 | -6.00 / -5.96 dBFS | 97% | 0.4836 / 0.4824 | 0.9948 / 0.9946 | 0.4847 / 0.4843 | 297 / 2989 |
+| ff_cold | 0.036 | -5.99 / -5.95 dBFS | 97% | 0.4861 / 0.4856 | 1.0044 / 1.0046 | 0.4901 / 0.4907 | 305 / 3467 |
 
 model_agreement is met at every corner with 0.4 dB to spare, and the model's tone lies 0.04 to
 0.08 dB above the record's at every corner. On both paths the fit from the record lies within 0.4% of the
 step's in g, 0.0005 in p and 0.15% in the DAC gain. The first 64 bits of the record equal the
 model's noiseless bits at 81 to 97% with the model started from the reset at path A's first
-sample, and every other alignment within four samples matches fewer, which checks the start. The model runs cost 265 to 285 CPU s
+sample, and every other alignment within four samples matches fewer, which checks the start. The model runs cost 289 to 305 CPU s
 a corner on top of the record.
 
 A 512-sample record reads a tone to about 0.05 dB: the model itself read 0.48 to 0.59 dB for a
@@ -226,8 +223,11 @@ tracking run puts it at about -80 dBc at -6 dBFS.
 
 A code trimmed at 27 C does not follow the pole over supply and temperature (R35). `make drift`
 picks both codes at tt with the model bench (6 and 6), then steps those codes and runs the model
-at every locked and crossed corner (`MODEL_CODES=6,6 signoff sim benches/crossed.toml model
---samples 0`). Pole from the transistor step, SNDR and image rejection from the model:
+at every locked and crossed corner. The table below was made when the model bench still picked
+the stepped code nearest 0.995. The production trim picks the same codes at tt (6 and 6, in the
+CI rehearsal above), and the runs at the other corners take those codes as given
+(`MODEL_CODES=6,6 signoff sim benches/crossed.toml model --samples 0`), so the table was not run
+again. Pole from the transistor step, SNDR and image rejection from the model:
 
 | Corner | Pole at code 6, A / B | Pole at code 7, A | sndr_peak_db | image_rejection_db | Noise estimate |
 |---|---|---|---|---|---|
@@ -340,28 +340,34 @@ part that the trim refuses because its pole lies outside the span would fail at 
 then goes on at the code whose model pole lies highest under 1, or at the end code nearest 1, so
 that the pole rows judge the pole that such a part is left with, and prints trim_refused = 1.
 
-| Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 1.0001 / 1.0002 | 6 / 6 | 0.9958 / 0.9958 | 0.4844 / 0.4845 | 1.005 | 540 |
-| ss_cold | 0.9995 / 0.9995 | 6 / 6 | 0.9952 / 0.9951 | 0.4854 / 0.4854 | 1.001 | 688 |
-| ss_hot | 0.9948 / 0.9947 | 7 / 7 | 0.9948 / 0.9947 | 0.4836 / 0.4836 | 1.002 | 518 |
-| ff_cold | 1.0044 / 1.0042 | 5 / 5 | 0.9957 / 0.9954 | 0.4861 / 0.4861 | 1.008 | 534 |
-| tt, seed 1 | 0.9993 / 0.9970 | 6 / 7 | 0.9948 / 0.9970 | 0.4848 / 0.4838 | 1.005 | 702 |
-| tt, seed 2 | 1.0016 / 0.9977 | 5 / 6 | 0.9931 / 0.9931 | 0.4851 / 0.4848 | 1.005 | 704 |
-| tt, seed 3 | 0.9986 / 1.0004 | 6 / 6 | 0.9943 / 0.9959 | 0.4848 / 0.4836 | 1.005 | 698 |
-| tt, seed 4 | 1.0005 / 0.9971 | 6 / 7 | 0.9960 / 0.9971 | 0.4849 / 0.4837 | 1.006 | 725 |
-| tt, seed 5 | 0.9971 / 1.0001 | 7 / 6 | 0.9971 / 0.9958 | 0.4848 / 0.4851 | 1.006 | 719 |
-| tt, seed 6 | 1.0001 / 0.9993 | 6 / 6 | 0.9956 / 0.9950 | 0.4844 / 0.4852 | 1.004 | 760 |
-| tt, seed 7 | 1.0029 / 1.0026 | 5 / 5 | 0.9942 / 0.9939 | 0.4848 / 0.4856 | 1.004 | 584 |
-| tt, seed 8 | 1.0006 / 1.0032 | 6 / 5 | 0.9963 / 0.9945 | 0.4846 / 0.4852 | 1.004 | 567 |
+From the CI rehearsal above, with the OTA extracted and every path started through
+`restart.path_start`:
 
-This is from that rehearsal, with the OTA extracted and every path started through
-`restart.path_start`. pole_low and pole_high are met over the 8 seeds at tt, which the rows
-judge: the trimmed poles lie between 0.9931 and 0.9971. The gain ratio of the two paths stays
-within 0.9975 to 1.0016 over the seeds. The untrimmed pole at code 7 spans 0.9947 (ss_hot) to
-1.0044 (ff_cold). That is about 0.0023 higher at every corner than in the rehearsal before, whose
-drawn OTA coupled its phase lines into the CMFB and ran its output common mode about 30 mV high
-in the clocked benches. We have not checked that this is what moved the pole.
+| Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | Transients | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 1.0001 / 1.0002 | 6 / 6 | 0.9958 / 0.9958 | 0.4844 / 0.4845 | 1.005 | 3 | 671 |
+| ss_cold | 0.9995 / 0.9995 | 7 / 7 | 0.9995 / 0.9995 | 0.4854 / 0.4854 | 1.001 | 3 | 628 |
+| ss_hot | 0.9948 / 0.9947 | 8 / 8 | 0.9990 / 0.9989 | 0.4836 / 0.4836 | 1.002 | 4 | 827 |
+| ff_cold | 1.0044 / 1.0042 | 5 / 5 | 0.9957 / 0.9954 | 0.4861 / 0.4861 | 1.008 | 3 | 666 |
+| tt, seed 1 | 0.9993 / 0.9970 | 7 / 7 | 0.9993 / 0.9970 | 0.4848 / 0.4838 | 1.005 | 3 | 661 |
+| tt, seed 2 | 1.0016 / 0.9977 | 6 / 7 | 0.9971 / 0.9977 | 0.4851 / 0.4848 | 1.005 | 4 | 817 |
+| tt, seed 3 | 0.9986 / 1.0004 | 7 / 6 | 0.9986 / 0.9959 | 0.4849 / 0.4836 | 1.005 | 4 | 792 |
+| tt, seed 4 | 1.0005 / 0.9971 | 6 / 7 | 0.9960 / 0.9971 | 0.4849 / 0.4837 | 1.006 | 4 | 788 |
+| tt, seed 5 | 0.9971 / 1.0001 | 7 / 6 | 0.9971 / 0.9958 | 0.4848 / 0.4851 | 1.006 | 4 | 743 |
+| tt, seed 6 | 1.0001 / 0.9993 | 6 / 7 | 0.9956 / 0.9993 | 0.4844 / 0.4852 | 1.004 | 4 | 837 |
+| tt, seed 7 | 1.0029 / 1.0026 | 6 / 6 | 0.9987 / 0.9982 | 0.4849 / 0.4856 | 1.004 | 3 | 672 |
+| tt, seed 8 | 1.0006 / 1.0032 | 6 / 6 | 0.9962 / 0.9989 | 0.4845 / 0.4852 | 1.004 | 3 | 611 |
+
+pole_low and pole_high are met over the 8 seeds at tt, which the rows judge: the trimmed poles
+lie between 0.9956 and 0.9993. In every run the procedure picked, on each path, the highest code
+whose stepped pole lies under 1, so the model part and the transistors agree on the edge. The
+picks lie nearer 1 than the stand-in pick that they replaced (0.9931 to 0.9971 over the same
+seeds), as the rule intends, and the highest pick leaves 0.0007 to the window's edge. A run
+steps code 7 and one or two codes around the window, both paths in each transient, and one more
+transient when the pick lands on a code not yet stepped. The gain ratio of the two paths stays within 0.9974 to 1.0017
+over the seeds. The untrimmed pole at code 7 spans 0.9947 (ss_hot) to 1.0044 (ff_cold), about
+0.0023 higher at every corner than in the rehearsal before the CMFB's phase lines were moved
+(see "Core layout"). We have not checked that this is what moved the pole.
 
 The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
 the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0020, so 3 sigma is 0.0061.
@@ -765,7 +771,7 @@ A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first cloc
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
 record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. With the repaired OTA
-and comparator it takes 2843 to 3222 CPU s a seed in `make mc` and 3114 to 3508 CPU s a corner
+and comparator it takes 2843 to 3222 CPU s a seed in `make mc` and 2989 to 3467 CPU s a corner
 in the CI rehearsal, where four records and the model bench share the 8 cores, more than the 30
 CPU minutes aimed at. The modulator bench
 prints its own CPU time as cpu_s, and the bench allows 90 minutes.
@@ -784,7 +790,9 @@ The 4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt a
 run yet; it stands in `signoff/pending`.
 
 The model bench steps both paths three or four times, runs the tracking and noise decks (about
-55 and 20 CPU s at tt) and the model (a few seconds for 41 levels of 2^16 samples, run side by
-side), 618 to 898 CPU s a run in the CI rehearsal with the machine full, and about 370 to 460 CPU
-s for the two steps of `make drift` and of the planted trim fault. The modulator bench adds one
-step of both paths, the tracking run and the noise run before its record, 265 to 285 CPU s.
+55 and 20 CPU s at tt), the model captures of the production trim (16 codes of both paths side
+by side, about 140k path samples each, a few seconds a capture) and the model (a few seconds for
+41 levels of 2^16 samples, run side by side), 611 to 837 CPU s a run in the CI rehearsal with
+the machine full. `make drift` takes about 370 to 460 CPU s a corner for its two steps, and the
+planted trim fault 411 to 448 CPU s a corner for its two. The modulator bench adds one step of
+both paths, the tracking run and the noise run before its record, 289 to 305 CPU s.
