@@ -257,7 +257,9 @@ Each path's pole is trimmed at production test from bitstreams captured at all 1
 code the tester sets both paths to that code, applies a +1 dBFS burst 1 kHz above the centre for
 256 path samples, lets 256 path samples pass, and then captures 2^16 path samples of a -48 dBFS
 tone 44.92 kHz above the centre and 2^12 path samples of a -6 dBFS tone 20 kHz above it, with
-DOUT and DPHASE on every CLK edge. That is 8.8 ms a code and 141 ms a part.
+DOUT and DPHASE on every CLK edge. That is 8.8 ms a code and 141 ms a part. Until the control
+logic drives DOUT, the tester takes DOUTA on the edges where DPHASE is high and DOUTB on the
+others, which is the newest bit either way.
 
 Demodulated, a path whose pole lies under 1 is a leaky integrator with a stable fixed point. Once
 it has recovered from the burst it locks there, and its bits stop carrying the small tone. Above
