@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trestle import agreement, model, parameters, restart, spectrum, waves  # noqa: E402
-from trestle.bench import corner_value, cpu_seconds, report_cpu  # noqa: E402
+from trestle.bench import corner_value, cpu_seconds, report_cpu, supply_sources  # noqa: E402
 
 CLOCK_PERIOD = 62.5e-9
 EDGE = 0.2e-9
@@ -100,15 +100,7 @@ def deck(args, options, corner, start, end, marks, state, tag):
 .option method=gear {options}
 
 * supply through its source impedance and board decoupling, references through theirs
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
+{supply_sources(vdd, vcm, vrefp, vrefn)}
 iibias_src 0 ibias_node 1u
 ribias_shunt ibias_node 0 100meg
 vvibias ibias_node ibias 0

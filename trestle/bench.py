@@ -1,4 +1,4 @@
-"""The corner and the CPU time of a command bench run by signoff."""
+"""The corner, the CPU time and the supply lines of a command bench run by signoff."""
 
 import os
 import resource
@@ -23,3 +23,16 @@ def cpu_seconds():
 
 def report_cpu():
     print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def supply_sources(vdd, vcm, vrefp, vrefn):
+    """Deck lines for the supply and the references, each through its source impedance."""
+    return f"""vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 100p
+vvrefp vrefp_src 0 {vrefp}
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 {vrefn}
+rvrefn vrefn_src vrefn 50
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50"""

@@ -8,6 +8,7 @@ import threading
 from pathlib import Path
 
 from trestle import restart, stepfit, waves
+from trestle.bench import supply_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -96,15 +97,7 @@ def deck(corner):
 .option method=gear
 .param codea={UNTRIMMED} codeb={UNTRIMMED}
 
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
+{supply_sources(vdd, vcm, vrefp, vrefn)}
 iibias 0 ibias 1u
 
 vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE} 0.2n 0.2n {CLOCK_PERIOD / 2 - 0.2e-9:.6g} {CLOCK_PERIOD})

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from trestle import waves
+from trestle.bench import supply_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 62.5e-9
@@ -369,15 +370,7 @@ def deck(vdd, vcm, vrefp, vrefn, frequency, plan, options=OPTIONS, max_step=MAX_
 .include {os.environ['SIGNOFF_NETLIST']}
 .option method=gear
 
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
+{supply_sources(vdd, vcm, vrefp, vrefn)}
 
 vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD})
 rclk clk_src clk 100
