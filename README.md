@@ -35,8 +35,10 @@ areas and estimated wire loads. Each figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
 clone of the commit that put the production trim into the model bench and its section into this
-README (`signoff run signoff/trestle.toml`, the CI rehearsal). Later commits change only this
-README and the design review's figures:
+README (`signoff run signoff/trestle.toml`, the CI rehearsal). Later commits change this README
+and the design review's figures, and move the supply lines of the step, tracking and modulator
+decks into one function with the same deck text. A CI run of that later commit (4983 s wall)
+gave the same value for every row:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
