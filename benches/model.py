@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trestle import model, noise, parameters, pathstep, stepfit, tracking, trim  # noqa: E402
+from trestle import bench, model, noise, parameters, pathstep, stepfit, tracking, trim  # noqa: E402
 from trestle.bench import corner_value, report_cpu  # noqa: E402
 from trestle.pathstep import UNTRIMMED, NOMINAL_STEP  # noqa: E402
 
@@ -30,7 +30,9 @@ SOURCES = [
     "# where each figure comes from",
     "#   model (behavioural, parameters from the runs above): sndr_peak_db, sndr_peak_level_dbfs, "
     "sndr_6dbfs_db, image_rejection_db, image_rejection_untrimmed_db, dead_zone_*",
-    "#   production trim on model captures of both paths at all 16 codes: code_a, code_b, trim_refused",
+    "#   production trim on model captures of both paths at all 16 codes, at the test condition: "
+    "code_a, code_b, trim_refused",
+    "#   transistor step of both paths at the test condition: test_pole_*",
     "#   transistor step of both paths: pole_*, gain_a, gain_b, dac_*, offset_mv_*, lsb_pct_*, "
     "gain_ratio, dac_gain_ratio",
     "#   transistor tracking run of the input networks: input_*, skew_ps, a3_*, hd3_dbc_0dbfs, "
@@ -125,6 +127,28 @@ def trim_report(result, part):
     return lines
 
 
+def trim_at_test(folder, options, max_step):
+    """The production trim of this die at the test condition: steps, input networks and noise
+    there, then the pick on model captures. Returns the codes, the procedure's result, the part
+    and the stepper, whose fits are the poles at the test condition."""
+    test = bench.TEST_CONDITION
+    supplies = (test["vdd"], test["vcm"], test["vrefp"], test["vrefn"])
+    folder.mkdir(parents=True, exist_ok=True)
+    with bench.header_for(folder):
+        (folder / "model.sp").write_text(pathstep.deck(supplies))
+        session = pathstep.Session(folder, "model.sp", max_step)
+        stepper = pathstep.Stepper(session, test["vdd"], test["vrefp"] - test["vrefn"], options)
+        try:
+            step_bracket(stepper)
+            inputs, estimate = parameters.input_and_noise(folder, supplies, test["temp"], noise_code(stepper), TONE)
+            picked, result, part = production_trim(stepper, test["vrefp"] - test["vrefn"], inputs, estimate)
+        finally:
+            status = session.close()
+    if status != 0:
+        raise RuntimeError(f"ngspice exited with {status} in the steps at the test condition")
+    return picked, result, part, stepper
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--options", default="reltol=5e-4",
@@ -134,14 +158,25 @@ def main():
                         help="step only these A,B code pairs (for example 7,7 8,8 7,7) and print the fits")
     args = parser.parse_args()
 
-    vdd, vcm = corner_value("vdd"), corner_value("vcm")
-    vrefp, vrefn = corner_value("vrefp"), corner_value("vrefn")
-    temp = corner_value("temp")
+    corner = {name: corner_value(name) for name in bench.TEST_CONDITION}
+    vdd, vcm, vrefp, vrefn, temp = (corner[name] for name in ("vdd", "vcm", "vrefp", "vrefn", "temp"))
     reference = vrefp - vrefn
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     fixed = fixed_codes()
+    # A die is trimmed at the test condition and keeps its codes at every other corner
+    held = args.codes is None and fixed is None and not bench.at_condition(corner)
+    test_stepper = None
 
-    # transistor runs: steps, input networks, noise, and the trim on model captures
+    # production trim, away from the test condition
+    picked = fixed
+    if held:
+        try:
+            picked, trimmed_by, part, test_stepper = trim_at_test(folder / "test", args.options, args.max_step)
+        except (RuntimeError, ValueError, OSError, trim.CaptureRefused) as error:
+            report_cpu()
+            sys.exit(f"model: at the test condition: {error}")
+
+    # transistor runs at this corner
     (folder / "model.sp").write_text(pathstep.deck((vdd, vcm, vrefp, vrefn)))
     session = pathstep.Session(folder, "model.sp", args.max_step)
     stepper = pathstep.Stepper(session, vdd, reference, args.options)
@@ -150,17 +185,16 @@ def main():
             for pair in args.codes:
                 code_a, code_b = (int(code) for code in pair.split(","))
                 stepper.run({"a": code_a, "b": code_b})
-        elif fixed is not None:
+        elif picked is not None:
             stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
-            stepper.run_lists({path: [fixed[path]] for path in "ab"})
-            picked = fixed
-            estimated_at = fixed["a"]
+            stepper.run_lists({path: [picked[path]] for path in "ab"})
+            estimated_at = picked["a"]
         else:
             step_bracket(stepper)
             estimated_at = noise_code(stepper)
         if args.codes is None:
             inputs, estimate = parameters.input_and_noise(folder, (vdd, vcm, vrefp, vrefn), temp, estimated_at, TONE)
-        if args.codes is None and fixed is None:
+        if args.codes is None and picked is None:
             picked, trimmed_by, part = production_trim(stepper, reference, inputs, estimate)
     except (RuntimeError, ValueError, OSError, trim.CaptureRefused) as error:
         session.close()
@@ -170,8 +204,9 @@ def main():
     if status != 0:
         report_cpu()
         sys.exit(f"model: ngspice exited with {status}")
-    print(f"steps = {session.steps}")
-    print(f"retries = {len(stepper.retries)}")
+    steppers = [stepper] if test_stepper is None else [test_stepper, stepper]
+    print(f"steps = {sum(each.session.steps for each in steppers)}")
+    print(f"retries = {sum(len(each.retries) for each in steppers)}")
     if args.codes is not None:
         report_cpu()
         return
@@ -184,6 +219,14 @@ def main():
             print(line)
     else:
         print(f"# trimmed codes: fixed by MODEL_CODES = {fixed['a']},{fixed['b']}")
+    if held:
+        test = ", ".join(f"{name} {value:g}" for name, value in bench.TEST_CONDITION.items())
+        print(f"# codes set at the test condition ({test}) and held at this corner")
+        for path in "ab":
+            codes = sorted(test_stepper.fits[path])
+            poles = " ".join(f"{test_stepper.fits[path][code].pole:.5f}" for code in codes)
+            print(f"test_pole_{path} = {test_stepper.fits[path][picked[path]].pole:.5f}")
+            print(f"# path {path.upper()} stepped at the test condition at codes {codes}: poles {poles}")
     for path in "ab":
         codes = sorted(stepper.fits[path])
         poles = [stepper.fits[path][code].pole for code in codes]
