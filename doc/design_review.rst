@@ -336,8 +336,8 @@ The design with its OTA drawn and extracted was read again, with single benches 
 corners and seed 7 of the settle bench, and the trim rule was studied on the behavioural loop
 with seeded thermal noise. The changed plan was then read once more with short numpy runs of the
 capture sequence and of the agreement fit. Rows marked "not repaired yet" are still open and
-stand in ``signoff/pending``: R36 to R38 on the crossed corners and the extracted OTA, and R42
-and R43 with the control logic.
+stand in ``signoff/pending``: R35 on the drift of the pole from the code set at test, R36 to R38
+and R45 on the crossed corners and the extracted OTA, and R42 and R43 with the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -392,19 +392,19 @@ and R43 with the control logic.
    * - R35
      - The trim span at fast, hot, low supply is nearly used up, and a code trimmed at 27 C does
        not follow the pole over supply and temperature.
-     - high for the product, none for a locked row
-     - ``make drift`` picks both codes at tt and steps them at every locked and crossed corner,
-       printing the pole and the model's SNDR there. The tt codes (6 and 6) leave the pole at
-       0.959 at ff_hot_low, 0.987 at ss_hot_fast_rc, 0.990 at ss_hot and 1.0001 at ff_cold,
-       with the model's peak SNDR at 50.5 dB or more everywhere. The untrimmed pole at
-       ff_hot_low is 0.9636 on the present OTA layout. The README's trim-span paragraph is still
-       from the first layout and is corrected with the datasheet.
-     - ``make drift``, recorded in the README.
+     - high: the pole row fails at ff_cold with the codes set at 27 C and 1.2 V
+     - The model bench trims each die at 27 C and 1.2 V on its corner's process and passives and
+       holds those codes at its corner. Not repaired yet: the ff die gets 6 and 6 there, and
+       path A reads 1.00006 at ff_cold, because the untrimmed pole rises by about 0.0044 from
+       the test condition to -40 C and 1.32 V.
+     - trimmed_pole_low and trimmed_pole_high at every corner (pending at ff_cold);
+       ``make drift`` for the crossed corners.
    * - R36
      - ff at 85 C and 1.32 V with fast passives gives 56.6 degrees of phase margin.
      - medium
-     - Not repaired yet: ff_hot_high is to be added to ``benches/crossed.toml``.
-     - Pending.
+     - Not repaired yet: the ota bench at ff_cold moved to 85 C and 1.32 V reads 56.6 degrees in
+       the differential sampling loop, under the 60 degrees of ota_phase_margin.
+     - Pending; ``signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32``.
    * - R37
      - The settling_mismatch note was diagnosed on the schematic OTA.
      - medium
@@ -462,3 +462,9 @@ and R43 with the control logic.
        and the highest pick at each noise level.
      - ``make drift``; ``make trim-study``: highest picks 1.00005, 0.99990 and 0.99984 at -70,
        -65 and -58 dBFS, with 4 of 1000 picks above 1 at -70 dBFS.
+   * - R45
+     - At ff, 85 C with fast passives the extracted OTA's transfer rings and settles in 47.8 ns
+       (1.08 V) and 46.1 ns (1.32 V), against 45 ns.
+     - medium
+     - Not repaired yet.
+     - settling_ff_hot_low and settling_ff_hot_high (pending).

@@ -51,7 +51,7 @@ gave the same value for every row:
 | image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 53.63 to 73.80 | | | | model |
 | image_rejection_untrimmed: the same at code 7, printed (model) | none | 53.96 to 67.94 | | | | model |
 | pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.9956 to 0.9993 | | | | model |
-| trimmed_pole_low, trimmed_pole_high: the same without mismatch | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9995 to 0.9995 | 0.9989 to 0.9990 | 0.9954 to 0.9957 | model |
+| trimmed_pole_low, trimmed_pole_high: the same without mismatch, each corner then trimmed at its own supply and temperature | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9995 to 0.9995 | 0.9989 to 0.9990 | 0.9954 to 0.9957 | model |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
 | ota_phase_margin: lowest of four loops | at least 60 deg | 66.4 | 72.2 | 66.8 | 65.9 | ota |
 | settling: worst of four transfers to 0.1% | at most 45 ns | 34.1 | 40.0 | 38.0 | 30.2 | settle |
@@ -223,13 +223,21 @@ tracking run puts it at about -80 dBc at -6 dBFS.
 
 ### Drift of the trimmed code over supply and temperature
 
-A code trimmed at 27 C does not follow the pole over supply and temperature (R35). `make drift`
-picks both codes at tt with the model bench (6 and 6), then steps those codes and runs the model
-at every locked and crossed corner. The table below was made when the model bench still picked
-the stepped code nearest 0.995. The production trim picks the same codes at tt (6 and 6, in the
-CI rehearsal above), and the runs at the other corners take those codes as given
-(`MODEL_CODES=6,6 signoff sim benches/crossed.toml model --samples 0`), so the table was not run
-again. Pole from the transistor step, SNDR and image rejection from the model:
+A die is trimmed once, at production test at 27 C and 1.2 V, and keeps its codes over the whole
+supply and temperature range. The model bench does the same. At a corner away from the test
+condition it trims a die of that corner's process, with that corner's passives, at 27 C and 1.2 V,
+and then steps those codes at its own corner, so trimmed_pole_low and trimmed_pole_high judge the
+codes held from the test (R35). In `signoff sim signoff/trestle.toml model --corner ff_cold` the
+ff die gets codes 6 and 6, with poles of 0.99566 and 0.99555 at the test condition, and at
+ff_cold path A reads 1.00006 and path B 0.99985. So the pole row fails at ff_cold with the codes
+set at 27 C: the untrimmed pole rises by about 0.0044 from 27 C, 1.2 V to -40 C, 1.32 V (1.00006
+to 1.00436 at code 7 on path A). The row is on the pending list.
+
+`make drift` takes the codes that the model bench picks at tt (6 and 6) to every locked and
+crossed corner (`MODEL_CODES=6,6 signoff sim benches/crossed.toml model --samples 0`), which shows
+how far the pole moves over the whole range. The table below was made when the model bench still
+picked the stepped code nearest 0.995, which gave the same codes at tt. Pole from the transistor
+step, SNDR and image rejection from the model:
 
 | Corner | Pole at code 6, A / B | Pole at code 7, A | sndr_peak_db | image_rejection_db | Noise estimate |
 |---|---|---|---|---|---|
@@ -242,21 +250,19 @@ again. Pole from the transistor step, SNDR and image rejection from the model:
 | ff_cold_slow_rc | 0.9984 / 0.9982 | 1.0027 | 55.99 | 77.66 | -59.31 dBFS |
 | ss_hot_fast_rc | **0.9866 / 0.9865** | 0.9913 | 53.41 | 70.21 | -57.54 dBFS |
 
-The tt code leaves the window at three of the eight corners: at ff_cold the pole of path A sits
-0.0001 above 1, and hot with fast passives or a fast process it falls to 0.987 and 0.959. The
-untrimmed pole spans 0.964 (ff_hot_low) to 1.004 (ff_cold), 0.040 or about nine codes, because
-the dummy input capacitors multiply the pull of the OTA's finite gain, which is lowest hot and
-fast. The model's peak SNDR stays at or above 50.5 dB at every corner, because a leaky pole
+The untrimmed pole spans 0.964 (ff_hot_low) to 1.004 (ff_cold), 0.040 or about nine codes,
+because the dummy input capacitors multiply the pull of the OTA's finite gain, which is lowest hot
+and fast. The model's peak SNDR stays at or above 50.5 dB at every corner, because a leaky pole
 raises the noise floor near the notch only a little. The dead zone grows with the leak: at
 ff_hot_low a tone 5, 20 or 45 kHz above the centre is lost at -35 dBFS and below (at tt, -55,
 -45 and -40 dBFS), while at ff_cold, where path A's pole lies above 1, no level down to -60 dBFS
-is lost. No locked row judges the drift: the pole rows trim at their own corner. The corners ran
-four at a time, 378 to 433 CPU s each.
+is lost. The corners ran four at a time, 378 to 433 CPU s each.
 
 ### Production trim (`make trim`)
 
-Each path's pole is trimmed at production test from bitstreams captured at all 16 codes. At each
-code the tester sets both paths to that code, applies a +1 dBFS burst 1 kHz above the centre for
+Each path's pole is trimmed once, at production test at 27 C and 1.2 V (VCM 0.6 V, VREFP and VREFN
+0.25 V either side of it), from bitstreams captured at all 16 codes, and the die keeps those codes
+over the whole supply and temperature range. At each code the tester sets both paths to that code, applies a +1 dBFS burst 1 kHz above the centre for
 256 path samples, lets 256 path samples pass, and then captures 2^16 path samples of a -48 dBFS
 tone 44.92 kHz above the centre and 2^12 path samples of a -6 dBFS tone 20 kHz above it, with
 DOUT and DPHASE on every CLK edge. That is 8.8 ms a code and 141 ms a part. Until the control
@@ -339,12 +345,17 @@ levels, input networks, clip and noise estimate of the same bench, that makes a 
 a known pole at every code. The bench captures it at all 16 codes as a tester would, runs the
 production trim on the capture, and steps the picked codes on the transistors. A pick on a code
 not yet stepped is stepped, and the captures run again with that pole in the part, until the
-pick lands on a stepped code. pole_min and pole_max are the stepped poles at the picked codes. A
+pick lands on a stepped code. All of this runs at the test condition, 27 C and 1.2 V, with the
+corner's process and passives (at tt that is the corner itself). The bench then steps the picked
+codes and code 7 at its own corner, and builds the model there from those steps and its own
+tracking and noise runs. pole_min and pole_max are the poles at the held codes at the bench's
+corner, and test_pole_a and test_pole_b the poles at the same codes at the test condition. A
 part that the trim refuses because its pole lies outside the span would fail at test. The bench
 then goes on at the code whose model pole lies highest under 1, or at the end code nearest 1, so
 that the pole rows judge the pole that such a part is left with, and prints trim_refused = 1.
 
-From the CI rehearsal above, with the OTA extracted and every path started through
+From the CI rehearsal above, before the trim moved to the test condition (each corner was then
+trimmed at its own supply and temperature), with the OTA extracted and every path started through
 `restart.path_start`:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | Transients | CPU s |
@@ -487,7 +498,7 @@ was run again on the resized OTA (see below):
 |---|---|---|---|---|---|
 | OTA gain, dB | 69.7 | 58.2 | 70.0 | 64.3 | ota |
 | OTA phase margin, deg (at least 60) | 71.5 | **51.9** | 71.5 | **57.9** | ota |
-| Settling, ns (at most 45) | 38.0 | 42.0 | 40.4 | 32.7 | settle |
+| Settling, ns (at most 45) | 38.0 | fails on the extracted OTA (below) | 40.4 | 32.7 | settle |
 | Output common mode after start-up, mV (at most 25) | 11.5 | 6.6 | 11.1 | 7.6 | startup |
 | reset_ok / narrowest phase after a release near a CLK edge, ns | 1 / 59.9 | 1 / 58.8 | 1 / 60.5 | 1 / 57.2 | startup |
 | Worst switch R x C, ns | 0.27 | 0.23 | 0.17 | 0.42 | switches |
@@ -507,8 +518,15 @@ resized OTA (`doc/failures/ota-margin-resize.md`) reads, in `signoff sim benches
 | ff_hot_low | 61.3 deg | 58.2 deg | differential, sampling |
 | ss_hot_fast_rc | 64.4 deg | 62.4 deg | common mode, sampling |
 
-So ss_hot_fast_rc is mended, while the drawn OTA still misses at ff_hot_low by 1.8 degrees. That
-case is listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`. In the
+So ss_hot_fast_rc is mended, while the drawn OTA still misses at ff_hot_low by 1.8 degrees, and at
+ff_hot_high (ff, 1.32 V, 85 C, fast passives) by 3.4 degrees, with 56.6 degrees in the same loop
+(`signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32`). Both
+cases are listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`.
+
+The settling row fails at both fast, hot corners on the extracted OTA. The settle bench reads
+47.8 ns at ff_hot_low and 46.1 ns at ff_hot_high, where the transfer rings. The project
+rows settling_ff_hot_low and settling_ff_hot_high run the settle bench there in CI, and both
+are on the pending list. In the
 first run of `make crossed` the path step bench also stopped at its operating point at three of
 the four crossings. With the defined start of the switched-capacitor loops it ran at all four
 (the row above). At ff_hot_low the untrimmed pole is 0.974, lower than at any locked corner, and
