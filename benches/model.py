@@ -56,10 +56,10 @@ def fixed_codes():
     return {"a": code_a, "b": code_b}
 
 
-def step_bracket(stepper):
-    """Step the untrimmed code, then the codes guessed to lie just below and above the window."""
+def step_edge(stepper):
+    """Step the untrimmed code, then the codes guessed to lie on either side of 1."""
     stepper.run({"a": UNTRIMMED, "b": UNTRIMMED})
-    stepper.run_lists({path: stepfit.bracket_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
+    stepper.run_lists({path: stepfit.edge_codes(stepper.fits[path][UNTRIMMED].pole, NOMINAL_STEP)
                        for path in "ab"})
 
 
@@ -139,7 +139,7 @@ def trim_at_test(folder, options, max_step):
         session = pathstep.Session(folder, "model.sp", max_step)
         stepper = pathstep.Stepper(session, test["vdd"], test["vrefp"] - test["vrefn"], options)
         try:
-            step_bracket(stepper)
+            step_edge(stepper)
             inputs, estimate = parameters.input_and_noise(folder, supplies, test["temp"], noise_code(stepper), TONE)
             picked, result, part = production_trim(stepper, test["vrefp"] - test["vrefn"], inputs, estimate)
         finally:
@@ -190,7 +190,7 @@ def main():
             stepper.run_lists({path: [picked[path]] for path in "ab"})
             estimated_at = picked["a"]
         else:
-            step_bracket(stepper)
+            step_edge(stepper)
             estimated_at = noise_code(stepper)
         if args.codes is None:
             inputs, estimate = parameters.input_and_noise(folder, (vdd, vcm, vrefp, vrefn), temp, estimated_at, TONE)

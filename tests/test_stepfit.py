@@ -199,17 +199,19 @@ def test_sample_transfers_fails_on_short_or_garbled_waveforms():
 
 
 @pytest.mark.parametrize("untrimmed,expected", [
-    (0.9923, [6, 9]),
-    (0.985, [8, 11]),
-    (1.004, [3]),
+    (0.9923, [8, 9]),
+    (0.985, [10, 11]),
+    (0.9995, [8]),
+    (1.0001, [6]),
+    (1.004, [6]),
     (0.94, [15]),
     (1.06, [0]),
 ])
-def test_bracket_codes(untrimmed, expected):
-    assert stepfit.bracket_codes(untrimmed, 0.0044) == expected
+def test_edge_codes(untrimmed, expected):
+    assert stepfit.edge_codes(untrimmed, 0.0044) == expected
 
 
 @pytest.mark.parametrize("value", [np.nan, -0.0044, 0.0])
-def test_bracket_codes_garbled(value):
+def test_edge_codes_garbled(value):
     with pytest.raises(ValueError):
-        stepfit.bracket_codes(0.99, value)
+        stepfit.edge_codes(0.99, value)

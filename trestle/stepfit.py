@@ -156,15 +156,17 @@ def window_code(codes, poles, low=0.99, high=1.0):
     return int(inside[np.argmin(np.abs(estimate[inside] - middle))])
 
 
-def bracket_codes(untrimmed_pole, step, untrimmed=7, low=0.99, high=1.0):
-    """The codes guessed to lie just below and just above the window, leaving out the untrimmed one.
+def edge_codes(untrimmed_pole, step, untrimmed=7, edge=1.0):
+    """The highest code guessed to lie under the edge and the code above it, leaving out the
+    untrimmed one. These are the codes where the production trim's pick lands.
 
     The guess takes the pole at the untrimmed code and a nominal pole step a code.
     """
     if not (np.isfinite(untrimmed_pole) and np.isfinite(step) and step > 0):
         raise ValueError("the untrimmed pole must be finite and the step positive")
     guess = untrimmed_pole + step * (np.arange(16) - untrimmed)
-    below = np.nonzero(guess < low)[0]
-    above = np.nonzero(guess > high)[0]
-    codes = {int(below[-1]) if len(below) else 0, int(above[0]) if len(above) else 15}
+    below = np.nonzero(guess < edge)[0]
+    if not len(below):
+        return [0]
+    codes = {int(below[-1]), int(below[-1]) + 1} & set(range(16))
     return sorted(codes - {untrimmed})

@@ -339,7 +339,7 @@ more often at the code just under 1, so more picks land one code lower. The unit
 The `model` bench steps both paths of the whole path circuit (clock generator, OTA, extracted
 capacitor array and trim bank, switches, DAC and comparator) in one transient, at two input
 amplitudes for each bit level, and fits s[m+1] = -p s[m] + g x[m] + c(v[m]) for each path. It
-steps code 7 and the codes guessed to lie just under and just over the window [0.99, 1.0], and
+steps code 7 and the two codes guessed to lie on either side of 1, where the pick lands, and
 draws each path's pole against code through them (`parameters.paths_by_code`). With the g, DAC
 levels, input networks, clip and noise estimate of the same bench, that makes a model part with
 a known pole at every code. The bench captures it at all 16 codes as a tester would, runs the
