@@ -14,14 +14,18 @@ XMB1 NR IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd
 * tail's drain voltage and the sinks track the tail over corners
 XMR NB VCMI NR NR sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * Wide-swing cascode bias. XMB3 (one finger of XMB0) and the long, narrow
-* XMBN set the cascode gates NC about 0.16 V above NB at ss_cold, so XMB2 and
-* the sinks keep 0.14 V against 0.12 V needed. At tt and ss_hot the cascodes
-* sit at the edge of saturation instead. Self-biased from NB, XMB2 ran in
-* triode and each millivolt of XMBC's threshold moved the sink current by
-* 1.3%. A resistor from NC to NB stopped 3 of 8 mismatch seeds of the settle
-* bench with "timestep too small".
+* XMBN set the cascode gates NC. The first-stage output sits at XM6's gate,
+* only 0.26 V at ff and 27 C, where the sinks and cascodes cannot both be
+* saturated. With a 12 um XMBN the cascodes were deep in triode there and
+* saturated at -40 C, so the gain of a fast die rose by 4.7 dB (3.2 dB in the
+* first stage) from its trim at 27 C to ff_cold, and its trimmed pole with it.
+* At 8 um the cascodes are saturated at tt and 25 mV short at ff and 27 C,
+* and the sinks sit 7 mV into triode at ss_cold.
+* Self-biased from NB, XMB2 ran in triode and each millivolt of XMBC's
+* threshold moved the sink current by 1.3%. A resistor from NC to NB stopped
+* 3 of 8 mismatch seeds of the settle bench with "timestep too small".
 XMB3 NC IBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBN NC NC VSS VSS sg13_lv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN NC NC VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBC NB NC NBX VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMB2 NBX NB VSS VSS sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
@@ -103,12 +107,15 @@ XSW13 CMC P2N CMC VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.
 * a single two-terminal element between CMC and CMG.
 XRCM CMC CMG VSS rppd w=0.5u l=3.9u
 
-* Dummy input capacitors, on the inputs during P1 only. At about 2.6 times
-* C1 + C2 (25 um square, 21 um before) they hold the sampling-phase feedback
-* factor near 0.14, which leaves the differential loop 61 degrees at ff_hot_low
-* and the transfer phase untouched.
-XCDP DP VCMI cap_cmim w=25u l=25u
-XCDN DN VCMI cap_cmim w=25u l=25u
+* Dummy input capacitors, on the inputs during P1 only. At about 2.3 times
+* C1 + C2 (24 um square) they hold the sampling-phase feedback factor near
+* 0.15, which leaves the differential loop 60 degrees at ff_hot_low and the
+* transfer phase untouched. A smaller size settles the sampling phase sooner
+* at 27 C but rings longer at ss_hot, so it trades the trimmed pole's rise
+* from 27 C to ff_cold against its fall to ss_hot (25 um: +0.0025 and
+* -0.0040, 24 um: +0.0020 and -0.0048).
+XCDP DP VCMI cap_cmim w=24u l=24u
+XCDN DN VCMI cap_cmim w=24u l=24u
 * wide, so the dummy branch stays fast well past the loop crossover
 XSD1 INP P1 DP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XSD2 INN P1 DN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
