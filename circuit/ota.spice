@@ -54,29 +54,35 @@ XM10P XP VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36
 XM10N XN VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * output stage
-* gm about 230 uS at 14 uA for the sampling-phase load. At 0.45 um instead of
-* 0.8 um the gate puts 45% less capacitance on XN and XP, which raises the pole
-* that the nulling resistor makes there, for 1.2 dB less DC gain. At 0.4 um the
-* settle bench stopped on a NaN solution at tt and ss_hot.
-XM6P OUTP XP VSS VSS sg13_lv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM6N OUTN XN VSS VSS sg13_lv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* gm about 230 uS at 14 uA for the sampling-phase load. 6/0.25 um, not
+* 8/0.45 um: half the gate capacitance on XN and XP (10 fF, not 21 fF), and the
+* higher threshold lifts them by 0.04 V. At ff, 85 C with fast passives the
+* nulling resistor is smallest and the cascodes sit in triode (XN at 0.22 V left
+* them 15 mV); there the transfer rang and took 48 ns, now 34 to 39 ns. The cost
+* is 2 dB of DC gain at tt and 2.5 ns more settling at ss_hot. At 0.4 um (8 um
+* wide) the settle bench stopped on a NaN solution at tt and ss_hot.
+XM6P OUTP XP VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM6N OUTN XN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * twelve fingers of XMB0 a side (about 14 uA at tt)
 XM7P OUTP IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * Miller compensation
-* About 90 fF (7.7 um square) sets the GBW near 150 MHz, and 23 kohm at tt
-* (7 um) puts the zero in the left half plane. The resistor is shorter than the
-* 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
+* About 90 fF (7.7 um square) sets the GBW near 150 MHz, and 21 kohm at tt
+* (6.5 um) puts the zero in the left half plane. The resistor is shorter than
+* the 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
 * high, the loop gain above the zero (gm1 times the resistor times that factor)
 * sits near unity and leaves a slow tail, so the faster output device needs
-* less resistor. Sampling-phase margin comes from the dummy input capacitors
-* instead. More capacitance does not pay: 8 um square gave about 2 degrees
-* more and 42.1 ns in the settle bench at ss_cold.
+* less resistor (6.5 um with the 0.25 um output device: 7 um gave 40.7 ns at
+* ss_cold, and 6 um sped the DAC transfer but slowed the swap, 39.7 ns). Less
+* capacitance slows the swap too (7.5 um square: 41.5 ns). Sampling-phase
+* margin comes from the dummy input capacitors instead. More capacitance does
+* not pay: 8 um square gave about 2 degrees more and 42.1 ns in the settle bench
+* at ss_cold.
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
-XRZP MZP XP VSS rhigh w=0.5u l=7u
+XRZP MZP XP VSS rhigh w=0.5u l=6.5u
 XCCN OUTN MZN cap_cmim w=7.7u l=7.7u
-XRZN MZN XN VSS rhigh w=0.5u l=7u
+XRZN MZN XN VSS rhigh w=0.5u l=6.5u
 
 * switched-capacitor common-mode feedback
 * CS is charged to VCM - VCMI during P1 and placed across the outputs and CMC
