@@ -14,13 +14,11 @@ XMB1 NR IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd
 * tail's drain voltage and the sinks track the tail over corners
 XMR NB VCMI NR NR sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * Wide-swing cascode bias. XMB3 (one finger of XMB0) and the long, narrow
-* XMBN set the cascode gates NC. The first-stage output sits at XM6's gate,
-* only 0.26 V at ff and 27 C, where the sinks and cascodes cannot both be
-* saturated. With a 12 um XMBN the cascodes were deep in triode there and
-* saturated at -40 C, so the gain of a fast die rose by 4.7 dB (3.2 dB in the
-* first stage) from its trim at 27 C to ff_cold, and its trimmed pole with it.
-* At 8 um the cascodes are saturated at tt and 25 mV short at ff and 27 C,
-* and the sinks sit 7 mV into triode at ss_cold.
+* XMBN set the cascode gates NC. XN and XP sit at XM6's gate, too low for the
+* sinks and the cascodes to saturate together at every corner. At 8 um the
+* cascodes stay near saturation at 27 C. At 12 um they were in triode there, so
+* a fast die gained about 5 dB of DC gain towards -40 C and its trimmed pole
+* rose with it. The sinks sit a few millivolts into triode at ss_cold instead.
 * Self-biased from NB, XMB2 ran in triode and each millivolt of XMBC's
 * threshold moved the sink current by 1.3%. A resistor from NC to NB stopped
 * 3 of 8 mismatch seeds of the settle bench with "timestep too small".
@@ -54,13 +52,10 @@ XM10P XP VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36
 XM10N XN VCMI CTAIL CTAIL sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * output stage
-* gm about 230 uS at 14 uA for the sampling-phase load. 6/0.25 um, not
-* 8/0.45 um: half the gate capacitance on XN and XP (10 fF, not 21 fF), and the
-* higher threshold lifts them by 0.04 V. At ff, 85 C with fast passives the
-* nulling resistor is smallest and the cascodes sit in triode (XN at 0.22 V left
-* them 15 mV); there the transfer rang and took 48 ns, now 34 to 39 ns. The cost
-* is 2 dB of DC gain at tt and 2.5 ns more settling at ss_hot. At 0.4 um (8 um
-* wide) the settle bench stopped on a NaN solution at tt and ss_hot.
+* gm about 230 uS at 14 uA for the sampling-phase load. The short device puts
+* half the gate capacitance of 8/0.45 um on XN and XP and lifts them by about
+* 0.04 V, so the transfer stays damped at ff, 85 C with fast passives, where the
+* nulling resistor is smallest. It costs about 2 dB of DC gain.
 XM6P OUTP XP VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XM6N OUTN XN VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * twelve fingers of XMB0 a side (about 14 uA at tt)
@@ -69,16 +64,12 @@ XM7N OUTN IBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16
 
 * Miller compensation
 * About 90 fF (7.7 um square) sets the GBW near 150 MHz, and 21 kohm at tt
-* (6.5 um) puts the zero in the left half plane. The resistor is shorter than
-* the 8 um it was: in the transfer phase at ss_cold, where the feedback factor is
-* high, the loop gain above the zero (gm1 times the resistor times that factor)
-* sits near unity and leaves a slow tail, so the faster output device needs
-* less resistor (6.5 um with the 0.25 um output device: 7 um gave 40.7 ns at
-* ss_cold, and 6 um sped the DAC transfer but slowed the swap, 39.7 ns). Less
-* capacitance slows the swap too (7.5 um square: 41.5 ns). Sampling-phase
-* margin comes from the dummy input capacitors instead. More capacitance does
-* not pay: 8 um square gave about 2 degrees more and 42.1 ns in the settle bench
-* at ss_cold.
+* (6.5 um) puts the zero in the left half plane. In the transfer phase at
+* ss_cold, where the feedback factor is high, the loop gain above the zero (gm1
+* times the resistor times that factor) sits near unity and leaves a slow tail.
+* So the resistor is kept short. A 6 um or 7 um resistor, and a 7.5 um or 8 um
+* square capacitor, each settled slower there. Sampling-phase margin comes from
+* the dummy input capacitors instead.
 XCCP OUTP MZP cap_cmim w=7.7u l=7.7u
 XRZP MZP XP VSS rhigh w=0.5u l=6.5u
 XCCN OUTN MZN cap_cmim w=7.7u l=7.7u
@@ -114,12 +105,10 @@ XSW13 CMC P2N CMC VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.
 XRCM CMC CMG VSS rppd w=0.5u l=3.9u
 
 * Dummy input capacitors, on the inputs during P1 only. At about 2.3 times
-* C1 + C2 (24 um square) they hold the sampling-phase feedback factor near
-* 0.15, which leaves the differential loop 60 degrees at ff_hot_low and the
-* transfer phase untouched. A smaller size settles the sampling phase sooner
-* at 27 C but rings longer at ss_hot, so it trades the trimmed pole's rise
-* from 27 C to ff_cold against its fall to ss_hot (25 um: +0.0025 and
-* -0.0040, 24 um: +0.0020 and -0.0048).
+* C1 + C2 (24 um square) they hold the sampling-phase feedback factor near 0.15
+* and leave the transfer phase untouched. A smaller size settles the sampling
+* phase sooner at 27 C but rings longer at ss_hot, so it trades the trimmed
+* pole's rise from 27 C to ff_cold against its fall to ss_hot.
 XCDP DP VCMI cap_cmim w=24u l=24u
 XCDN DN VCMI cap_cmim w=24u l=24u
 * wide, so the dummy branch stays fast well past the loop crossover
