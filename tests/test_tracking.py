@@ -225,9 +225,14 @@ def test_phase_load_comes_from_the_ota(tmp_path):
     load = tracking.ota_phase_load()
     assert load.startswith(".subckt otaphases VGP VGN")
     assert "XSD1 VGP P1 DP VSS" in load and "XSD2 VGN P1 DN VSS" in load
-    assert "cap_cmim w=25u l=25u" in load
-    # a dummy switch missing from the OTA must stop the deck
     ota = (tracking.ROOT / "circuit" / "ota.spice").read_text()
+    dummy = next(line for line in ota.splitlines() if line.startswith("XCDP "))
+    assert dummy in load
+    # the load follows the OTA's own dummy size
+    resized = tmp_path / "resized.spice"
+    resized.write_text(ota.replace(dummy, "XCDP DP VCMI cap_cmim w=17u l=17u"))
+    assert "XCDP DP VCMI cap_cmim w=17u l=17u" in tracking.ota_phase_load(resized)
+    # a dummy switch missing from the OTA must stop the deck
     cut = tmp_path / "ota.spice"
     cut.write_text("\n".join(line for line in ota.splitlines() if not line.startswith("XSD3")))
     with pytest.raises(ValueError, match="XSD3"):
