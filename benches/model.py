@@ -71,8 +71,8 @@ def noise_code(stepper):
 
 
 def span_end(part, path):
-    """The code that a part refused for its trim span is left at: the model's highest code under 1,
-    or the end code nearest 1 where the span holds none."""
+    """The code that a part refused at test is left at: the model's highest code under 1, or the
+    end code nearest 1 where the span holds none."""
     poles = [params.pole for params in part[path]]
     if all(pole < 1 for pole in poles):
         return 15
@@ -95,10 +95,12 @@ def production_trim(stepper, reference, inputs, estimate):
             result = trim.pick(capture)
             picked = {"a": result.code_a, "b": result.code_b}
         except trim.CaptureRefused as refusal:
-            # A part whose pole lies outside the trim span fails at test. We go
-            # on at the codes of span_end, so the pole rows judge the pole that
-            # such a part is left with rather than stop without a figure.
-            if refusal.check != "trim span":
+            # A part whose pole lies outside the trim span fails at test, and so
+            # does one whose offset biases its bits past the bit-density limit.
+            # We go on at the codes of span_end, so the rows judge the pole that
+            # such a part is left with rather than stop without a figure, and
+            # the report prints the refusal.
+            if refusal.check not in ("trim span", "bit density"):
                 raise
             result = refusal
             picked = {path: span_end(part, path) for path in "ab"}

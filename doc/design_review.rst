@@ -234,8 +234,9 @@ Rows marked "not repaired yet" stand open for the work that closes the corners a
        (41.6 ns before on the same bench); see ``doc/failures/ota-settling-cold.md``.
      - Row settling_mismatch: ``settle`` over 8 fixed seeds at ss_cold, at most 40.5 ns. With
        every path started through ``.ic`` all 8 seeds run: 37.9 to 40.7 ns on the resized
-       schematic OTA and 39.9 to 41.1 ns with the present OTA layout extracted, so the 10%
-       margin is missed by up to 0.6 ns (pending; ``doc/failures/settle-mismatch-seed.md``).
+       schematic OTA and 39.4 to 41.6 ns with the present OTA layout extracted, so the 10%
+       margin is missed by up to 1.1 ns on one seed (pending;
+       ``doc/failures/settle-mismatch-seed.md``).
    * - R22
      - The common-mode return ratio is negative at low frequency: the open common-mode loop
        has a right-half-plane pole, held only while the common-mode pair has gain.
@@ -336,8 +337,9 @@ The design with its OTA drawn and extracted was read again, with single benches 
 corners and seed 7 of the settle bench, and the trim rule was studied on the behavioural loop
 with seeded thermal noise. The changed plan was then read once more with short numpy runs of the
 capture sequence and of the agreement fit. Rows marked "not repaired yet" are still open and
-stand in ``signoff/pending``: R35 on the drift of the pole from the code set at test, R36 to R38
-and R45 on the crossed corners and the extracted OTA, and R42 and R43 with the control logic.
+stand in ``signoff/pending``: R35 on the drift of the pole from the code set at test, R37 and R38
+on the extracted OTA, R42 and R43 with the control logic, and R46 on the trim's bit-density
+limit, found in a CI run after that review.
 
 .. list-table::
    :header-rows: 1
@@ -392,19 +394,19 @@ and R45 on the crossed corners and the extracted OTA, and R42 and R43 with the c
    * - R35
      - The trim span at fast, hot, low supply is nearly used up, and a code trimmed at 27 C does
        not follow the pole over supply and temperature.
-     - high: the pole row fails at ff_cold with the codes set at 27 C and 1.2 V
-     - The model bench trims each die at 27 C and 1.2 V on its corner's process and passives and
-       holds those codes at its corner. Not repaired yet: the ff die gets 6 and 6 there, and
-       path A reads 1.00006 at ff_cold, because the untrimmed pole rises by about 0.0044 from
-       the test condition to -40 C and 1.32 V.
-     - trimmed_pole_low and trimmed_pole_high at every corner (pending at ff_cold);
+     - high: with the codes set at 27 C and 1.2 V the pole left the window at ff_cold
+     - Partly repaired. The model bench trims each die at 27 C and 1.2 V and holds the codes
+       at its corner. The cascodes no longer leave triode between 27 C and -40 C, which took
+       the rise of the untrimmed pole to ff_cold from 0.0043 to 0.0022; a die trimmed above
+       about 0.9978 would still leave the window there.
+     - trimmed_pole_low and trimmed_pole_high at every corner; review_pole_drift (pending);
        ``make drift`` for the crossed corners.
    * - R36
      - ff at 85 C and 1.32 V with fast passives gives 56.6 degrees of phase margin.
      - medium
-     - Not repaired yet: the ota bench at ff_cold moved to 85 C and 1.32 V reads 56.6 degrees in
-       the differential sampling loop, under the 60 degrees of ota_phase_margin.
-     - Pending; ``signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32``.
+     - Repaired with the cascode bias and the output device of R45: 62.9 degrees there, and
+       63.2 degrees at 1.08 V.
+     - ``signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32``.
    * - R37
      - The settling_mismatch note was diagnosed on the schematic OTA.
      - medium
@@ -463,8 +465,15 @@ and R45 on the crossed corners and the extracted OTA, and R42 and R43 with the c
      - ``make drift``; ``make trim-study``: highest picks 1.00005, 0.99990 and 0.99984 at -70,
        -65 and -58 dBFS, with 4 of 1000 picks above 1 at -70 dBFS.
    * - R45
-     - At ff, 85 C with fast passives the extracted OTA's transfer rings and settles in 47.8 ns
+     - At ff, 85 C with fast passives the extracted OTA's transfer rang and settled in 47.8 ns
        (1.08 V) and 46.1 ns (1.32 V), against 45 ns.
      - medium
-     - Not repaired yet.
-     - settling_ff_hot_low and settling_ff_hot_high (pending).
+     - Repaired: an 8 um XMBN, a 6/0.25 um output device and a 6.5 um nulling resistor; 34.8
+       and 32.6 ns.
+     - settling_ff_hot_low and settling_ff_hot_high.
+   * - R46
+     - The trim's bit-density limit refuses a working part whose offset biases its bits.
+     - medium
+     - Not repaired yet: seed 5 at tt (-30.2 mV on path A) is refused; the model bench goes on
+       at its codes.
+     - trim_offset_refusal (pending).
