@@ -34,51 +34,56 @@ bench, except where a figure says "schematic". Every other cell is the schematic
 areas and estimated wire loads. Each figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
-clone of the commit that put the production trim into the model bench and its section into this
-README (`signoff run signoff/trestle.toml`, the CI rehearsal). Later commits change this README
-and the design review's figures, and move the supply lines of the step, tracking and modulator
-decks into one function with the same deck text. A CI run of that later commit (4983 s wall)
-gave the same value for every row:
+clone of the commit that gave the OTA its present cascode bias, output device and nulling
+resistor (`signoff run signoff/trestle.toml`, the CI rehearsal). That run stopped at one model
+run, tt seed 5, where the production trim refused the part (R46). Its figures below come from the
+model bench run again at that seed after the bench learned to go on past that refusal
+(`doc/failures/trim-offset-refusal.md`):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| model_agreement: demodulated -6 dBFS tone, transistors against the model | at most 0.5 dB | 0.036 | 0.083 | 0.047 | 0.036 | modulator |
-| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 39.83 | 35.77 | 42.30 | 40.01 | modulator |
-| Demodulated tone (tone_dbfs) | -6 dBFS applied | -5.98 | -5.94 | -6.00 | -5.99 | modulator |
-| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.367 | 0.324 | 0.322 | 0.416 | modulator |
+| model_agreement: demodulated -6 dBFS tone, transistors against the model | at most 0.5 dB | 0.042 | 0.054 | 0.041 | 0.034 | modulator |
+| main_typical, main_corners: in-band SNDR, -6 dBFS tone, 512 samples | at least 30 dB | 40.43 | 38.46 | 40.86 | 41.39 | modulator |
+| Demodulated tone (tone_dbfs) | -6 dBFS applied | -6.00 | -5.96 | -6.00 | -5.99 | modulator |
+| path_swing: least distance of a path output from a rail | at least 0.15 V | 0.373 | 0.324 | 0.329 | 0.415 | modulator |
 | power: supply, references and IBIAS | at most 150 uW at tt | 132.8 | | |  | modulator |
-| sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.21 | 52.65 | 54.74 | 55.47 | model |
-| image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 53.63 to 73.80 | | | | model |
-| image_rejection_untrimmed: the same at code 7, printed (model) | none | 53.96 to 67.94 | | | | model |
-| pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.9956 to 0.9993 | | | | model |
-| trimmed_pole_low, trimmed_pole_high: the same without mismatch, each corner then trimmed at its own supply and temperature | 0.99 to 1.0 | 0.9958 to 0.9958 | 0.9995 to 0.9995 | 0.9989 to 0.9990 | 0.9954 to 0.9957 | model |
-| ota_gain: OTA DC gain under the path load | at least 50 dB | 66.3 | 65.4 | 62.9 | 69.0 | ota |
-| ota_phase_margin: lowest of four loops | at least 60 deg | 66.4 | 72.2 | 66.8 | 65.9 | ota |
-| settling: worst of four transfers to 0.1% | at most 45 ns | 34.1 | 40.0 | 38.0 | 30.2 | settle |
-| startup: output common mode 3 us after the supply ramp | at most 25 mV | 4.7 | 3.6 | 2.0 | 9.9 | startup |
+| sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.79 | 51.86 | 54.47 | 55.81 | model |
+| image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 55.37 to 71.16 | | | | model |
+| image_rejection_untrimmed: the same at code 7, printed (model) | none | 55.00 to 71.16 | | | | model |
+| pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.99557 to 0.99910 | | | | model |
+| trimmed_pole_low, trimmed_pole_high: the same without mismatch, codes set at 27 C and 1.2 V and held at the corner | 0.99 to 1.0 | 0.99881 to 0.99884 | 0.99669 to 0.99670 | 0.99387 to 0.99398 | 0.99843 to 0.99864 | model |
+| ota_gain: OTA DC gain under the path load | at least 50 dB | 64.0 | 62.3 | 61.1 | 66.5 | ota |
+| ota_phase_margin: lowest of four loops | at least 60 deg | 67.2 | 72.1 | 68.2 | 66.1 | ota |
+| settling: worst of four transfers to 0.1% | at most 45 ns | 33.9 | 39.6 | 40.8 | 30.1 | settle |
+| settling_ff_hot_low, settling_ff_hot_high: the same at ff, 85 C, 1.08 V and 1.32 V, fast passives | at most 45 ns | | | | 34.8 / 32.6 | settle |
+| startup: output common mode 3 us after the supply ramp | at most 25 mV | 3.4 | 3.1 | 1.0 | 8.8 | startup |
 | ota_cm_recovery: common mode back within 10 mV after the CMFB node is railed | at most 2000 ns | 1397 | 1397 | 1272 | 1397 | ota_recover |
 | startup_reset: divider reset from the wrong state, path A first | 1 | 1 | 1 | 1 | 1 | startup |
 | latch_reset: comparator latch outputs from their rails in reset | at most 60 mV | 0.013 | 0.012 | 0.012 | 0.014 | startup |
 | strobe_after_transfer: strobe after the transfer switches are off | at least 0 ps | 93 | 197 | 173 | 52 | clockgen |
-| settle_start_state: path state before the settle kick | at most 50 mV | 1.3 | 1.8 | 1.4 | 0.9 | settle |
-| ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -2.7 to +11.4 | | | ota |
-| settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.9 to 41.1** | | | settle |
+| settle_start_state: path state before the settle kick | at most 50 mV | 1.2 | 1.8 | 1.3 | 0.8 | settle |
+| ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -14.4 to +8.1 | | | ota |
+| settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.4 to 41.6** | | | settle |
 
-That run ended SIGNOFF OPEN for `signoff/trestle.toml` and SIGNOFF PASS for `signoff/core.toml`,
-with exit 0. Every row that it measured was met except settling_mismatch, which is on the pending
-list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`). The rows of the
-control logic were not measured, because the logic is not built yet. The pole, image and SNDR
-rows of the model are judged at the codes that the production trim picks
+That run ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF FAIL for
+`signoff/trestle.toml`, with exit 2, because of the refused part: the image rejection and pole
+rows had no value for seed 5. Every row that it measured was met except settling_mismatch, which
+is on the pending list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`).
+The refusal itself is on the pending list as trim_offset_refusal. The rows of the control logic
+were not measured, because the logic is not built yet. The pole, image and SNDR rows of the model
+are judged at the codes that the production trim picks, each die trimmed at 27 C and 1.2 V
 (see below). Both planted faults of `signoff/trestle.toml` were caught: the early strobe by
-strobe_after_transfer, and the trim bank on the wrong top plate by trimmed_pole_low. With that
-fault the trim refuses every part (code 15 still dead), and the pole left at code 15 reads 0.933
-to 0.941 over the four corners, while sndr_peak reads 46.5 to 48.3 dB and is still met.
+strobe_after_transfer (-92.9 to -59.9 ps), and the trim bank on the wrong top plate by
+trimmed_pole_low. With that fault the trim refuses every part (code 15 still dead), and the pole
+left at code 15 reads 0.932 to 0.940 over the four corners, while sndr_peak reads 45.6 to 47.8 dB
+and is still met.
 
-The four modulator records ran with no restart and took 3138, 3092, 2989 and 3467 CPU s (tt,
-ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 289 to 305 CPU s more. The
-model bench took 611 to 837 CPU s a run. The rehearsal took 4601 s wall: the rows took 4011 s
-and the faults 455 s. Power at the other corners, which no row judges, was 109.8 uW at ss_cold,
-112.3 uW at ss_hot and 157.0 uW at ff_cold (1.32 V).
+The four modulator records ran with no restart and took 3487, 3832, 3321 and 3758 CPU s (tt,
+ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 222 to 277 CPU s more. The
+model bench printed 452 to 1001 CPU s a run. The rehearsal took 5289 s wall: the rows took 4138 s
+and the faults 1071 s, while other runs of this session shared the machine during the faults.
+Power at the other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and
+157.0 uW at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -111,33 +116,33 @@ prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a sweep fro
 in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over its mirror image at -6
 dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
 
-From the CI rehearsal above (nominal runs at the four corners and 8 seeds at tt). Every figure in
-this table except the codes and poles comes from the model. The codes come from the production
-trim on model captures, and the poles from transistor steps at those codes:
+From the CI rehearsal above (nominal runs at the four corners and 8 seeds at tt; seed 5 from its
+rerun). Every figure in this table except the codes and poles comes from the model. The codes come
+from the production trim on model captures at 27 C and 1.2 V, and the poles from transistor steps
+at those codes at the run's own corner:
 
 | Run | Codes A / B | Pole min / max | sndr_peak_db (level) | SNDR at -6 dBFS | image_rejection_db | untrimmed | Noise estimate | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6 / 6 | 0.9958 / 0.9958 | 55.21 (-1 dBFS) | 49.59 | 79.62 | 71.70 | -58.52 dBFS | 671 |
-| ss_cold | 7 / 7 | 0.9995 / 0.9995 | 52.65 (-3 dBFS) | 47.93 | 67.91 | 67.91 | -59.76 dBFS | 628 |
-| ss_hot | 8 / 8 | 0.9989 / 0.9990 | 54.74 (-1 dBFS) | 48.35 | 69.08 | 69.27 | -58.33 dBFS | 827 |
-| ff_cold | 5 / 5 | 0.9954 / 0.9957 | 55.47 (-1 dBFS) | 49.77 | 75.64 | 81.27 | -58.96 dBFS | 666 |
-| tt, seed 1 | 7 / 7 | 0.9970 / 0.9993 | 54.74 | 49.10 | 61.96 | 61.96 | -58.53 dBFS | 661 |
-| tt, seed 2 | 6 / 7 | 0.9971 / 0.9977 | 54.83 | 49.04 | 64.45 | 55.99 | -58.57 dBFS | 817 |
-| tt, seed 3 | 7 / 6 | 0.9959 / 0.9986 | 54.78 | 48.75 | 61.02 | 57.03 | -58.55 dBFS | 792 |
-| tt, seed 4 | 6 / 7 | 0.9960 / 0.9971 | 52.22 | 48.09 | 55.00 | 65.98 | -58.50 dBFS | 788 |
-| tt, seed 5 | 7 / 6 | 0.9958 / 0.9971 | 54.73 | 50.12 | 73.80 | **53.96** | -58.54 dBFS | 743 |
-| tt, seed 6 | 6 / 7 | 0.9956 / 0.9993 | 51.24 | 47.87 | **53.63** | 67.94 | -58.48 dBFS | 837 |
-| tt, seed 7 | 6 / 6 | 0.9982 / 0.9987 | 53.87 | 48.60 | 58.73 | 60.62 | -58.51 dBFS | 672 |
-| tt, seed 8 | 6 / 6 | 0.9962 / 0.9989 | 52.50 | 47.58 | 54.84 | 54.05 | -58.55 dBFS | 611 |
+| tt | 7 / 7 | 0.99881 / 0.99884 | 55.79 (-1 dBFS) | 49.04 | 73.75 | 73.75 | -58.70 dBFS | 453 |
+| ss_cold | 7 / 7 | 0.99669 / 0.99670 | 51.86 (-3 dBFS) | 48.29 | 69.33 | 69.33 | -59.97 dBFS | 774 |
+| ss_hot | 7 / 7 | 0.99387 / 0.99398 | 54.47 (-1 dBFS) | 49.59 | 68.62 | 68.62 | -58.48 dBFS | 740 |
+| ff_cold | 6 / 6 | 0.99843 / 0.99864 | 55.81 (-1 dBFS) | 50.14 | 76.70 | 79.58 | -59.12 dBFS | 1001 |
+| tt, seed 1 | 7 / 7 | 0.99597 / 0.99798 | 54.21 | 49.36 | 61.59 | 61.59 | -58.71 dBFS | 495 |
+| tt, seed 2 | 6 / 7 | 0.99557 / 0.99640 | 54.26 | 49.08 | 64.24 | 56.21 | -58.67 dBFS | 557 |
+| tt, seed 3 | 7 / 7 | 0.99720 / 0.99908 | 53.60 | 49.00 | 58.26 | 58.26 | -58.65 dBFS | 572 |
+| tt, seed 4 | 7 / 7 | 0.99569 / 0.99896 | 54.93 | 48.99 | 71.16 | 71.16 | -58.64 dBFS | 638 |
+| tt, seed 5 (trim refused, R46) | 7 / 7 | 0.99592 / 0.99854 | 52.50 | 48.42 | **55.37** | 55.37 | -58.72 dBFS | 465 |
+| tt, seed 6 | 7 / 7 | 0.99777 / 0.99897 | 55.14 | 48.65 | 66.92 | 66.92 | -58.71 dBFS | 536 |
+| tt, seed 7 | 6 / 6 | 0.99697 / 0.99742 | 54.85 | 49.85 | 66.56 | 70.72 | -58.66 dBFS | 541 |
+| tt, seed 8 | 7 / 6 | 0.99729 / 0.99910 | 55.08 | 48.38 | 68.31 | **55.00** | -58.73 dBFS | 557 |
 
-sndr_peak (at least 45 dB at every corner) is met with 7.6 dB to spare at ss_cold, the worst
+sndr_peak (at least 45 dB at every corner) is met with 6.9 dB to spare at ss_cold, the worst
 corner, and the stretch row's 50 dB is met too. image_rejection (at least 40 dB at the worst of
-8 seeds) reads 53.6 dB, over the stretch row's 50 dB, and untrimmed 54.0 dB at its worst. The
-worst seed, 6, has the widest gain ratio between the paths (1.0017, which alone would allow
-about 62 dB), and its two paths are trimmed one code apart (poles 0.9956 and 0.9993). In the
-rehearsal before the production trim the same seed had both paths at code 6 (poles 0.9950 and
-0.9956) and read 66.3 dB, so a pole difference between the paths costs image rejection as a gain
-difference does. The gain ratio spans 0.9974 to 1.0017 over the seeds. Over seeds 1 to 7 at
+8 seeds) reads 55.4 dB, over the stretch row's 50 dB, and untrimmed 55.0 dB at its worst. The
+worst seed, 5, has its two paths at code 7 with poles 0.99592 and 0.99854 and a gain ratio of
+1.0003; we have not split its image into the shares of the errors. The trim refuses that part
+for its offset (R46), and the bench gives the figures at the codes that the pick would give. The
+gain ratio spans 0.9972 to 1.0015 over the seeds. Over seeds 1 to 7 at
 ss_cold, from a run of `make model CORNER=ss_cold` before the production trim (the stepped code
 nearest 0.995 on each path, while that target still took the seeds; seed 8 was stopped),
 sndr_peak_db read 51.14 to 52.01 dB and image_rejection_db 58.10 to 65.01 dB (untrimmed 56.33
@@ -154,16 +159,16 @@ At tt, in dBFS in the 100 kHz band (from the same run):
 
 | Part | dBFS | Part | dBFS |
 |---|---|---|---|
-| OTA, frozen at the end of sampling | -60.28 | C2 in sampling / transfer | -73.12 / -73.12 |
-| OTA, frozen at the end of transfer | -67.92 | C1 in sampling / transfer | -79.21 / -79.21 |
-| Dummy input capacitors, reset | -68.47 | Trim capacitance | -81.83 |
-| Dummy input switches, release | -74.48 | CMFB switches | -93.06 |
-| **Sum** | **-58.52** | | |
+| OTA, frozen at the end of sampling | -60.48 | C2 in sampling / transfer | -73.12 / -73.12 |
+| OTA, frozen at the end of transfer | -67.96 | C1 in sampling / transfer | -79.21 / -79.21 |
+| Dummy input capacitors, reset | -68.81 | Trim capacitance | -81.83 |
+| Dummy input switches, release | -74.59 | CMFB switches | -93.29 |
+| **Sum** | **-58.70** | | |
 
 The OTA noise sampled at the end of the sampling phase dominates: the dummy input capacitors hold
-the feedback factor low there, and the noise gain comes out at 9.5 (by hand about 8). The
+the feedback factor low there, and the noise gain comes out at 9.0 (by hand about 8). The
 kit's rppd and rhigh resistors make 1.000 and 1.002 times 4kTR in `.noise`, which the bench
-checks on every run. The clip is 0.900 V differential at tt (1.80 reference units), 0.831 V at
+checks on every run. The clip is 0.906 V differential at tt (1.81 reference units), 0.831 V at
 ss_cold and 1.048 V at ff_cold.
 
 The two input networks at tt (`tracking`, from the same run) have |H| within 1e-5 of 1, phases
@@ -171,10 +176,11 @@ of +0.061 and +0.081 degrees at 4.0113 MHz (14 ps of skew between the paths), an
 and 0.0011, -67.5 dBc of HD3 at 0 dBFS. Their phase and gain alone would allow 74.9 dB of image
 rejection. At ss_cold the skew is 30.8 ps and the networks alone allow 68.1 dB.
 
-A trimmed path has a dead zone (R33). At tt, with the pole at 0.9958 and the estimated noise, a
-tone 5, 20 or 45 kHz above the centre reads more than 6 dB under its own level at -55, -45 and
--40 dBFS and below: the leaky path locks to its fixed point and its bits stop carrying the tone.
-The bench prints the SNDR and the demodulated tone against level down to -60 dBFS at those three
+A trimmed path has a dead zone (R33). At tt, with the pole at 0.9988 and the estimated noise, a
+tone 20 or 45 kHz above the centre reads more than 6 dB under its own level at -50 and -45 dBFS
+and below, and a tone 5 kHz above it at no level down to -60 dBFS: the leaky path locks to its
+fixed point and its bits stop carrying the tone. At ss_cold (pole 0.9967) the levels are -55,
+-45 and -40 dBFS. The bench prints the SNDR and the demodulated tone against level down to -60 dBFS at those three
 offsets at every corner.
 
 ### Agreement of the transistors with the model (modulator bench)
@@ -192,17 +198,17 @@ From the CI rehearsal above, codes 7 and 7:
 
 | Corner | tone_error_db (at most 0.5) | Tone, record / model | First 64 bits equal | g, step / record (A) | p, step / record (A) | DAC gain, step / record (A) | Model runs / record, CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 0.036 | -5.98 / -5.95 dBFS | 97% | 0.4845 / 0.4843 | 1.0001 / 1.0005 | 0.4868 / 0.4874 | 296 / 3138 |
-| ss_cold | 0.083 | -5.94 / -5.86 dBFS | 81% | 0.4854 / 0.4836 | 0.9995 / 0.9991 | 0.4859 / 0.4855 | 289 / 3092 |
-| ss_hot | 0.047 | -6.00 / -5.96 dBFS | 97% | 0.4836 / 0.4824 | 0.9948 / 0.9946 | 0.4847 / 0.4843 | 297 / 2989 |
-| ff_cold | 0.036 | -5.99 / -5.95 dBFS | 97% | 0.4861 / 0.4856 | 1.0044 / 1.0046 | 0.4901 / 0.4907 | 305 / 3467 |
+| tt | 0.042 | -6.00 / -5.95 dBFS | 100% | 0.4842 / 0.4839 | 0.9988 / 0.9991 | 0.4865 / 0.4870 | 222 / 3487 |
+| ss_cold | 0.054 | -5.96 / -5.91 dBFS | 88% | 0.4843 / 0.4825 | 0.9967 / 0.9964 | 0.4848 / 0.4844 | 265 / 3832 |
+| ss_hot | 0.041 | -6.00 / -5.96 dBFS | 97% | 0.4830 / 0.4821 | 0.9940 / 0.9940 | 0.4841 / 0.4841 | 248 / 3321 |
+| ff_cold | 0.034 | -5.99 / -5.96 dBFS | 97% | 0.4856 / 0.4851 | 1.0029 / 1.0032 | 0.4897 / 0.4902 | 277 / 3758 |
 
-model_agreement is met at every corner with 0.4 dB to spare, and the model's tone lies 0.04 to
-0.08 dB above the record's at every corner. On both paths the fit from the record lies within 0.4% of the
-step's in g, 0.0005 in p and 0.15% in the DAC gain. The first 64 bits of the record equal the
-model's noiseless bits at 81 to 97% with the model started from the reset at path A's first
-sample, and every other alignment within four samples matches fewer, which checks the start. The model runs cost 289 to 305 CPU s
-a corner on top of the record.
+model_agreement is met at every corner with 0.44 dB to spare, and the model's tone lies 0.03 to
+0.05 dB above the record's at every corner. On path A the fit from the record lies within 0.4% of
+the step's in g, 0.0004 in p and 0.12% in the DAC gain. The first 64 bits of the record equal
+the model's noiseless bits at 88 to 100% with the model started from the reset at path A's first
+sample, and no other alignment within four samples matches more (model_best_shift = 0 at every
+corner), which checks the start. The model runs cost 222 to 277 CPU s a corner on top of the record.
 
 A 512-sample record reads a tone to about 0.05 dB: the model itself read 0.48 to 0.59 dB for a
 DAC gain 6% off over 8 start phases, against 0.51 dB on long records. The demodulated tone
@@ -210,7 +216,7 @@ depends on the ratio of the input gain to the DAC gain and hardly on g or p, whi
 record fit is printed beside the step fit.
 
 The bit density of the record is not a sign of an offset. The first records read 0.455 at tt and
-0.463 at ff_cold, and the present circuit reads 0.504 to 0.539 (0.492 to 0.555 a path) at the four corners. The bandpass loop shapes no noise at
+0.463 at ff_cold, and the present circuit reads 0.496 to 0.520 (0.484 to 0.539 a path) at the four corners. The bandpass loop shapes no noise at
 DC, where its noise transfer is (1 + p)/(1 + p - g), about 1.32, so the mean of a 512-sample
 record is the slow part of the quantization pattern. The ideal model with no offset at all reads
 0.404 to 0.596 over 20 start phases of the same tone, and with the DAC levels of the tt step
@@ -227,17 +233,25 @@ A die is trimmed once, at production test at 27 C and 1.2 V, and keeps its codes
 supply and temperature range. The model bench does the same. At a corner away from the test
 condition it trims a die of that corner's process, with that corner's passives, at 27 C and 1.2 V,
 and then steps those codes at its own corner, so trimmed_pole_low and trimmed_pole_high judge the
-codes held from the test (R35). In `signoff sim signoff/trestle.toml model --corner ff_cold` the
-ff die gets codes 6 and 6, with poles of 0.99566 and 0.99555 at the test condition, and at
-ff_cold path A reads 1.00006 and path B 0.99985. So the pole row fails at ff_cold with the codes
-set at 27 C: the untrimmed pole rises by about 0.0044 from 27 C, 1.2 V to -40 C, 1.32 V (1.00006
-to 1.00436 at code 7 on path A). The row is on the pending list.
+codes held from the test (R35). In `signoff sim signoff/trestle.toml model --corner
+ff_cold,ss_cold,ss_hot` the ff die gets codes 6 and 6 (0.99643 and 0.99631 at the test
+condition) and reads 0.99864 and 0.99843 at ff_cold. The ss die gets 7 and 7 (0.99818 and
+0.99808) and reads 0.99670 and 0.99669 at ss_cold and 0.99398 and 0.99387 at ss_hot. From the
+test condition the untrimmed pole at code 7 rises by 0.0022 to ff_cold and falls by 0.0015 to
+ss_cold and by 0.0042 to ss_hot.
+
+So the held codes stay in the window, but the margin at ff_cold depends on where the code lands.
+An ff die whose pole at its code lies above about 0.9978 at test would leave the window there,
+which stays on the pending list as review_pole_drift. What is left of the rise is mostly the
+output stage's gain growing towards cold and the sampling phase, which has not quite settled at
+27 C (`doc/failures/pole-drift-held-code.md`).
 
 `make drift` takes the codes that the model bench picks at tt (6 and 6) to every locked and
 crossed corner (`MODEL_CODES=6,6 signoff sim benches/crossed.toml model --samples 0`), which shows
-how far the pole moves over the whole range. The table below was made when the model bench still
-picked the stepped code nearest 0.995, which gave the same codes at tt. Pole from the transistor
-step, SNDR and image rejection from the model:
+how far the pole moves over the whole range. The table below was made on the OTA before its
+cascode bias and output device changed, when the model bench still picked the stepped code nearest
+0.995, and it has not been run again. Pole from the transistor step, SNDR and image rejection from
+the model:
 
 | Corner | Pole at code 6, A / B | Pole at code 7, A | sndr_peak_db | image_rejection_db | Noise estimate |
 |---|---|---|---|---|---|
@@ -250,8 +264,8 @@ step, SNDR and image rejection from the model:
 | ff_cold_slow_rc | 0.9984 / 0.9982 | 1.0027 | 55.99 | 77.66 | -59.31 dBFS |
 | ss_hot_fast_rc | **0.9866 / 0.9865** | 0.9913 | 53.41 | 70.21 | -57.54 dBFS |
 
-The untrimmed pole spans 0.964 (ff_hot_low) to 1.004 (ff_cold), 0.040 or about nine codes,
-because the dummy input capacitors multiply the pull of the OTA's finite gain, which is lowest hot
+On that OTA the untrimmed pole spans 0.964 (ff_hot_low) to 1.004 (ff_cold), 0.040 or about nine
+codes, because the dummy input capacitors multiply the pull of the OTA's finite gain, which is lowest hot
 and fast. The model's peak SNDR stays at or above 50.5 dB at every corner, because a leaky pole
 raises the noise floor near the notch only a little. The dead zone grows with the leak: at
 ff_hot_low a tone 5, 20 or 45 kHz above the centre is lost at -35 dBFS and below (at tt, -55,
@@ -296,6 +310,13 @@ A capture is refused with a message that names the check:
 
 The bit mean is taken over all codes together, because over 4096 samples a single code of a path
 above 1 can hold a bias of 0.2 (`doc/failures/trim-bit-mean.md`).
+
+The bit mean also follows a path's offset. In the CI rehearsal the procedure refused the model
+part of mismatch seed 5 at tt, whose path A has an offset of -30.2 mV (the other seeds -18.4 to
++17.2 mV): its bit mean read -0.108, while the model gives that part 52.50 dB peak SNDR. The
+limit of 0.1 was set on model parts whose DAC levels differ by at most 0.8%, and it rejects a
+working part of the circuit's own mismatch spread. This stays on the pending list as
+trim_offset_refusal (`doc/failures/trim-offset-refusal.md`).
 
 The capture is an `.npz` file:
 
@@ -350,47 +371,47 @@ corner's process and passives (at tt that is the corner itself). The bench then 
 codes and code 7 at its own corner, and builds the model there from those steps and its own
 tracking and noise runs. pole_min and pole_max are the poles at the held codes at the bench's
 corner, and test_pole_a and test_pole_b the poles at the same codes at the test condition. A
-part that the trim refuses because its pole lies outside the span would fail at test. The bench
-then goes on at the code whose model pole lies highest under 1, or at the end code nearest 1, so
-that the pole rows judge the pole that such a part is left with, and prints trim_refused = 1.
+part that the trim refuses because its pole lies outside the span, or because its offset biases
+its bits past the bit-density limit, would fail at test. The bench then goes on at the code whose
+model pole lies highest under 1, or at the end code nearest 1, so that the rows judge the pole
+that such a part is left with, and prints trim_refused = 1 with the refusal.
 
-From the CI rehearsal above, before the trim moved to the test condition (each corner was then
-trimmed at its own supply and temperature), with the OTA extracted and every path started through
-`restart.path_start`:
+From the CI rehearsal above (seed 5 from its rerun), with the OTA extracted and every path
+started through `restart.path_start`. At ss_cold, ss_hot and ff_cold the codes were set at the
+test condition and held; the transients and CPU time include the runs at the test condition:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | Transients | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 1.0001 / 1.0002 | 6 / 6 | 0.9958 / 0.9958 | 0.4844 / 0.4845 | 1.005 | 3 | 671 |
-| ss_cold | 0.9995 / 0.9995 | 7 / 7 | 0.9995 / 0.9995 | 0.4854 / 0.4854 | 1.001 | 3 | 628 |
-| ss_hot | 0.9948 / 0.9947 | 8 / 8 | 0.9990 / 0.9989 | 0.4836 / 0.4836 | 1.002 | 4 | 827 |
-| ff_cold | 1.0044 / 1.0042 | 5 / 5 | 0.9957 / 0.9954 | 0.4861 / 0.4861 | 1.008 | 3 | 666 |
-| tt, seed 1 | 0.9993 / 0.9970 | 7 / 7 | 0.9993 / 0.9970 | 0.4848 / 0.4838 | 1.005 | 3 | 661 |
-| tt, seed 2 | 1.0016 / 0.9977 | 6 / 7 | 0.9971 / 0.9977 | 0.4851 / 0.4848 | 1.005 | 4 | 817 |
-| tt, seed 3 | 0.9986 / 1.0004 | 7 / 6 | 0.9986 / 0.9959 | 0.4849 / 0.4836 | 1.005 | 4 | 792 |
-| tt, seed 4 | 1.0005 / 0.9971 | 6 / 7 | 0.9960 / 0.9971 | 0.4849 / 0.4837 | 1.006 | 4 | 788 |
-| tt, seed 5 | 0.9971 / 1.0001 | 7 / 6 | 0.9971 / 0.9958 | 0.4848 / 0.4851 | 1.006 | 4 | 743 |
-| tt, seed 6 | 1.0001 / 0.9993 | 6 / 7 | 0.9956 / 0.9993 | 0.4844 / 0.4852 | 1.004 | 4 | 837 |
-| tt, seed 7 | 1.0029 / 1.0026 | 6 / 6 | 0.9987 / 0.9982 | 0.4849 / 0.4856 | 1.004 | 3 | 672 |
-| tt, seed 8 | 1.0006 / 1.0032 | 6 / 6 | 0.9962 / 0.9989 | 0.4845 / 0.4852 | 1.004 | 3 | 611 |
+| tt | 0.9988 / 0.9988 | 7 / 7 | 0.9988 / 0.9988 | 0.4842 / 0.4842 | 1.005 | 2 | 452 |
+| ss_cold | 0.9967 / 0.9967 | 7 / 7 | 0.9967 / 0.9967 | 0.4843 / 0.4842 | 1.001 | 3 | 774 |
+| ss_hot | 0.9940 / 0.9939 | 7 / 7 | 0.9940 / 0.9939 | 0.4830 / 0.4830 | 1.002 | 3 | 740 |
+| ff_cold | 1.0029 / 1.0028 | 6 / 6 | 0.9986 / 0.9984 | 0.4856 / 0.4856 | 1.008 | 4 | 1001 |
+| tt, seed 1 | 0.9980 / 0.9960 | 7 / 7 | 0.9980 / 0.9960 | 0.4843 / 0.4836 | 1.005 | 2 | 495 |
+| tt, seed 2 | 1.0000 / 0.9964 | 6 / 7 | 0.9956 / 0.9964 | 0.4846 / 0.4845 | 1.005 | 2 | 557 |
+| tt, seed 3 | 0.9972 / 0.9991 | 7 / 7 | 0.9972 / 0.9991 | 0.4844 / 0.4833 | 1.005 | 2 | 572 |
+| tt, seed 4 | 0.9990 / 0.9957 | 7 / 7 | 0.9990 / 0.9957 | 0.4845 / 0.4831 | 1.006 | 2 | 638 |
+| tt, seed 5 | 0.9959 / 0.9985 | 7 / 7 | 0.9959 / 0.9985 | 0.4844 / 0.4845 | 1.006 | 2 | 465 |
+| tt, seed 6 | 0.9990 / 0.9978 | 7 / 7 | 0.9990 / 0.9978 | 0.4842 / 0.4847 | 1.004 | 2 | 536 |
+| tt, seed 7 | 1.0016 / 1.0013 | 6 / 6 | 0.9974 / 0.9970 | 0.4845 / 0.4853 | 1.005 | 2 | 541 |
+| tt, seed 8 | 0.9991 / 1.0016 | 7 / 6 | 0.9991 / 0.9973 | 0.4842 / 0.4846 | 1.004 | 2 | 557 |
 
 pole_low and pole_high are met over the 8 seeds at tt, which the rows judge: the trimmed poles
-lie between 0.9956 and 0.9993. In every run the procedure picked, on each path, the highest code
-whose stepped pole lies under 1, so the model part and the transistors agree on the edge. The
-picks lie nearer 1 than the stand-in pick that they replaced (0.9931 to 0.9971 over the same
-seeds), as the rule intends, and the highest pick leaves 0.0007 to the window's edge. A run
-steps code 7 and one or two codes around the window, both paths in each transient, and one more
-transient when the pick lands on a code not yet stepped. The gain ratio of the two paths stays within 0.9974 to 1.0017
-over the seeds. The untrimmed pole at code 7 spans 0.9947 (ss_hot) to 1.0044 (ff_cold), about
-0.0023 higher at every corner than in the rehearsal before the CMFB's phase lines were moved
-(see "Core layout"). We have not checked that this is what moved the pole.
+lie between 0.9956 and 0.9991. In every run the procedure picked, on each path, the highest code
+whose stepped pole lies under 1 (at seed 5, the code that it would have picked), so the model
+part and the transistors agree on the edge. The highest pick leaves 0.0009 to the window's edge.
+A run steps code 7 and one code on the other side of 1, both paths in each transient, and one
+more transient when the pick lands on a code not yet stepped. The gain ratio of the two paths
+stays within 0.9972 to 1.0015 over the seeds. The untrimmed pole at code 7 spans 0.9939 (ss_hot)
+to 1.0029 (ff_cold).
 
 The trim span covers corners and mismatch with codes to spare. Over the 16 path samples of
-the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0020, so 3 sigma is 0.0061.
-One code moves the pole by 0.426 to 0.446% (lsb_pct of the same runs). The lowest untrimmed pole
-at a locked corner, 0.9947 at ss_hot, less 3 sigma is 0.9886, which code 8 brings into the
-window. The highest, 1.0044 at ff_cold, plus 3 sigma is 1.0105, which code 4 brings back. At the
-crossed corner ff_hot_low the pole at code 7 was 0.9738 on the schematic OTA before the resize
-(not rerun since), and less 3 sigma it would need code 13. So codes 0 to 3, 14 and 15 are spare.
+the 8 seeds at tt, the pole at code 7 has a standard deviation of 0.0020, so 3 sigma is 0.0059.
+One code moves the pole by 0.39 to 0.48% (lsb_pct of the same runs, from the two stepped codes).
+The lowest untrimmed pole at a locked corner, 0.9939 at ss_hot, less 3 sigma is 0.9880, which
+code 8 brings into the window. The highest, 1.0029 at ff_cold, plus 3 sigma is 1.0088, which
+code 4 brings back. At the crossed corner ff_hot_low the pole at code 7 was 0.9738 on the
+schematic OTA before the resize (not rerun since), and less 3 sigma it would need code 13. So
+codes 0 to 3, 14 and 15 are spare.
 
 The DAC gain sits 0.1 to 0.8% above g, the bit-locked charge that the step fit now separates
 from g.
@@ -411,7 +432,7 @@ where a column says otherwise:
 | Code whose pole lies nearest 0.995, and the pole there | 6, 0.9936 | 6, 0.9942 | 8, 0.9969 | 5, 0.9930 | path_step |
 | Path g / DAC gain at code 7 | 0.4834 / 0.4857 | 0.4845 / 0.4852 | 0.4826 / 0.4836 | 0.4849 / 0.4895 | path_step |
 | OTA supply current | 49.7 uA | 46.0 uA | 47.1 uA | 52.9 uA | ota (CI rehearsal) |
-| Settling, swap case / DAC case | 34.1 / 28.9 ns | 37.8 / 40.0 ns | 30.5 / 38.0 ns | 30.2 / 17.8 ns | settle (CI rehearsal) |
+| Settling, swap case / DAC case | 33.9 / 30.3 ns | 34.6 / 39.6 ns | 38.1 / 40.8 ns | 30.1 / 17.7 ns | settle (CI rehearsal) |
 | Narrowest phase pulse after a release 0.2 ns before a CLK edge | 59.2 ns | 58.4 ns | 57.2 ns | 60.5 ns | startup (CI rehearsal) |
 
 The comparator figures are from the schematic with the comparator latches reset by RSTN. The
@@ -423,8 +444,8 @@ switched-capacitor loops" below). It steps path A alone, with an idle path B on 
 phases, and reads the code off the fitted pole against code. The resized and drawn OTA
 raised the untrimmed pole by 0.0015 to 0.0047 against the schematic OTA before the resize
 (0.9874 to 0.9971 at code 7 in the same bench), and at ff_cold it now lies just above 1.0, so
-codes 5 to 8 are picked. The step bench was not rerun on the present layout; the model bench of
-the CI rehearsal above has the present figures, about 0.0023 higher at code 7.
+codes 5 to 8 are picked. The step bench was not rerun on the present OTA; the model bench of the
+CI rehearsal above has the present figures (0.9939 to 1.0029 at code 7 over the four corners).
 
 The settle bench starts the path from a zero state and checks it
 (settle_start_state), and takes the worst of two cases: the state swapped between +0.48 and
@@ -439,8 +460,9 @@ with a loop near 50 dB, and the 45 dB row belongs to the model on long records.
 ### Mismatch
 
 `make mc CORNER=ss_cold` ran the whole modulator over 8 fixed mismatch seeds at ss_cold
-(`benches/mc.toml`, rows main_mismatch and path_swing_mismatch, outside CI) on the present OTA,
-extracted from its layout like every other drawn cell. It took 2843 to 3222 CPU s a run with
+(`benches/mc.toml`, rows main_mismatch and path_swing_mismatch, outside CI) on the OTA before its
+cascode bias and output device changed, extracted from its layout like every other drawn cell.
+It has not been run again on the present OTA. It took 2843 to 3222 CPU s a run with
 9 runs sharing the 8 cores, and 1 of the 9 runs restarted once from a checkpoint:
 
 | Seed | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
@@ -457,15 +479,15 @@ The blocks that mismatch moves most were run over the same 8 seeds at ss_cold:
 | Figure | Range over 8 seeds | Run |
 |---|---|---|
 | Output common mode after start-up (startup row, at most 25 mV) | 6.1 to 19.8 mV | `startup`, OTA before the resize |
-| The same | 2.4 to 19.9 mV | `startup`, present OTA layout extracted |
+| The same | 2.4 to 19.9 mV | `startup`, OTA layout before the cascode bias changed, extracted |
 | OTA output common-mode error (row ota_cm_mismatch, within 25 mV) | -5.5 to +11.2 mV | `ota`, resized schematic OTA |
-| The same | -2.7 to +11.4 mV | `ota`, resized OTA extracted (CI rehearsal; -3.2 to +8.7 mV on the first layout) |
+| The same | -14.4 to +8.1 mV | `ota`, present OTA extracted (-2.7 to +11.4 mV before the cascode bias changed) |
 | Settling (row settling_mismatch, at most 40.5 ns) | 37.9 to 40.7 ns | `settle`, resized schematic OTA |
-| The same | 39.9 to 41.1 ns | `settle`, resized OTA extracted |
+| The same | 39.4 to 41.6 ns | `settle`, present OTA extracted (39.9 to 41.1 ns before the cascode bias changed) |
 
 The project holds the transfer at ss_cold to 40.5 ns over the seeds, 10% inside the 45 ns row.
-On the schematic one seed misses that by 0.2 ns, and with the extracted OTA three seeds miss it
-by up to 0.6 ns (`doc/failures/settle-mismatch-seed.md`). The row is on the pending list.
+On the schematic one seed misses that by 0.2 ns, and with the present OTA extracted one seed misses
+it by 1.1 ns (`doc/failures/settle-mismatch-seed.md`). The row is on the pending list.
 
 ### Starting the switched-capacitor loops
 
@@ -484,8 +506,9 @@ node at a rail (`doc/failures/ota-static-operating-point.md`).
 that the locked corners leave out (`benches/crossed.toml`, outside CI). It was run on the repaired
 schematic OTA before its phase-margin resize, with the extracted capacitor array and trim bank,
 before the settle bench was given its start state. The path step row is from a rerun of that
-bench with the defined start of the switched-capacitor loops, on the same OTA, and the ota bench
-was run again on the resized OTA (see below):
+bench with the defined start of the switched-capacitor loops, on the same OTA. The OTA gain,
+phase margin and settling at ff_hot_low and the OTA rows at ss_hot_fast_rc are from the present
+OTA, extracted (see below):
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -496,9 +519,9 @@ was run again on the resized OTA (see below):
 
 | Figure | ss_cold_high | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc | Bench |
 |---|---|---|---|---|---|
-| OTA gain, dB | 69.7 | 58.2 | 70.0 | 64.3 | ota |
-| OTA phase margin, deg (at least 60) | 71.5 | **51.9** | 71.5 | **57.9** | ota |
-| Settling, ns (at most 45) | 38.0 | fails on the extracted OTA (below) | 40.4 | 32.7 | settle |
+| OTA gain, dB | 69.7 | 58.9 | 70.0 | 61.1 | ota |
+| OTA phase margin, deg (at least 60) | 71.5 | 63.2 | 71.5 | 63.9 | ota |
+| Settling, ns (at most 45) | 38.0 | 34.8 | 40.4 | 32.7 | settle |
 | Output common mode after start-up, mV (at most 25) | 11.5 | 6.6 | 11.1 | 7.6 | startup |
 | reset_ok / narrowest phase after a release near a CLK edge, ns | 1 / 59.9 | 1 / 58.8 | 1 / 60.5 | 1 / 57.2 | startup |
 | Worst switch R x C, ns | 0.27 | 0.23 | 0.17 | 0.42 | switches |
@@ -508,25 +531,25 @@ was run again on the resized OTA (see below):
 | Path pole at codes 0 / 7 / 15 | 0.967 / 0.9966 / 1.031 | 0.946 / 0.9738 / 1.006 | 0.967 / 0.9969 / 1.031 | 0.961 / 0.9910 / 1.025 | path_step |
 | Code that brings the pole into [0.99, 1.0], and the pole there | 7, 0.9966 | 12, 0.9937 | 7, 0.9969 | 8, 0.9953 | path_step |
 
-One block missed. The OTA's phase margin fell under 60 degrees hot with fast passives, where the
-Miller capacitor and nulling resistor are small while the output stage has its least gm. The
-resized OTA (`doc/failures/ota-margin-resize.md`) reads, in `signoff sim benches/crossed.toml ota
---corner ff_hot_low,ss_hot_fast_rc`:
+One block missed in that run. The OTA's phase margin fell under 60 degrees hot with fast
+passives, where the Miller capacitor and nulling resistor are small while the output stage has
+its least gm. On the present OTA, extracted, the ota and settle benches read at the fast, hot
+crossings and at ss_hot_fast_rc (`signoff sim signoff/trestle.toml ota --corner ff_cold --at
+temp=85 --at vdd=1.08 --at vcm=0.54 --at vrefp=0.79 --at vrefn=0.29`, the same at 1.32 V, and
+`signoff sim benches/crossed.toml ota --corner ss_hot_fast_rc`):
 
-| Corner | Phase margin, schematic | Phase margin, extracted | Lowest loop, extracted |
+| Corner | OTA gain | Phase margin | Settling (at most 45 ns) |
 |---|---|---|---|
-| ff_hot_low | 61.3 deg | 58.2 deg | differential, sampling |
-| ss_hot_fast_rc | 64.4 deg | 62.4 deg | common mode, sampling |
+| ff_hot_low (ff, 1.08 V, 85 C, fast passives) | 58.9 dB | 63.2 deg | 34.8 ns |
+| ff_hot_high (ff, 1.32 V, 85 C, fast passives) | 61.0 dB | 62.9 deg | 32.6 ns |
+| ss_hot_fast_rc | 61.1 dB | 63.9 deg | not rerun |
 
-So ss_hot_fast_rc is mended, while the drawn OTA still misses at ff_hot_low by 1.8 degrees, and at
-ff_hot_high (ff, 1.32 V, 85 C, fast passives) by 3.4 degrees, with 56.6 degrees in the same loop
-(`signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32`). Both
-cases are listed in `signoff/pending` and described in `doc/failures/crossed-corners.md`.
-
-The settling row fails at both fast, hot corners on the extracted OTA. The settle bench reads
-47.8 ns at ff_hot_low and 46.1 ns at ff_hot_high, where the transfer rings. The project
-rows settling_ff_hot_low and settling_ff_hot_high run the settle bench there in CI, and both
-are on the pending list. In the
+Both fast, hot crossings depend on the first stage's headroom. XN and XP sit at the output
+device's gate, and with too little voltage there the cascodes fall into triode, load XN and XP
+and pull the non-dominant pole down, so the transfer rang and settled in 47.8 ns at ff_hot_low.
+A lower cascode bias, a shorter output device and a shorter nulling resistor took that out
+(`doc/failures/ota-settling-ff-hot.md`). The project rows settling_ff_hot_low and
+settling_ff_hot_high hold the settling row at both crossings in CI. In the
 first run of `make crossed` the path step bench also stopped at its operating point at three of
 the four crossings. With the defined start of the switched-capacitor loops it ran at all four
 (the row above). At ff_hot_low the untrimmed pole is 0.974, lower than at any locked corner, and
@@ -652,7 +675,7 @@ From `signoff run signoff/core.toml -j 2` on this machine (DRC on one thread):
 |---|---|---|---|---|---|
 | caparray | 76.4 x 90.4 um | 6910 um2 | no errors | match | 203 fF |
 | trimbank | 75.0 x 23.3 um | 1745 um2 | no errors | match | 101 fF |
-| ota | 330.1 x 82.6 um | 27253 um2 | no errors | match | 643 fF |
+| ota | 323.5 x 81.6 um | 26385 um2 | no errors | match | 639 fF |
 
 Block figures at tt from `signoff sim signoff/trestle.toml BENCH --corner tt`, on the schematic
 as it was before drawing (with its estimated wire loads) and on the extracted cells:
@@ -672,28 +695,27 @@ With the extracted cells the trimbank bench gives steps of 0.416% to 0.431% of C
 0.431% to 0.474% at ff_cold.
 
 The OTA figures below come from the extracted OTA, with the drawn capacitor array and trim bank
-as its load, in the ota bench of `signoff run signoff/core.toml -j 2` on this commit. The
-schematic column reran the decks of the run before the last layout change in ngspice with the
-schematic OTA put back in place of the extracted one; the schematic, the bench and the drawn
-load have not changed since, so both columns see the same load. core_ota_phase_margin is
+as its load, in the ota bench of `signoff sim signoff/trestle.toml ota` on the present OTA. The
+schematic column reran the same decks in ngspice with the schematic OTA put back in place of
+the extracted one, so both columns see the same load. core_ota_phase_margin is
 met at every corner. The layout costs about 2 degrees against the schematic at every corner;
-at ss_cold the common-mode loop in the transfer phase falls from 78.7 to 72.2 degrees and
+at ss_cold the common-mode loop in the transfer phase falls from 78.4 to 72.1 degrees and
 becomes the lowest loop (`doc/failures/ota-layout-wiring.md` tells how the layout got there):
 
 | Corner | Phase margin, extracted | Lowest loop | Schematic OTA | Lost to layout |
 |---|---|---|---|---|
-| tt | 66.4 deg | common mode, sampling | 68.1 deg | 1.7 deg |
-| ss_cold | 72.2 deg | common mode, transfer | 74.4 deg | 2.2 deg |
-| ss_hot | 66.8 deg | common mode, sampling | 68.6 deg | 1.8 deg |
-| ff_cold | 65.9 deg | common mode, sampling | 67.5 deg | 1.6 deg |
+| tt | 67.2 deg | common mode, sampling | 69.0 deg | 1.8 deg |
+| ss_cold | 72.1 deg | common mode, transfer | 74.3 deg | 2.2 deg |
+| ss_hot | 68.2 deg | common mode, sampling | 70.0 deg | 1.8 deg |
+| ff_cold | 66.1 deg | common mode, sampling | 67.8 deg | 1.7 deg |
 
 The extracted wiring capacitance of the nets that set the margin, each the sum of the wiring
 capacitors on that net in the same run:
 
 | Net | Wiring capacitance |
 |---|---|
-| XN / XP | 10.0 / 10.1 fF |
-| OUTP / OUTN | 24.8 / 20.8 fF |
+| XN / XP | 9.6 / 9.9 fF |
+| OUTP / OUTN | 25.0 / 20.8 fF |
 | INP / INN | 20.4 / 22.2 fF |
 | XN to XP (mutual) | 1.6 fF |
 | INP to INN (mutual) | 1.4 fF |
@@ -793,8 +815,8 @@ A 5 us slice of the whole modulator at ss_hot took 441 CPU s with the first cloc
 330 CPU s with the present one (`MODULATOR_STOP=5e-6 signoff sim signoff/trestle.toml modulator
 --corner ss_hot`, with other runs on the machine; both with the default reltol). The 34 us
 record (2 us of start-up and 512 output samples) runs with reltol = 5e-4. With the repaired OTA
-and comparator it takes 2843 to 3222 CPU s a seed in `make mc` and 2989 to 3467 CPU s a corner
-in the CI rehearsal, where four records and the model bench share the 8 cores, more than the 30
+and comparator it took 2843 to 3222 CPU s a seed in `make mc` on the OTA before its last change,
+and it takes 3321 to 3832 CPU s a corner in the CI rehearsal, where four records and the model bench share the 8 cores, more than the 30
 CPU minutes aimed at. The modulator bench
 prints its own CPU time as cpu_s, and the bench allows 90 minutes.
 
@@ -811,10 +833,10 @@ record restarted at all 33 checkpoints (1633 CPU s), with the path outputs at mo
 The 4096-sample record of `make typ-long` would take about 3.5 CPU hours at tt and has not been
 run yet; it stands in `signoff/pending`.
 
-The model bench steps both paths three or four times, runs the tracking and noise decks (about
+The model bench steps both paths two to four times, runs the tracking and noise decks (about
 55 and 20 CPU s at tt), the model captures of the production trim (16 codes of both paths side
 by side, about 140k path samples each, a few seconds a capture) and the model (a few seconds for
-41 levels of 2^16 samples, run side by side), 611 to 837 CPU s a run in the CI rehearsal with
-the machine full. `make drift` takes about 370 to 460 CPU s a corner for its two steps, and the
-planted trim fault 411 to 448 CPU s a corner for its two. The modulator bench adds one step of
-both paths, the tracking run and the noise run before its record, 289 to 305 CPU s.
+41 levels of 2^16 samples, run side by side), 452 to 1001 CPU s a run in the CI rehearsal with
+the machine full (the held corners also run at the test condition). `make drift` takes about 370 to 460 CPU s a corner for its two steps, and the
+planted trim fault 493 CPU s at tt and 976 to 1054 CPU s at the held corners. The modulator bench adds one step of
+both paths, the tracking run and the noise run before its record, 222 to 277 CPU s.

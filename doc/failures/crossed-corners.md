@@ -14,4 +14,4 @@ The path step's stop was the static operating point of the switched-capacitor co
 
 The OTA was resized for phase margin (`ota-margin-resize.md`): a shorter output device, a shorter nulling resistor and larger dummy input capacitors. The ota bench then reads 61.3 deg at ff_hot_low and 64.4 deg at ss_hot_fast_rc on the schematic OTA, and 58.2 and 62.2 deg with the OTA extracted from its compact layout (62.4 deg at ss_hot_fast_rc with the layout that keeps the phase lines off the CMFB). ff_hot_low still misses on the drawn OTA, in the differential loop of the sampling phase, and stays on the pending list.
 
-The same loop misses at ff, 85 C, 1.32 V with fast passives (ff_hot_high), which `benches/crossed.toml` does not hold: `signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32` on the extracted OTA reads 56.6 deg in the differential sampling loop and 57.7 dB of gain. It stays on the pending list beside ff_hot_low.
+The same loop missed at ff, 85 C, 1.32 V with fast passives (ff_hot_high), which `benches/crossed.toml` does not hold: `signoff sim signoff/trestle.toml ota --corner ff_cold --at temp=85 --at vdd=1.32` on the extracted OTA read 56.6 deg in the differential sampling loop and 57.7 dB of gain. The cascode bias and output device of `ota-settling-ff-hot.md` repaired both: 63.2 deg at ff_hot_low and 62.9 deg at ff_hot_high, and 63.9 deg at ss_hot_fast_rc.
