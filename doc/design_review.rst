@@ -475,5 +475,5 @@ limit, found in a CI run after that review.
      - The trim's bit-density limit refuses a working part whose offset biases its bits.
      - medium
      - Not repaired yet: seed 5 at tt (-30.2 mV on path A) is refused; the model bench goes on
-       at its codes.
+       at its codes. The offsets grew about threefold with the present OTA.
      - trim_offset_refusal (pending).

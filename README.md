@@ -315,7 +315,9 @@ The bit mean also follows a path's offset. In the CI rehearsal the procedure ref
 part of mismatch seed 5 at tt, whose path A has an offset of -30.2 mV (the other seeds -18.4 to
 +17.2 mV): its bit mean read -0.108, while the model gives that part 52.50 dB peak SNDR. The
 limit of 0.1 was set on model parts whose DAC levels differ by at most 0.8%, and it rejects a
-working part of the circuit's own mismatch spread. This stays on the pending list as
+working part of the circuit's own mismatch spread. That spread grew about threefold with the
+OTA's present cascode bias and output device (rms 15.2 mV against 4.6 mV over seeds 1 to 5 of
+the step bench at tt), which we have not explained. This stays on the pending list as
 trim_offset_refusal (`doc/failures/trim-offset-refusal.md`).
 
 The capture is an `.npz` file:
