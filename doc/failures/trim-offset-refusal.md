@@ -12,7 +12,7 @@ The offsets grew with the last OTA change. The step bench (`signoff sim signoff/
 |---|---|---|
 | before the cascode bias and output device changed | -1.6 to +7.4 | 4.6 mV |
 | XMBN 8 um and 24 um dummies alone | -15.9 to +12.4 | 12.0 mV |
-| 6/0.25 um output device and 6.5 um nulling resistor alone (seeds 1 to 4) | -34.7 to +6.5 | 24.1 mV |
+| 6/0.25 um output device and 6.5 um nulling resistor alone | -34.7 to +7.9 | 21.8 mV |
 | both (the present OTA) | -30.2 to +8.0 | 15.2 mV |
 
 A change to the OTA's netlist draws each seed's mismatch anew, so a seed cannot be followed from one row to the next, and five seeds give only a rough spread. The spread is about three times what it was before the change, with either half of the change, and we have not found why. The CI run before the change trimmed all 8 seeds.
