@@ -38,7 +38,10 @@ clone of the commit that gave the OTA its present cascode bias, output device an
 resistor (`signoff run signoff/trestle.toml`, the CI rehearsal). That run stopped at one model
 run, tt seed 5, where the production trim refused the part (R46). Its figures below come from the
 model bench run again at that seed after the bench learned to go on past that refusal
-(`doc/failures/trim-offset-refusal.md`):
+(`doc/failures/trim-offset-refusal.md`). A second rehearsal, of the commit with that change, gave
+the same value for every row that it finished, seed 5 among them. Its ss_cold record and its
+ff_cold model run passed their time-outs (90 and 30 minutes), while eight step-bench runs of
+this session shared the machine, so that rehearsal ended SIGNOFF FAIL:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
