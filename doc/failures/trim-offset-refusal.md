@@ -16,3 +16,5 @@ The offsets grew with the last OTA change. The step bench (`signoff sim signoff/
 | both (the present OTA) | -30.2 to +8.0 | 15.2 mV |
 
 A change to the OTA's netlist draws each seed's mismatch anew, so a seed cannot be followed from one row to the next, and five seeds give only a rough spread. The spread is about three times what it was before the change, with either half of the change, and we have not found why. The CI run before the change trimmed all 8 seeds.
+
+The step bench's sampled states of seed 5 at code 7 (path A, `path_step`) show where the offset sits. On the OTA before the change they read +0.3421, -0.1935, +0.3407, -0.1921, +0.3391, -0.3361 V; on the present OTA +0.3424, -0.2246, +0.3401, -0.2224, +0.3377, -0.3654 V. The positive states hardly move, while every negative state lies about 30 mV further out. So the offset is not a plain shift of the input: it depends on the sign of the state, which points at one half of the OTA losing headroom on one swing direction (XN and XP sit low at the short output device's gate, and the cascodes are near triode), rather than at the input pair. This has not been checked by a run.
