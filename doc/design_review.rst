@@ -476,4 +476,5 @@ limit, found in a CI run after that review.
      - medium
      - Not repaired yet: seed 5 at tt (-30.2 mV on path A) is refused; the model bench goes on
        at its codes. The offsets grew about threefold with the present OTA.
-     - trim_offset_refusal (pending).
+     - trim_every_seed (project row: no refusal over the 8 seeds at tt), trim_offset_refusal
+       (pending).
