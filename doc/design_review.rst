@@ -474,7 +474,11 @@ limit, found in a CI run after that review.
    * - R46
      - The trim's bit-density limit refuses a working part whose offset biases its bits.
      - medium
-     - Not repaired yet: seed 5 at tt (-30.2 mV on path A) is refused; the model bench goes on
-       at its codes. The offsets grew about threefold with the present OTA.
-     - trim_every_seed (project row: no refusal over the 8 seeds at tt), trim_offset_refusal
-       (pending).
+     - Repaired. The offset is the OTA's input offset times 8.3, because the dummy input
+       capacitors carry their share of it away each cycle; 12.3 mV rms per path, the same on
+       the OTA before its last change. The bias limit is now 0.18, 3.5 sigma of the spread's
+       bit means. A dummy that keeps its charge cut the offset gain to 2.6 but doubled the
+       dummy's pull and noise in band, and was dropped.
+     - trim_every_seed (project row: no refusal over the 8 seeds at tt);
+       ``tests/test_trim.py``: parts with -35 and +30 mV on either path are trimmed, 70 mV on
+       either path and a capture biased by 0.2 are refused.

@@ -211,6 +211,29 @@ def test_biased_bits(case):
     assert "path A has a bit mean of +0.200" in refused(capture, "bit density")
 
 
+def offset_parts(offsets_mv, seed=5):
+    """Model parts with 1 halfway between codes 7 and 8 and each path's offset (mV) set by its DAC levels."""
+    per_mv = 1e-3 / (0.5 * 0.485)
+    shift = np.asarray(offsets_mv, dtype=float)[:, :, None] * per_mv * np.ones(trim.CODES)
+    poles = np.broadcast_to(edge_poles(7), shift.shape)
+    bits = trim.model_bits(poles, seed, dac_high=1 + shift, dac_low=1 - shift, clip=1.8,
+                           noise_rms=trim.noise_rms(-59.0), burst_phase=trim.worst_burst_phase())
+    return [trim.capture(part) for part in bits]
+
+
+def test_offsets_of_the_circuit_spread_are_trimmed():
+    # -35 and +30 mV, about 2.6 sigma of the circuit's offset spread, on either path
+    for part in offset_parts([[-35.0, 30.0], [30.0, -35.0]]):
+        assert trim.pick(part).codes == (7, 7)
+
+
+def test_offset_past_the_limit_is_refused():
+    # 70 mV biases the bits by about 0.26; named on the path that holds it, in both orders
+    path_b, path_a = offset_parts([[0.0, 70.0], [-70.0, 0.0]])
+    assert "path B has a bit mean of +0.2" in refused(path_b, "bit density")
+    assert "path A has a bit mean of -0.2" in refused(path_a, "bit density")
+
+
 def test_pole_outside_the_span(case):
     capture = copy(case)
     capture["codes"] = capture["codes"][::-1].copy()

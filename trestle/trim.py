@@ -32,7 +32,16 @@ TONE_LEVELS_DBFS = (1.0, -48.0, -6.0)
 # checks
 DEAD_MARGIN_DB = 10.0
 LARGE_TOLERANCE_DB = 1.0
-MEAN_LIMIT = 0.1
+# A path's offset, the charge that each transfer adds whatever the bit, biases
+# its bits over the large tone by 0.0037 per mV, with 0.015 rms about that line
+# from the noise and the chaotic codes. The circuit's offset per path is about
+# -3 mV nominal and 12.3 mV rms over mismatch at the test condition: the OTA's
+# input offset reaches the state 8.3 times over, because the dummy input
+# capacitors carry their share of it away each cycle. So a part's bit mean
+# spreads by 0.048 rms about -0.012, and the limit sits 3.5 of those sigmas out
+# (about one part in 1700 refused), where a capture biased by 0.2 is still
+# refused. Figures from scripts/offset_bias_study.py (600 model parts).
+MEAN_LIMIT = 0.18
 CHANGE_LIMIT = 0.05
 ALIVE_UNDER_PICK = 1
 

@@ -72,7 +72,7 @@ That run ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF FAIL for
 `signoff/trestle.toml`, with exit 2, because of the refused part: the image rejection and pole
 rows had no value for seed 5. Every row that it measured was met except settling_mismatch, which
 is on the pending list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`).
-The refusal itself is on the pending list as trim_offset_refusal. The rows of the control logic
+That refusal has since been repaired: the bias limit is now set against the circuit's offset spread (see the production trim below). The rows of the control logic
 were not measured, because the logic is not built yet. The pole, image and SNDR rows of the model
 are judged at the codes that the production trim picks, each die trimmed at 27 C and 1.2 V
 (see below). Both planted faults of `signoff/trestle.toml` were caught: the early strobe by
@@ -307,21 +307,23 @@ A capture is refused with a message that names the check:
 | B slot | the first bit is path B's |
 | codes | a code is missing or captured twice |
 | large tone | a path reads the -6 dBFS tone more than 1 dB off at any code (no tone, a wrong level, a stuck path) |
-| bit density | a path's bit mean over the large tone of all codes exceeds 0.1, or fewer than 5% of its bits change at a code |
+| bit density | a path's bit mean over the large tone of all codes exceeds 0.18, or fewer than 5% of its bits change at a code |
 | trim span | code 0 is already alive or code 15 still dead, so the pole lies outside the span |
 | alive under pick | more than one alive code lies under the pick |
 
 The bit mean is taken over all codes together, because over 4096 samples a single code of a path
 above 1 can hold a bias of 0.2 (`doc/failures/trim-bit-mean.md`).
 
-The bit mean also follows a path's offset. In the CI rehearsal the procedure refused the model
-part of mismatch seed 5 at tt, whose path A has an offset of -30.2 mV (the other seeds -18.4 to
-+17.2 mV): its bit mean read -0.108, while the model gives that part 52.50 dB peak SNDR. The
-limit of 0.1 was set on model parts whose DAC levels differ by at most 0.8%, and it rejects a
-working part of the circuit's own mismatch spread. That spread grew about threefold with the
-OTA's present cascode bias and output device (rms 15.2 mV against 4.6 mV over seeds 1 to 5 of
-the step bench at tt), which we have not explained. This stays on the pending list as
-trim_offset_refusal (`doc/failures/trim-offset-refusal.md`).
+The bit mean also follows a path's offset, by 0.0037 per mV of offset charge per transfer. The
+dummy input capacitors carry their share of the OTA's input offset away each cycle, so that
+offset reaches the state about 8.3 times over. The circuit's path offset is about -3 mV nominal
+and 12.3 mV rms over mismatch: a sum over the sensitivity of each device, matched by 11.6 mV
+over the 8 seeds of the step bench at tt. The bias limit is set against that spread. The bit
+means of the spread lie at -0.012 +/- 0.048, and the limit of 0.18 sits 3.5 sigma out, about one
+part in 1700 (`scripts/offset_bias_study.py`, 600 model parts; none refused). A capture biased
+by 0.2 is still refused. The earlier limit of 0.1 refused the part of mismatch seed 5 at tt
+(-30.2 mV, bit mean -0.108), which works, and the study puts 9% of parts past it. The project
+row trim_every_seed holds every seed at tt to no refusal (`doc/failures/trim-offset-refusal.md`).
 
 The capture is an `.npz` file:
 

@@ -1,20 +1,29 @@
 # The production trim refused a working part for its offset
 
-A CI run of the model bench stopped at tt, mismatch seed 5: the production trim refused the part's capture on its bit density. Path A's bit mean over the large tone at all 16 codes read -0.108, against the limit of 0.1, while its bits still changed on 30.4% of the samples at the stillest code. The image rejection and pole rows then had no value for that seed, and the spec check failed.
+## What was seen
+A CI run of the model bench stopped at tt, mismatch seed 5: the production trim refused the part's capture on its bit density. Path A's bit mean over the large tone at all 16 codes read -0.108, against the limit of 0.1, while its bits still changed on 30.4% of the samples at the stillest code. The step fit of that seed puts path A's bit-locked DAC charge at d(+1) = 0.881 and d(-1) = 1.130, an offset of -30.2 mV per transfer (offset_mv_c07). The model gives this part 52.50 dB peak SNDR and 55.37 dB image rejection at its codes 7 and 7, so the part works. The model bench went on at stand-in codes and printed trim_refused = 1, which no row judged. The project row trim_every_seed (trim_refused at most 0 over the 8 seeds of the model bench at tt) now judges it.
 
-The bias is the path's offset. The step fit of that seed puts path A's bit-locked DAC charge at d(+1) = 0.881 and d(-1) = 1.130, an offset of -30.2 mV (offset_mv_a), where the other seeds read -18.4 to +17.2 mV and the nominal part -3.4 mV. The path's bit mean over the large tone follows it at every code, not only at the codes above 1: over path A's 8 dead codes alone it reads -0.123 (a scratch run with the mean taken over the dead codes, not kept), and the same part with its DAC levels made equal reads -0.05 to +0.07 at each code. The offset costs little in band: the model gives this part 52.50 dB peak SNDR and 55.37 dB image rejection at its codes 7 and 7, and the same part with equal DAC levels gains about 0.5 dB of SNDR at -6 dBFS (2^14-sample scratch runs of the model).
+## Cause
+The offset is the OTA's input offset, multiplied by the path. Charge conservation on the virtual-ground node gives a state offset per transfer of (C_D vg1 + (C1 + C2) vg2) / C3, where vg1 and vg2 are the differential virtual-ground voltages at the end of the sampling and transfer phases. C_D is a dummy input capacitor. It joins the virtual ground in the sampling phase and is reset to VCMI in the transfer phase, so every cycle it carries away its share of the offset. With C_D about 880 fF, C1 + C2 = 375 fF and C3 = 155 fF, an input offset reaches the state about 8.1 times over.
 
-So the bit-density limit, set on model parts whose DAC levels differ by at most 0.8%, refuses a part of the circuit's own mismatch spread that works. The model bench now treats that refusal as it treats a trim-span refusal: the part fails at test, and the bench goes on at the codes that the pick would give (each path's highest code whose model pole lies under 1) and prints trim_refused = 1 with the refusal. The refusal stays on the pending list as trim_offset_refusal. The repair is either a smaller offset in the path (we expect the OTA's input offset to reach the state through the noise gain of about 9 of the sampling phase, but have not checked it) or a bit-density limit set against the offset spread of the circuit and a capture fault that it must still catch, neither done yet.
+Sensitivity runs confirmed this. They were scratch runs of the path_step deck at tt on the schematic, code 7 only, with a 2 mV source in series with one gate of path A's OTA:
 
-The offsets grew with the last OTA change. The step bench (`signoff sim signoff/trestle.toml path_step --corner tt --samples 5`) reads, as offset_mv at code 7 over seeds 1 to 5 (path A):
-
-| OTA | Offsets, mV | rms |
+| Gate moved by 2 mV | State offset, mV | Per mV |
 |---|---|---|
-| before the cascode bias and output device changed | -1.6 to +7.4 | 4.6 mV |
-| XMBN 8 um and 24 um dummies alone | -15.9 to +12.4 | 12.0 mV |
-| 6/0.25 um output device and 6.5 um nulling resistor alone | -34.7 to +7.9 | 21.8 mV |
-| both (the present OTA) | -30.2 to +8.0 | 15.2 mV |
+| XM1 (input device) | -16.60 | 8.30 |
+| XM3 (first-stage sink) | -15.68 | 7.84 |
+| XM10N (common-mode pair) | -3.83 | 1.92 |
+| XMC3 (cascode) | -0.45 | 0.23 |
+| XM6N (output device) | +0.23 | 0.11 |
 
-A change to the OTA's netlist draws each seed's mismatch anew, so a seed cannot be followed from one row to the next, and five seeds give only a rough spread. The spread is about three times what it was before the change, with either half of the change, and we have not found why. The CI run before the change trimmed all 8 seeds.
+The nominal part read 0.014 mV. Each device's sensitivity was multiplied by the kit's threshold mismatch for a device pair (2.2 mV um for PMOS and 3.9 mV um for NMOS, over the root of the area). The input pair then gives 11.6 mV rms, the sinks 3.1 mV, the common-mode pair 2.4 mV, the mobility and length terms about 1.6 mV, and the cascodes and output devices under 0.5 mV each. Their root sum is 12.3 mV rms. The step bench over 8 seeds with the extracted OTA (`signoff sim signoff/trestle.toml path_step --corner tt --samples 8`) reads -30.2 to +8.0 mV, 11.6 mV standard deviation about a mean of -9.4 mV. Of the devices that the last OTA change touched, the output devices reach the offset 0.11 times per mV. The cascode bias XMBN is shared by both halves, and the nulling resistors carry no DC current. These were not run.
 
-The step bench's sampled states of seed 5 at code 7 (path A, `path_step`) show where the offset sits. On the OTA before the change they read +0.3421, -0.1935, +0.3407, -0.1921, +0.3391, -0.3361 V; on the present OTA +0.3424, -0.2246, +0.3401, -0.2224, +0.3377, -0.3654 V. The positive states hardly move, while every negative state lies about 30 mV further out. So the offset is not a plain shift of the input: it depends on the sign of the state, which points at one half of the OTA losing headroom on one swing direction (XN and XP sit low at the short output device's gate, and the cascodes are near triode), rather than at the input pair. This has not been checked by a run.
+The spread did not grow with that change. The earlier note reported 4.6 mV rms over seeds 1 to 5 for the OTA before it. The same step bench on that OTA (circuit/ota.spice of the commit before b8315ad, drawn and extracted, on the present benches) reads +15.8, -5.0, -24.3, -17.0, -7.0, -13.0, -5.2 and -8.8 mV over seeds 1 to 8: 11.7 mV standard deviation about -8.1 mV. Its dummies were 21 um, which gives an offset gain of 7.0 per mV of XM1 (same scratch sensitivity run), against 8.3 now. We do not know how the 4.6 mV figure was made. Its scratch data is gone, and it is withdrawn. The CI run on that OTA trimmed all 8 seeds. Its model bench steps both paths in a deck of its own, so it draws other offsets than these, and we do not know them.
+
+## Attempt: a dummy that keeps its charge
+Without the reset switches XSD3 and XSD4, a dummy brings its charge back at the next sampling phase. Each cycle it then carries away only the change of vg1, and the offset gain falls to the (C1 + C2) / C3 part: 2.6 per mV of XM1 (scratch run). The band sits at half of each path's sampling rate, though, where vg1 changes sign every sample, so the same memory doubles the dummy's pull in band. The pole at code 7 fell by 0.0037 (0.99032 to 0.98658), twice the dummy's share of the finite-gain error, and its drift over corners grows with it. The dummy's share of the OTA noise frozen at the end of sampling doubles in amplitude too. By hand, that takes the noise estimate from -58.7 to about -55.4 dBFS at tt, and the model's peak SNDR at ss_cold from 51.86 dB to about 48.6 dB, under the 50 dB stretch row that holds now. This estimate was not run: the noise bench reads the reset switches from the netlist and stopped without them. Dropped.
+
+A larger input pair lowers the offset only with the square root of its area, while its gate capacitance lowers the transfer-phase feedback factor. The settling row at ss_cold has no room for that (settling_mismatch is pending at 41.6 ns against 40.5 ns). Not tried.
+
+## Fix
+An offset of this size is inherent to the dummy reset at this input pair, so the bit-density limit is now set against the circuit's own offset spread rather than against model parts with DAC levels 0.8% apart. scripts/offset_bias_study.py runs 600 model parts with path offsets of -3 mV +/- 12.3 mV rms at -58.7 dBFS of noise. It finds a bias of 0.0037 per mV of offset with 0.015 rms scatter, so the bit mean of the spread is -0.012 +/- 0.048. At the old limit of 0.1 it refused 55 of the 600 parts (1.8 sigma). The limit is now 0.18, 3.5 sigma out, about one part in 1700, and it refused none of the 600. A capture biased by 0.2 (test_biased_bits) is still refused. tests/test_trim.py adds parts with -35 and +30 mV on either path, which are trimmed to their codes, and parts with 70 mV on either path, which are refused with the path named. The model bench still goes on past a refusal, and trim_every_seed now fails the run if any seed at tt is refused.
