@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 LONG_SAMPLES ?= 4096
 SIM_DIR = build/signoff/trestle.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model drift trim trim-study core datasheet
+.PHONY: all tables typ typ-long tt-header segment-check corners crossed mc blocks test check model drift trim trim-study offset-study core datasheet
 
 all: check
 
@@ -111,6 +111,13 @@ trim:
 trim-study:
 	mkdir -p build
 	$(PYTHON) scripts/trim_study.py | tee build/trim-study.txt
+
+# How a path's offset biases its bits over the capture's large tone, and the
+# share of the circuit's offset spread that the bit-density limit refuses, on
+# 600 model parts, outside CI
+offset-study:
+	mkdir -p build
+	$(PYTHON) scripts/offset_bias_study.py | tee build/offset-study.txt
 
 datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2

@@ -357,6 +357,8 @@ process, while model bench runs shared the machine):
 | -65 dBFS | 1000 | 100% | 0.99524 to 0.99990 | 96.5% | 0% | 0 | 103.2 |
 | -58 dBFS | 1000 | 100% | 0.99463 to 0.99984 | 86.2% | 0% | 0 | 110.3 |
 
+That study ran with the bit-density limit at 0.1 and refused no part, so its picks stand at the present limit of 0.18, which refuses less.
+
 The four picks above 1 at -70 dBFS, up to 1.00005, are paths just above 1 that stayed trapped
 near their repelling fixed point for the whole capture (R44). With more noise the lock breaks
 more often at the code just under 1, so more picks land one code lower. The unit tests run a
@@ -781,6 +783,7 @@ item is on the pending list `signoff/pending`, which `make check` prints.
 | `make drift` | The codes picked at tt, stepped and modelled at every locked and crossed corner, outside CI |
 | `make trim CAPTURE=part.npz` | The production trim on a capture of both paths at all 16 codes: both codes and every code's tone levels, or the check that refused the capture (without CAPTURE, on the committed model part `tests/cases/trim_part.npz`) |
 | `make trim-study` | The production trim on 500 model parts at each of -70, -65 and -58 dBFS of noise, outside CI (about 330 CPU s) |
+| `make offset-study` | How a path's offset biases its bits over the large tone, and the share of the circuit's offset spread (-3 mV +/- 12.3 mV rms a path) that the bit-density limit refuses, on 600 model parts, outside CI (about 36 CPU s) |
 | `make datasheet` | Not built yet; it stops with a message and is listed in `signoff/pending` |
 
 The test command of CI is `make check`; `.ci/run` installs what it needs first.
