@@ -112,9 +112,9 @@ XRCM CMC CMG VSS rppd w=0.5u l=3.9u
 * Reset to VCMI in the transfer phase, each dummy carries its share of the
 * input offset away every cycle, so the path's offset is 8.3 times the input
 * offset (12.3 mV rms over mismatch); the trim's bit-density limit is set
-* against that spread. Without the reset the offset gain fell to 2.6 and the
-* pole at code 7 by 0.0037: the dummy then carries away the change of vg, which
-* doubles its pull and noise at the band centre, where vg changes sign.
+* against that spread. A dummy that kept its charge would carry away the change
+* of vg instead, which doubles its pull and noise at the band centre, where vg
+* changes sign every sample.
 XCDP DP VCMI cap_cmim w=24u l=24u
 XCDN DN VCMI cap_cmim w=24u l=24u
 * wide, so the dummy branch stays fast well past the loop crossover

@@ -472,13 +472,8 @@ limit, found in a CI run after that review.
        and 32.6 ns.
      - settling_ff_hot_low and settling_ff_hot_high.
    * - R46
-     - The trim's bit-density limit refuses a working part whose offset biases its bits.
+     - The trim's bit-density limit refused a working part whose offset biases its bits.
      - medium
-     - Repaired. The offset is the OTA's input offset times 8.3, because the dummy input
-       capacitors carry their share of it away each cycle; 12.3 mV rms per path, the same on
-       the OTA before its last change. The bias limit is now 0.18, 3.5 sigma of the spread's
-       bit means. A dummy that keeps its charge cut the offset gain to 2.6 but doubled the
-       dummy's pull and noise in band, and was dropped.
-     - trim_every_seed (project row: no refusal over the 8 seeds at tt);
-       ``tests/test_trim.py``: parts with -35 and +30 mV on either path are trimmed, 70 mV on
-       either path and a capture biased by 0.2 are refused.
+     - Repaired: the limit is 0.18, 3.5 sigma of the circuit's offset spread (8.3 times the
+       OTA's input offset, 12.3 mV rms).
+     - trim_every_seed; ``tests/test_trim.py``.

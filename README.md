@@ -314,16 +314,16 @@ A capture is refused with a message that names the check:
 The bit mean is taken over all codes together, because over 4096 samples a single code of a path
 above 1 can hold a bias of 0.2 (`doc/failures/trim-bit-mean.md`).
 
-The bit mean also follows a path's offset, by 0.0037 per mV of offset charge per transfer. The
-dummy input capacitors carry their share of the OTA's input offset away each cycle, so that
-offset reaches the state about 8.3 times over. The circuit's path offset is about -3 mV nominal
-and 12.3 mV rms over mismatch: a sum over the sensitivity of each device, matched by 11.6 mV
-over the 8 seeds of the step bench at tt. The bias limit is set against that spread. The bit
-means of the spread lie at -0.012 +/- 0.048, and the limit of 0.18 sits 3.5 sigma out, about one
-part in 1700 (`scripts/offset_bias_study.py`, 600 model parts; none refused). A capture biased
-by 0.2 is still refused. The earlier limit of 0.1 refused the part of mismatch seed 5 at tt
-(-30.2 mV, bit mean -0.108), which works, and the study puts 9% of parts past it. The project
-row trim_every_seed holds every seed at tt to no refusal (`doc/failures/trim-offset-refusal.md`).
+The bit mean also follows a path's offset, by 0.0037 per mV of offset charge per transfer
+(model). The dummy input capacitors carry their share of the OTA's input offset away each cycle,
+so that offset reaches the state about 8.3 times over (sensitivity runs on the schematic at tt).
+The circuit's path offset is about -3 mV nominal and 12.3 mV rms over mismatch: a sum over the
+sensitivity of each device, matched by 11.6 mV over the 8 seeds of the step bench at tt with the
+extracted OTA. The bias limit is set against that spread. The bit means of the spread lie at
+-0.012 +/- 0.048, and the limit of 0.18 sits 3.5 sigma out, about one part in 1700
+(`make offset-study`, 600 model parts; none refused). A capture biased by 0.2 is still refused.
+The project row trim_every_seed holds every seed at tt to no refusal
+(`doc/failures/trim-offset-refusal.md`).
 
 The capture is an `.npz` file:
 
@@ -357,7 +357,8 @@ process, while model bench runs shared the machine):
 | -65 dBFS | 1000 | 100% | 0.99524 to 0.99990 | 96.5% | 0% | 0 | 103.2 |
 | -58 dBFS | 1000 | 100% | 0.99463 to 0.99984 | 86.2% | 0% | 0 | 110.3 |
 
-That study ran with the bit-density limit at 0.1 and refused no part, so its picks stand at the present limit of 0.18, which refuses less.
+That study ran with a bit-density limit of 0.1 and refused no part. A higher limit refuses no
+capture that a lower one accepts, so its picks are those of the present limit of 0.18.
 
 The four picks above 1 at -70 dBFS, up to 1.00005, are paths just above 1 that stayed trapped
 near their repelling fixed point for the whole capture (R44). With more noise the lock breaks
