@@ -34,14 +34,9 @@ bench, except where a figure says "schematic". Every other cell is the schematic
 areas and estimated wire loads. Each figure names the bench that made it.
 
 The rows of the specification and of the project, from `.ci/run` with an empty HOME on a clean
-clone of the commit that gave the OTA its present cascode bias, output device and nulling
-resistor (`signoff run signoff/trestle.toml`, the CI rehearsal). That run stopped at one model
-run, tt seed 5, where the production trim refused the part (R46). Its figures below come from the
-model bench run again at that seed after the bench learned to go on past that refusal
-(`doc/failures/trim-offset-refusal.md`). A second rehearsal, of the commit with that change, gave
-the same value for every row that it finished, seed 5 among them. Its ss_cold record and its
-ff_cold model run passed their time-outs (90 and 30 minutes), while eight step-bench runs of
-this session shared the machine, so that rehearsal ended SIGNOFF FAIL:
+clone of the commit that set the trim's bit-density limit against the circuit's offset spread
+(`signoff run signoff/trestle.toml`, the CI rehearsal). The production trim picked codes for
+every mismatch seed at tt (trim_every_seed: 0 parts refused of 8; seed 5 at codes 7 and 7):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -52,7 +47,7 @@ this session shared the machine, so that rehearsal ended SIGNOFF FAIL:
 | power: supply, references and IBIAS | at most 150 uW at tt | 132.8 | | |  | modulator |
 | sndr_peak: peak in-band SNDR after trim (model) | at least 45 dB (stretch 50) | 55.79 | 51.86 | 54.47 | 55.81 | model |
 | image_rejection: -6 dBFS tone after trim, 8 seeds (model) | at least 40 dB (stretch 50) | 55.37 to 71.16 | | | | model |
-| image_rejection_untrimmed: the same at code 7, printed (model) | none | 55.00 to 71.16 | | | | model |
+| image_rejection_untrimmed: the same at code 7, printed (model) | none | 54.42 to 71.16 | | | | model |
 | pole_low, pole_high: trimmed pole, both paths, 8 seeds | 0.99 to 1.0 | 0.99557 to 0.99910 | | | | model |
 | trimmed_pole_low, trimmed_pole_high: the same without mismatch, codes set at 27 C and 1.2 V and held at the corner | 0.99 to 1.0 | 0.99881 to 0.99884 | 0.99669 to 0.99670 | 0.99387 to 0.99398 | 0.99843 to 0.99864 | model |
 | ota_gain: OTA DC gain under the path load | at least 50 dB | 64.0 | 62.3 | 61.1 | 66.5 | ota |
@@ -68,12 +63,10 @@ this session shared the machine, so that rehearsal ended SIGNOFF FAIL:
 | ota_cm_mismatch: OTA common-mode error, 8 seeds | within 25 mV | | -14.4 to +8.1 | | | ota |
 | settling_mismatch: settling, 8 seeds | at most 40.5 ns | | **39.4 to 41.6** | | | settle |
 
-That run ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF FAIL for
-`signoff/trestle.toml`, with exit 2, because of the refused part: the image rejection and pole
-rows had no value for seed 5. Every row that it measured was met except settling_mismatch, which
-is on the pending list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`).
-That refusal has since been repaired: the bias limit is now set against the circuit's offset spread (see the production trim below). The rows of the control logic
-were not measured, because the logic is not built yet. The pole, image and SNDR rows of the model
+That run ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/trestle.toml`,
+with exit 0: every row that it measured was met except settling_mismatch, which is on the
+pending list after three recorded attempts (`doc/failures/settle-mismatch-seed.md`). The rows
+of the control logic were not measured, because the logic is not built yet. The pole, image and SNDR rows of the model
 are judged at the codes that the production trim picks, each die trimmed at 27 C and 1.2 V
 (see below). Both planted faults of `signoff/trestle.toml` were caught: the early strobe by
 strobe_after_transfer (-92.9 to -59.9 ps), and the trim bank on the wrong top plate by
@@ -81,11 +74,10 @@ trimmed_pole_low. With that fault the trim refuses every part (code 15 still dea
 left at code 15 reads 0.932 to 0.940 over the four corners, while sndr_peak reads 45.6 to 47.8 dB
 and is still met.
 
-The four modulator records ran with no restart and took 3487, 3832, 3321 and 3758 CPU s (tt,
-ss_cold, ss_hot, ff_cold), and the model runs that the agreement needs 222 to 277 CPU s more. The
-model bench printed 452 to 1001 CPU s a run. The rehearsal took 5289 s wall: the rows took 4138 s
-and the faults 1071 s, while other runs of this session shared the machine during the faults.
-Power at the other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and
+The four modulator records ran with no restart and took 3080, 3307, 3052 and 3089 CPU s (tt,
+ss_cold, ss_hot, ff_cold), and the model bench printed 362 to 912 CPU s a run. The rehearsal
+took 4213 s wall on an otherwise idle machine, of which the planted faults took 757 s. Power at
+the other corners, which no row judges, was 109.8 uW at ss_cold, 112.3 uW at ss_hot and
 157.0 uW at ff_cold (1.32 V).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
@@ -119,32 +111,30 @@ prints sndr_peak_db (the best in-band SNDR of a 4.0113 MHz tone over a sweep fro
 in 1 dB steps, 2^16 samples a level), image_rejection_db (the tone over its mirror image at -6
 dBFS, at the trimmed codes) and image_rejection_untrimmed_db (at code 7).
 
-From the CI rehearsal above (nominal runs at the four corners and 8 seeds at tt; seed 5 from its
-rerun). Every figure in this table except the codes and poles comes from the model. The codes come
+From the CI rehearsal above (nominal runs at the four corners and 8 seeds at tt). Every figure in this table except the codes and poles comes from the model. The codes come
 from the production trim on model captures at 27 C and 1.2 V, and the poles from transistor steps
 at those codes at the run's own corner:
 
 | Run | Codes A / B | Pole min / max | sndr_peak_db (level) | SNDR at -6 dBFS | image_rejection_db | untrimmed | Noise estimate | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 / 7 | 0.99881 / 0.99884 | 55.79 (-1 dBFS) | 49.04 | 73.75 | 73.75 | -58.70 dBFS | 453 |
-| ss_cold | 7 / 7 | 0.99669 / 0.99670 | 51.86 (-3 dBFS) | 48.29 | 69.33 | 69.33 | -59.97 dBFS | 774 |
-| ss_hot | 7 / 7 | 0.99387 / 0.99398 | 54.47 (-1 dBFS) | 49.59 | 68.62 | 68.62 | -58.48 dBFS | 740 |
-| ff_cold | 6 / 6 | 0.99843 / 0.99864 | 55.81 (-1 dBFS) | 50.14 | 76.70 | 79.58 | -59.12 dBFS | 1001 |
-| tt, seed 1 | 7 / 7 | 0.99597 / 0.99798 | 54.21 | 49.36 | 61.59 | 61.59 | -58.71 dBFS | 495 |
-| tt, seed 2 | 6 / 7 | 0.99557 / 0.99640 | 54.26 | 49.08 | 64.24 | 56.21 | -58.67 dBFS | 557 |
-| tt, seed 3 | 7 / 7 | 0.99720 / 0.99908 | 53.60 | 49.00 | 58.26 | 58.26 | -58.65 dBFS | 572 |
-| tt, seed 4 | 7 / 7 | 0.99569 / 0.99896 | 54.93 | 48.99 | 71.16 | 71.16 | -58.64 dBFS | 638 |
-| tt, seed 5 (trim refused, R46) | 7 / 7 | 0.99592 / 0.99854 | 52.50 | 48.42 | **55.37** | 55.37 | -58.72 dBFS | 465 |
-| tt, seed 6 | 7 / 7 | 0.99777 / 0.99897 | 55.14 | 48.65 | 66.92 | 66.92 | -58.71 dBFS | 536 |
-| tt, seed 7 | 6 / 6 | 0.99697 / 0.99742 | 54.85 | 49.85 | 66.56 | 70.72 | -58.66 dBFS | 541 |
-| tt, seed 8 | 7 / 6 | 0.99729 / 0.99910 | 55.08 | 48.38 | 68.31 | **55.00** | -58.73 dBFS | 557 |
+| tt | 7 / 7 | 0.99881 / 0.99884 | 55.79 (-1 dBFS) | 49.04 | 73.75 | 73.75 | -58.70 dBFS | 462 |
+| ss_cold | 7 / 7 | 0.99669 / 0.99670 | 51.86 (-3 dBFS) | 48.29 | 69.33 | 69.33 | -59.97 dBFS | 719 |
+| ss_hot | 7 / 7 | 0.99387 / 0.99398 | 54.47 (-1 dBFS) | 49.59 | 68.62 | 68.62 | -58.48 dBFS | 723 |
+| ff_cold | 6 / 6 | 0.99843 / 0.99864 | 55.81 (-1 dBFS) | 50.14 | 76.70 | 79.55 | -59.12 dBFS | 912 |
+| tt, seed 1 | 7 / 7 | 0.99597 / 0.99798 | 54.21 | 49.36 | 61.59 | 61.59 | -58.71 dBFS | 453 |
+| tt, seed 2 | 6 / 7 | 0.99557 / 0.99640 | 54.26 | 49.08 | 64.24 | 56.21 | -58.67 dBFS | 414 |
+| tt, seed 3 | 7 / 7 | 0.99720 / 0.99908 | 53.60 | 49.00 | 58.26 | 58.26 | -58.65 dBFS | 410 |
+| tt, seed 4 | 7 / 7 | 0.99569 / 0.99896 | 54.93 | 48.99 | 71.16 | 71.16 | -58.64 dBFS | 377 |
+| tt, seed 5 | 7 / 7 | 0.99592 / 0.99854 | 52.50 | 48.42 | **55.37** | 55.37 | -58.72 dBFS | 390 |
+| tt, seed 6 | 7 / 7 | 0.99777 / 0.99897 | 55.14 | 48.65 | 66.92 | 66.92 | -58.71 dBFS | 370 |
+| tt, seed 7 | 6 / 6 | 0.99697 / 0.99742 | 54.85 | 49.85 | 66.56 | 70.56 | -58.66 dBFS | 362 |
+| tt, seed 8 | 7 / 6 | 0.99729 / 0.99910 | 55.08 | 48.38 | 68.31 | **54.42** | -58.73 dBFS | 375 |
 
 sndr_peak (at least 45 dB at every corner) is met with 6.9 dB to spare at ss_cold, the worst
 corner, and the stretch row's 50 dB is met too. image_rejection (at least 40 dB at the worst of
-8 seeds) reads 55.4 dB, over the stretch row's 50 dB, and untrimmed 55.0 dB at its worst. The
+8 seeds) reads 55.4 dB, over the stretch row's 50 dB, and untrimmed 54.4 dB at its worst. The
 worst seed, 5, has its two paths at code 7 with poles 0.99592 and 0.99854 and a gain ratio of
-1.0003; we have not split its image into the shares of the errors. The trim refuses that part
-for its offset (R46), and the bench gives the figures at the codes that the pick would give. The
+1.0003; we have not split its image into the shares of the errors. The
 gain ratio spans 0.9972 to 1.0015 over the seeds. Over seeds 1 to 7 at
 ss_cold, from a run of `make model CORNER=ss_cold` before the production trim (the stepped code
 nearest 0.995 on each path, while that target still took the seeds; seed 8 was stopped),
@@ -386,28 +376,28 @@ its bits past the bit-density limit, would fail at test. The bench then goes on 
 model pole lies highest under 1, or at the end code nearest 1, so that the rows judge the pole
 that such a part is left with, and prints trim_refused = 1 with the refusal.
 
-From the CI rehearsal above (seed 5 from its rerun), with the OTA extracted and every path
+From the CI rehearsal above, with the OTA extracted and every path
 started through `restart.path_start`. At ss_cold, ss_hot and ff_cold the codes were set at the
 test condition and held; the transients and CPU time include the runs at the test condition:
 
 | Run | p at code 7, A / B | Code A / B | p at the code, A / B | g, A / B | DAC gain / g, A | Transients | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9988 / 0.9988 | 7 / 7 | 0.9988 / 0.9988 | 0.4842 / 0.4842 | 1.005 | 2 | 452 |
-| ss_cold | 0.9967 / 0.9967 | 7 / 7 | 0.9967 / 0.9967 | 0.4843 / 0.4842 | 1.001 | 3 | 774 |
-| ss_hot | 0.9940 / 0.9939 | 7 / 7 | 0.9940 / 0.9939 | 0.4830 / 0.4830 | 1.002 | 3 | 740 |
-| ff_cold | 1.0029 / 1.0028 | 6 / 6 | 0.9986 / 0.9984 | 0.4856 / 0.4856 | 1.008 | 4 | 1001 |
-| tt, seed 1 | 0.9980 / 0.9960 | 7 / 7 | 0.9980 / 0.9960 | 0.4843 / 0.4836 | 1.005 | 2 | 495 |
-| tt, seed 2 | 1.0000 / 0.9964 | 6 / 7 | 0.9956 / 0.9964 | 0.4846 / 0.4845 | 1.005 | 2 | 557 |
-| tt, seed 3 | 0.9972 / 0.9991 | 7 / 7 | 0.9972 / 0.9991 | 0.4844 / 0.4833 | 1.005 | 2 | 572 |
-| tt, seed 4 | 0.9990 / 0.9957 | 7 / 7 | 0.9990 / 0.9957 | 0.4845 / 0.4831 | 1.006 | 2 | 638 |
-| tt, seed 5 | 0.9959 / 0.9985 | 7 / 7 | 0.9959 / 0.9985 | 0.4844 / 0.4845 | 1.006 | 2 | 465 |
-| tt, seed 6 | 0.9990 / 0.9978 | 7 / 7 | 0.9990 / 0.9978 | 0.4842 / 0.4847 | 1.004 | 2 | 536 |
-| tt, seed 7 | 1.0016 / 1.0013 | 6 / 6 | 0.9974 / 0.9970 | 0.4845 / 0.4853 | 1.005 | 2 | 541 |
-| tt, seed 8 | 0.9991 / 1.0016 | 7 / 6 | 0.9991 / 0.9973 | 0.4842 / 0.4846 | 1.004 | 2 | 557 |
+| tt | 0.9988 / 0.9988 | 7 / 7 | 0.9988 / 0.9988 | 0.4842 / 0.4842 | 1.005 | 2 | 462 |
+| ss_cold | 0.9967 / 0.9967 | 7 / 7 | 0.9967 / 0.9967 | 0.4843 / 0.4842 | 1.001 | 3 | 719 |
+| ss_hot | 0.9940 / 0.9939 | 7 / 7 | 0.9940 / 0.9939 | 0.4830 / 0.4830 | 1.002 | 3 | 723 |
+| ff_cold | 1.0029 / 1.0028 | 6 / 6 | 0.9986 / 0.9984 | 0.4856 / 0.4856 | 1.008 | 4 | 912 |
+| tt, seed 1 | 0.9980 / 0.9960 | 7 / 7 | 0.9980 / 0.9960 | 0.4843 / 0.4836 | 1.005 | 2 | 453 |
+| tt, seed 2 | 1.0000 / 0.9964 | 6 / 7 | 0.9956 / 0.9964 | 0.4846 / 0.4845 | 1.005 | 2 | 414 |
+| tt, seed 3 | 0.9972 / 0.9991 | 7 / 7 | 0.9972 / 0.9991 | 0.4844 / 0.4833 | 1.005 | 2 | 410 |
+| tt, seed 4 | 0.9990 / 0.9957 | 7 / 7 | 0.9990 / 0.9957 | 0.4845 / 0.4831 | 1.006 | 2 | 377 |
+| tt, seed 5 | 0.9959 / 0.9985 | 7 / 7 | 0.9959 / 0.9985 | 0.4844 / 0.4845 | 1.006 | 2 | 390 |
+| tt, seed 6 | 0.9990 / 0.9978 | 7 / 7 | 0.9990 / 0.9978 | 0.4842 / 0.4847 | 1.004 | 2 | 370 |
+| tt, seed 7 | 1.0016 / 1.0013 | 6 / 6 | 0.9974 / 0.9970 | 0.4845 / 0.4853 | 1.005 | 2 | 362 |
+| tt, seed 8 | 0.9991 / 1.0016 | 7 / 6 | 0.9991 / 0.9973 | 0.4842 / 0.4846 | 1.004 | 2 | 375 |
 
 pole_low and pole_high are met over the 8 seeds at tt, which the rows judge: the trimmed poles
 lie between 0.9956 and 0.9991. In every run the procedure picked, on each path, the highest code
-whose stepped pole lies under 1 (at seed 5, the code that it would have picked), so the model
+whose stepped pole lies under 1, so the model
 part and the transistors agree on the edge. The highest pick leaves 0.0009 to the window's edge.
 A run steps code 7 and one code on the other side of 1, both paths in each transient, and one
 more transient when the pick lands on a code not yet stepped. The gain ratio of the two paths
@@ -847,7 +837,8 @@ run yet; it stands in `signoff/pending`.
 The model bench steps both paths two to four times, runs the tracking and noise decks (about
 55 and 20 CPU s at tt), the model captures of the production trim (16 codes of both paths side
 by side, about 140k path samples each, a few seconds a capture) and the model (a few seconds for
-41 levels of 2^16 samples, run side by side), 452 to 1001 CPU s a run in the CI rehearsal with
-the machine full (the held corners also run at the test condition). `make drift` takes about 370 to 460 CPU s a corner for its two steps, and the
-planted trim fault 493 CPU s at tt and 976 to 1054 CPU s at the held corners. The modulator bench adds one step of
+41 levels of 2^16 samples, run side by side), 362 to 912 CPU s a run in the CI rehearsal with
+the machine full (the held corners also run at the test condition), and the planted trim fault
+392 CPU s at tt and 735 to 751 CPU s at the held corners. `make drift` takes about 370 to 460
+CPU s a corner for its two steps. The modulator bench adds one step of
 both paths, the tracking run and the noise run before its record, 222 to 277 CPU s.

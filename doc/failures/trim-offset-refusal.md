@@ -27,3 +27,6 @@ A larger input pair lowers the offset only with the square root of its area, whi
 
 ## Fix
 An offset of this size is inherent to the dummy reset at this input pair, so the bit-density limit is now set against the circuit's own offset spread rather than against model parts with DAC levels 0.8% apart. scripts/offset_bias_study.py runs 600 model parts with path offsets of -3 mV +/- 12.3 mV rms at -58.7 dBFS of noise. It finds a bias of 0.0037 per mV of offset with 0.015 rms scatter, so the bit mean of the spread is -0.012 +/- 0.048. At the old limit of 0.1 it refused 55 of the 600 parts (1.8 sigma). The limit is now 0.18, 3.5 sigma out, about one part in 1700, and it refused none of the 600. A capture biased by 0.2 (test_biased_bits) is still refused. tests/test_trim.py adds parts with -35 and +30 mV on either path, which are trimmed to their codes, and parts with 70 mV on either path, which are refused with the path named. The model bench still goes on past a refusal, and trim_every_seed now fails the run if any seed at tt is refused.
+
+## After the fix
+The CI rehearsal of the commit with the new limit (`.ci/run` on a clean clone, 4213 s wall) trimmed all 8 seeds at tt: trim_every_seed read 0 on every seed. Seed 5 got codes 7 and 7, the codes at which the refused run had gone on, so its figures (52.50 dB peak SNDR, 55.37 dB image rejection, poles 0.99592 and 0.99854) stand. Not run: the noise and corner benches of the dummy that keeps its charge, whose figures above are estimates by hand.
